@@ -32,283 +32,31 @@ noise v(sh) iin dec 20 1k 1g 1
 setplot noise2
 let rms_uv = onoise_total*1e6
 * each source in uV rms at SH: root sum of squares of its noise terms
-let n2_input = 0
-let n2_input = n2_input + onoise_total_n.x1.xmb0.nsg13_hv_nmos_flicker^2
-let n2_input = n2_input + onoise_total_n.x1.xmb0.nsg13_hv_nmos_idid^2
-let n2_input = n2_input + onoise_total_n.x1.xmb0.nsg13_hv_nmos_igig^2
-let n2_input = n2_input + onoise_total_n.x1.xmb0.nsg13_hv_nmos_rgate^2
-let n2_input = n2_input + onoise_total_n.x1.xmb0.nsg13_hv_nmos_rbulk^2
-let n2_input = n2_input + onoise_total_n.x1.xmb0.nsg13_hv_nmos_rwell^2
-let n2_input = n2_input + onoise_total_n.x1.xmb0.nsg13_hv_nmos_ibd^2
-let n2_input = n2_input + onoise_total_n.x1.xmb0.nsg13_hv_nmos_ibs^2
-let n2_input = n2_input + onoise_total_n.x1.xmb1.nsg13_hv_nmos_flicker^2
-let n2_input = n2_input + onoise_total_n.x1.xmb1.nsg13_hv_nmos_idid^2
-let n2_input = n2_input + onoise_total_n.x1.xmb1.nsg13_hv_nmos_igig^2
-let n2_input = n2_input + onoise_total_n.x1.xmb1.nsg13_hv_nmos_rgate^2
-let n2_input = n2_input + onoise_total_n.x1.xmb1.nsg13_hv_nmos_rbulk^2
-let n2_input = n2_input + onoise_total_n.x1.xmb1.nsg13_hv_nmos_rwell^2
-let n2_input = n2_input + onoise_total_n.x1.xmb1.nsg13_hv_nmos_ibd^2
-let n2_input = n2_input + onoise_total_n.x1.xmb1.nsg13_hv_nmos_ibs^2
-let n2_input = n2_input + onoise_total_n.x1.xmp0.nsg13_hv_pmos_flicker^2
-let n2_input = n2_input + onoise_total_n.x1.xmp0.nsg13_hv_pmos_idid^2
-let n2_input = n2_input + onoise_total_n.x1.xmp0.nsg13_hv_pmos_igig^2
-let n2_input = n2_input + onoise_total_n.x1.xmp0.nsg13_hv_pmos_rgate^2
-let n2_input = n2_input + onoise_total_n.x1.xmp0.nsg13_hv_pmos_rbulk^2
-let n2_input = n2_input + onoise_total_n.x1.xmp0.nsg13_hv_pmos_rwell^2
-let n2_input = n2_input + onoise_total_n.x1.xmp0.nsg13_hv_pmos_ibd^2
-let n2_input = n2_input + onoise_total_n.x1.xmp0.nsg13_hv_pmos_ibs^2
-let n2_input = n2_input + onoise_total_n.x1.xmpi.nsg13_hv_pmos_flicker^2
-let n2_input = n2_input + onoise_total_n.x1.xmpi.nsg13_hv_pmos_idid^2
-let n2_input = n2_input + onoise_total_n.x1.xmpi.nsg13_hv_pmos_igig^2
-let n2_input = n2_input + onoise_total_n.x1.xmpi.nsg13_hv_pmos_rgate^2
-let n2_input = n2_input + onoise_total_n.x1.xmpi.nsg13_hv_pmos_rbulk^2
-let n2_input = n2_input + onoise_total_n.x1.xmpi.nsg13_hv_pmos_rwell^2
-let n2_input = n2_input + onoise_total_n.x1.xmpi.nsg13_hv_pmos_ibd^2
-let n2_input = n2_input + onoise_total_n.x1.xmpi.nsg13_hv_pmos_ibs^2
-let n2_input = n2_input + onoise_total_n.x1.xmpt.nsg13_hv_pmos_flicker^2
-let n2_input = n2_input + onoise_total_n.x1.xmpt.nsg13_hv_pmos_idid^2
-let n2_input = n2_input + onoise_total_n.x1.xmpt.nsg13_hv_pmos_igig^2
-let n2_input = n2_input + onoise_total_n.x1.xmpt.nsg13_hv_pmos_rgate^2
-let n2_input = n2_input + onoise_total_n.x1.xmpt.nsg13_hv_pmos_rbulk^2
-let n2_input = n2_input + onoise_total_n.x1.xmpt.nsg13_hv_pmos_rwell^2
-let n2_input = n2_input + onoise_total_n.x1.xmpt.nsg13_hv_pmos_ibd^2
-let n2_input = n2_input + onoise_total_n.x1.xmpt.nsg13_hv_pmos_ibs^2
-let n2_input = n2_input + onoise_total_n.x1.xmpv.nsg13_hv_pmos_flicker^2
-let n2_input = n2_input + onoise_total_n.x1.xmpv.nsg13_hv_pmos_idid^2
-let n2_input = n2_input + onoise_total_n.x1.xmpv.nsg13_hv_pmos_igig^2
-let n2_input = n2_input + onoise_total_n.x1.xmpv.nsg13_hv_pmos_rgate^2
-let n2_input = n2_input + onoise_total_n.x1.xmpv.nsg13_hv_pmos_rbulk^2
-let n2_input = n2_input + onoise_total_n.x1.xmpv.nsg13_hv_pmos_rwell^2
-let n2_input = n2_input + onoise_total_n.x1.xmpv.nsg13_hv_pmos_ibd^2
-let n2_input = n2_input + onoise_total_n.x1.xmpv.nsg13_hv_pmos_ibs^2
-let n2_input = n2_input + onoise_total_n.x1.xmvb.nsg13_hv_pmos_flicker^2
-let n2_input = n2_input + onoise_total_n.x1.xmvb.nsg13_hv_pmos_idid^2
-let n2_input = n2_input + onoise_total_n.x1.xmvb.nsg13_hv_pmos_igig^2
-let n2_input = n2_input + onoise_total_n.x1.xmvb.nsg13_hv_pmos_rgate^2
-let n2_input = n2_input + onoise_total_n.x1.xmvb.nsg13_hv_pmos_rbulk^2
-let n2_input = n2_input + onoise_total_n.x1.xmvb.nsg13_hv_pmos_rwell^2
-let n2_input = n2_input + onoise_total_n.x1.xmvb.nsg13_hv_pmos_ibd^2
-let n2_input = n2_input + onoise_total_n.x1.xmvb.nsg13_hv_pmos_ibs^2
-let n2_input = n2_input + "onoise_total_n.x1.xrvb.nr1_body thermal noise"^2
-let n2_input = n2_input + "onoise_total_n.x1.xrvb.nr1_body 1/f noise"^2
-let n2_input = n2_input + "onoise_total_n.x1.xrvb.nr1_end 1 resistance thermal noise"^2
-let n2_input = n2_input + "onoise_total_n.x1.xrvb.nr1_end 2 resistance thermal noise"^2
-let n2_input = n2_input + onoise_total_n.x1.xmb2.nsg13_hv_nmos_flicker^2
-let n2_input = n2_input + onoise_total_n.x1.xmb2.nsg13_hv_nmos_idid^2
-let n2_input = n2_input + onoise_total_n.x1.xmb2.nsg13_hv_nmos_igig^2
-let n2_input = n2_input + onoise_total_n.x1.xmb2.nsg13_hv_nmos_rgate^2
-let n2_input = n2_input + onoise_total_n.x1.xmb2.nsg13_hv_nmos_rbulk^2
-let n2_input = n2_input + onoise_total_n.x1.xmb2.nsg13_hv_nmos_rwell^2
-let n2_input = n2_input + onoise_total_n.x1.xmb2.nsg13_hv_nmos_ibd^2
-let n2_input = n2_input + onoise_total_n.x1.xmb2.nsg13_hv_nmos_ibs^2
-let n2_input = n2_input + onoise_total_n.x1.xma1.nsg13_hv_pmos_flicker^2
-let n2_input = n2_input + onoise_total_n.x1.xma1.nsg13_hv_pmos_idid^2
-let n2_input = n2_input + onoise_total_n.x1.xma1.nsg13_hv_pmos_igig^2
-let n2_input = n2_input + onoise_total_n.x1.xma1.nsg13_hv_pmos_rgate^2
-let n2_input = n2_input + onoise_total_n.x1.xma1.nsg13_hv_pmos_rbulk^2
-let n2_input = n2_input + onoise_total_n.x1.xma1.nsg13_hv_pmos_rwell^2
-let n2_input = n2_input + onoise_total_n.x1.xma1.nsg13_hv_pmos_ibd^2
-let n2_input = n2_input + onoise_total_n.x1.xma1.nsg13_hv_pmos_ibs^2
-let n2_input = n2_input + onoise_total_n.x1.xma2.nsg13_hv_pmos_flicker^2
-let n2_input = n2_input + onoise_total_n.x1.xma2.nsg13_hv_pmos_idid^2
-let n2_input = n2_input + onoise_total_n.x1.xma2.nsg13_hv_pmos_igig^2
-let n2_input = n2_input + onoise_total_n.x1.xma2.nsg13_hv_pmos_rgate^2
-let n2_input = n2_input + onoise_total_n.x1.xma2.nsg13_hv_pmos_rbulk^2
-let n2_input = n2_input + onoise_total_n.x1.xma2.nsg13_hv_pmos_rwell^2
-let n2_input = n2_input + onoise_total_n.x1.xma2.nsg13_hv_pmos_ibd^2
-let n2_input = n2_input + onoise_total_n.x1.xma2.nsg13_hv_pmos_ibs^2
-let n2_input = n2_input + onoise_total_n.x1.xma3.nsg13_hv_nmos_flicker^2
-let n2_input = n2_input + onoise_total_n.x1.xma3.nsg13_hv_nmos_idid^2
-let n2_input = n2_input + onoise_total_n.x1.xma3.nsg13_hv_nmos_igig^2
-let n2_input = n2_input + onoise_total_n.x1.xma3.nsg13_hv_nmos_rgate^2
-let n2_input = n2_input + onoise_total_n.x1.xma3.nsg13_hv_nmos_rbulk^2
-let n2_input = n2_input + onoise_total_n.x1.xma3.nsg13_hv_nmos_rwell^2
-let n2_input = n2_input + onoise_total_n.x1.xma3.nsg13_hv_nmos_ibd^2
-let n2_input = n2_input + onoise_total_n.x1.xma3.nsg13_hv_nmos_ibs^2
-let n2_input = n2_input + onoise_total_n.x1.xma4.nsg13_hv_nmos_flicker^2
-let n2_input = n2_input + onoise_total_n.x1.xma4.nsg13_hv_nmos_idid^2
-let n2_input = n2_input + onoise_total_n.x1.xma4.nsg13_hv_nmos_igig^2
-let n2_input = n2_input + onoise_total_n.x1.xma4.nsg13_hv_nmos_rgate^2
-let n2_input = n2_input + onoise_total_n.x1.xma4.nsg13_hv_nmos_rbulk^2
-let n2_input = n2_input + onoise_total_n.x1.xma4.nsg13_hv_nmos_rwell^2
-let n2_input = n2_input + onoise_total_n.x1.xma4.nsg13_hv_nmos_ibd^2
-let n2_input = n2_input + onoise_total_n.x1.xma4.nsg13_hv_nmos_ibs^2
-let n2_input = n2_input + "onoise_total_n.x1.xrz.nr1_body thermal noise"^2
-let n2_input = n2_input + "onoise_total_n.x1.xrz.nr1_body 1/f noise"^2
-let n2_input = n2_input + "onoise_total_n.x1.xrz.nr1_end 1 resistance thermal noise"^2
-let n2_input = n2_input + "onoise_total_n.x1.xrz.nr1_end 2 resistance thermal noise"^2
-let n2_input = n2_input + onoise_total_n.x1.xmf.nsg13_hv_nmos_flicker^2
-let n2_input = n2_input + onoise_total_n.x1.xmf.nsg13_hv_nmos_idid^2
-let n2_input = n2_input + onoise_total_n.x1.xmf.nsg13_hv_nmos_igig^2
-let n2_input = n2_input + onoise_total_n.x1.xmf.nsg13_hv_nmos_rgate^2
-let n2_input = n2_input + onoise_total_n.x1.xmf.nsg13_hv_nmos_rbulk^2
-let n2_input = n2_input + onoise_total_n.x1.xmf.nsg13_hv_nmos_rwell^2
-let n2_input = n2_input + onoise_total_n.x1.xmf.nsg13_hv_nmos_ibd^2
-let n2_input = n2_input + onoise_total_n.x1.xmf.nsg13_hv_nmos_ibs^2
-let n2_input = n2_input + "onoise_total_n.x1.xrfb.nr1_body thermal noise"^2
-let n2_input = n2_input + "onoise_total_n.x1.xrfb.nr1_body 1/f noise"^2
-let n2_input = n2_input + "onoise_total_n.x1.xrfb.nr1_end 1 resistance thermal noise"^2
-let n2_input = n2_input + "onoise_total_n.x1.xrfb.nr1_end 2 resistance thermal noise"^2
-let n2_input = n2_input + onoise_total_n.x1.xmfr.nsg13_hv_nmos_flicker^2
-let n2_input = n2_input + onoise_total_n.x1.xmfr.nsg13_hv_nmos_idid^2
-let n2_input = n2_input + onoise_total_n.x1.xmfr.nsg13_hv_nmos_igig^2
-let n2_input = n2_input + onoise_total_n.x1.xmfr.nsg13_hv_nmos_rgate^2
-let n2_input = n2_input + onoise_total_n.x1.xmfr.nsg13_hv_nmos_rbulk^2
-let n2_input = n2_input + onoise_total_n.x1.xmfr.nsg13_hv_nmos_rwell^2
-let n2_input = n2_input + onoise_total_n.x1.xmfr.nsg13_hv_nmos_ibd^2
-let n2_input = n2_input + onoise_total_n.x1.xmfr.nsg13_hv_nmos_ibs^2
-let n2_input = n2_input + onoise_total_n.x1.xmpf1.nsg13_hv_pmos_flicker^2
-let n2_input = n2_input + onoise_total_n.x1.xmpf1.nsg13_hv_pmos_idid^2
-let n2_input = n2_input + onoise_total_n.x1.xmpf1.nsg13_hv_pmos_igig^2
-let n2_input = n2_input + onoise_total_n.x1.xmpf1.nsg13_hv_pmos_rgate^2
-let n2_input = n2_input + onoise_total_n.x1.xmpf1.nsg13_hv_pmos_rbulk^2
-let n2_input = n2_input + onoise_total_n.x1.xmpf1.nsg13_hv_pmos_rwell^2
-let n2_input = n2_input + onoise_total_n.x1.xmpf1.nsg13_hv_pmos_ibd^2
-let n2_input = n2_input + onoise_total_n.x1.xmpf1.nsg13_hv_pmos_ibs^2
-let n2_input = n2_input + onoise_total_n.x1.xmpf2.nsg13_hv_pmos_flicker^2
-let n2_input = n2_input + onoise_total_n.x1.xmpf2.nsg13_hv_pmos_idid^2
-let n2_input = n2_input + onoise_total_n.x1.xmpf2.nsg13_hv_pmos_igig^2
-let n2_input = n2_input + onoise_total_n.x1.xmpf2.nsg13_hv_pmos_rgate^2
-let n2_input = n2_input + onoise_total_n.x1.xmpf2.nsg13_hv_pmos_rbulk^2
-let n2_input = n2_input + onoise_total_n.x1.xmpf2.nsg13_hv_pmos_rwell^2
-let n2_input = n2_input + onoise_total_n.x1.xmpf2.nsg13_hv_pmos_ibd^2
-let n2_input = n2_input + onoise_total_n.x1.xmpf2.nsg13_hv_pmos_ibs^2
-let n2_input = n2_input + onoise_total_n.x1.xmcg.nsg13_hv_pmos_flicker^2
-let n2_input = n2_input + onoise_total_n.x1.xmcg.nsg13_hv_pmos_idid^2
-let n2_input = n2_input + onoise_total_n.x1.xmcg.nsg13_hv_pmos_igig^2
-let n2_input = n2_input + onoise_total_n.x1.xmcg.nsg13_hv_pmos_rgate^2
-let n2_input = n2_input + onoise_total_n.x1.xmcg.nsg13_hv_pmos_rbulk^2
-let n2_input = n2_input + onoise_total_n.x1.xmcg.nsg13_hv_pmos_rwell^2
-let n2_input = n2_input + onoise_total_n.x1.xmcg.nsg13_hv_pmos_ibd^2
-let n2_input = n2_input + onoise_total_n.x1.xmcg.nsg13_hv_pmos_ibs^2
-let n2_input = n2_input + onoise_total_n.x1.xmm1.nsg13_hv_nmos_flicker^2
-let n2_input = n2_input + onoise_total_n.x1.xmm1.nsg13_hv_nmos_idid^2
-let n2_input = n2_input + onoise_total_n.x1.xmm1.nsg13_hv_nmos_igig^2
-let n2_input = n2_input + onoise_total_n.x1.xmm1.nsg13_hv_nmos_rgate^2
-let n2_input = n2_input + onoise_total_n.x1.xmm1.nsg13_hv_nmos_rbulk^2
-let n2_input = n2_input + onoise_total_n.x1.xmm1.nsg13_hv_nmos_rwell^2
-let n2_input = n2_input + onoise_total_n.x1.xmm1.nsg13_hv_nmos_ibd^2
-let n2_input = n2_input + onoise_total_n.x1.xmm1.nsg13_hv_nmos_ibs^2
-let n2_input = n2_input + onoise_total_n.x1.xmm2.nsg13_hv_nmos_flicker^2
-let n2_input = n2_input + onoise_total_n.x1.xmm2.nsg13_hv_nmos_idid^2
-let n2_input = n2_input + onoise_total_n.x1.xmm2.nsg13_hv_nmos_igig^2
-let n2_input = n2_input + onoise_total_n.x1.xmm2.nsg13_hv_nmos_rgate^2
-let n2_input = n2_input + onoise_total_n.x1.xmm2.nsg13_hv_nmos_rbulk^2
-let n2_input = n2_input + onoise_total_n.x1.xmm2.nsg13_hv_nmos_rwell^2
-let n2_input = n2_input + onoise_total_n.x1.xmm2.nsg13_hv_nmos_ibd^2
-let n2_input = n2_input + onoise_total_n.x1.xmm2.nsg13_hv_nmos_ibs^2
-let n2_input = n2_input + onoise_total_n.x1.xmc1.nsg13_hv_nmos_flicker^2
-let n2_input = n2_input + onoise_total_n.x1.xmc1.nsg13_hv_nmos_idid^2
-let n2_input = n2_input + onoise_total_n.x1.xmc1.nsg13_hv_nmos_igig^2
-let n2_input = n2_input + onoise_total_n.x1.xmc1.nsg13_hv_nmos_rgate^2
-let n2_input = n2_input + onoise_total_n.x1.xmc1.nsg13_hv_nmos_rbulk^2
-let n2_input = n2_input + onoise_total_n.x1.xmc1.nsg13_hv_nmos_rwell^2
-let n2_input = n2_input + onoise_total_n.x1.xmc1.nsg13_hv_nmos_ibd^2
-let n2_input = n2_input + onoise_total_n.x1.xmc1.nsg13_hv_nmos_ibs^2
-let n2_input = n2_input + onoise_total_n.x1.xmc2.nsg13_hv_nmos_flicker^2
-let n2_input = n2_input + onoise_total_n.x1.xmc2.nsg13_hv_nmos_idid^2
-let n2_input = n2_input + onoise_total_n.x1.xmc2.nsg13_hv_nmos_igig^2
-let n2_input = n2_input + onoise_total_n.x1.xmc2.nsg13_hv_nmos_rgate^2
-let n2_input = n2_input + onoise_total_n.x1.xmc2.nsg13_hv_nmos_rbulk^2
-let n2_input = n2_input + onoise_total_n.x1.xmc2.nsg13_hv_nmos_rwell^2
-let n2_input = n2_input + onoise_total_n.x1.xmc2.nsg13_hv_nmos_ibd^2
-let n2_input = n2_input + onoise_total_n.x1.xmc2.nsg13_hv_nmos_ibs^2
 let n2_rt = 0
-let n2_rt = n2_rt + "onoise_total_n.x1.xrt.nr1_body thermal noise"^2
-let n2_rt = n2_rt + "onoise_total_n.x1.xrt.nr1_body 1/f noise"^2
-let n2_rt = n2_rt + "onoise_total_n.x1.xrt.nr1_end 1 resistance thermal noise"^2
-let n2_rt = n2_rt + "onoise_total_n.x1.xrt.nr1_end 2 resistance thermal noise"^2
 let n2_ri_rpz = 0
-let n2_ri_rpz = n2_ri_rpz + "onoise_total_n.x2.xrpz.nr1_body thermal noise"^2
-let n2_ri_rpz = n2_ri_rpz + "onoise_total_n.x2.xrpz.nr1_body 1/f noise"^2
-let n2_ri_rpz = n2_ri_rpz + "onoise_total_n.x2.xrpz.nr1_end 1 resistance thermal noise"^2
-let n2_ri_rpz = n2_ri_rpz + "onoise_total_n.x2.xrpz.nr1_end 2 resistance thermal noise"^2
-let n2_ri_rpz = n2_ri_rpz + "onoise_total_n.x2.xri.nr1_body thermal noise"^2
-let n2_ri_rpz = n2_ri_rpz + "onoise_total_n.x2.xri.nr1_body 1/f noise"^2
-let n2_ri_rpz = n2_ri_rpz + "onoise_total_n.x2.xri.nr1_end 1 resistance thermal noise"^2
-let n2_ri_rpz = n2_ri_rpz + "onoise_total_n.x2.xri.nr1_end 2 resistance thermal noise"^2
 let n2_rf = 0
-let n2_rf = n2_rf + "onoise_total_n.x2.xrf.nr1_body thermal noise"^2
-let n2_rf = n2_rf + "onoise_total_n.x2.xrf.nr1_body 1/f noise"^2
-let n2_rf = n2_rf + "onoise_total_n.x2.xrf.nr1_end 1 resistance thermal noise"^2
-let n2_rf = n2_rf + "onoise_total_n.x2.xrf.nr1_end 2 resistance thermal noise"^2
 let n2_amp = 0
-let n2_amp = n2_amp + onoise_total_n.x2.xmb0.nsg13_hv_nmos_flicker^2
-let n2_amp = n2_amp + onoise_total_n.x2.xmb0.nsg13_hv_nmos_idid^2
-let n2_amp = n2_amp + onoise_total_n.x2.xmb0.nsg13_hv_nmos_igig^2
-let n2_amp = n2_amp + onoise_total_n.x2.xmb0.nsg13_hv_nmos_rgate^2
-let n2_amp = n2_amp + onoise_total_n.x2.xmb0.nsg13_hv_nmos_rbulk^2
-let n2_amp = n2_amp + onoise_total_n.x2.xmb0.nsg13_hv_nmos_rwell^2
-let n2_amp = n2_amp + onoise_total_n.x2.xmb0.nsg13_hv_nmos_ibd^2
-let n2_amp = n2_amp + onoise_total_n.x2.xmb0.nsg13_hv_nmos_ibs^2
-let n2_amp = n2_amp + onoise_total_n.x2.xmt.nsg13_hv_nmos_flicker^2
-let n2_amp = n2_amp + onoise_total_n.x2.xmt.nsg13_hv_nmos_idid^2
-let n2_amp = n2_amp + onoise_total_n.x2.xmt.nsg13_hv_nmos_igig^2
-let n2_amp = n2_amp + onoise_total_n.x2.xmt.nsg13_hv_nmos_rgate^2
-let n2_amp = n2_amp + onoise_total_n.x2.xmt.nsg13_hv_nmos_rbulk^2
-let n2_amp = n2_amp + onoise_total_n.x2.xmt.nsg13_hv_nmos_rwell^2
-let n2_amp = n2_amp + onoise_total_n.x2.xmt.nsg13_hv_nmos_ibd^2
-let n2_amp = n2_amp + onoise_total_n.x2.xmt.nsg13_hv_nmos_ibs^2
-let n2_amp = n2_amp + onoise_total_n.x2.xmn.nsg13_hv_nmos_flicker^2
-let n2_amp = n2_amp + onoise_total_n.x2.xmn.nsg13_hv_nmos_idid^2
-let n2_amp = n2_amp + onoise_total_n.x2.xmn.nsg13_hv_nmos_igig^2
-let n2_amp = n2_amp + onoise_total_n.x2.xmn.nsg13_hv_nmos_rgate^2
-let n2_amp = n2_amp + onoise_total_n.x2.xmn.nsg13_hv_nmos_rbulk^2
-let n2_amp = n2_amp + onoise_total_n.x2.xmn.nsg13_hv_nmos_rwell^2
-let n2_amp = n2_amp + onoise_total_n.x2.xmn.nsg13_hv_nmos_ibd^2
-let n2_amp = n2_amp + onoise_total_n.x2.xmn.nsg13_hv_nmos_ibs^2
-let n2_amp = n2_amp + onoise_total_n.x2.xmi1.nsg13_hv_nmos_flicker^2
-let n2_amp = n2_amp + onoise_total_n.x2.xmi1.nsg13_hv_nmos_idid^2
-let n2_amp = n2_amp + onoise_total_n.x2.xmi1.nsg13_hv_nmos_igig^2
-let n2_amp = n2_amp + onoise_total_n.x2.xmi1.nsg13_hv_nmos_rgate^2
-let n2_amp = n2_amp + onoise_total_n.x2.xmi1.nsg13_hv_nmos_rbulk^2
-let n2_amp = n2_amp + onoise_total_n.x2.xmi1.nsg13_hv_nmos_rwell^2
-let n2_amp = n2_amp + onoise_total_n.x2.xmi1.nsg13_hv_nmos_ibd^2
-let n2_amp = n2_amp + onoise_total_n.x2.xmi1.nsg13_hv_nmos_ibs^2
-let n2_amp = n2_amp + onoise_total_n.x2.xmi2.nsg13_hv_nmos_flicker^2
-let n2_amp = n2_amp + onoise_total_n.x2.xmi2.nsg13_hv_nmos_idid^2
-let n2_amp = n2_amp + onoise_total_n.x2.xmi2.nsg13_hv_nmos_igig^2
-let n2_amp = n2_amp + onoise_total_n.x2.xmi2.nsg13_hv_nmos_rgate^2
-let n2_amp = n2_amp + onoise_total_n.x2.xmi2.nsg13_hv_nmos_rbulk^2
-let n2_amp = n2_amp + onoise_total_n.x2.xmi2.nsg13_hv_nmos_rwell^2
-let n2_amp = n2_amp + onoise_total_n.x2.xmi2.nsg13_hv_nmos_ibd^2
-let n2_amp = n2_amp + onoise_total_n.x2.xmi2.nsg13_hv_nmos_ibs^2
-let n2_amp = n2_amp + onoise_total_n.x2.xml1.nsg13_hv_pmos_flicker^2
-let n2_amp = n2_amp + onoise_total_n.x2.xml1.nsg13_hv_pmos_idid^2
-let n2_amp = n2_amp + onoise_total_n.x2.xml1.nsg13_hv_pmos_igig^2
-let n2_amp = n2_amp + onoise_total_n.x2.xml1.nsg13_hv_pmos_rgate^2
-let n2_amp = n2_amp + onoise_total_n.x2.xml1.nsg13_hv_pmos_rbulk^2
-let n2_amp = n2_amp + onoise_total_n.x2.xml1.nsg13_hv_pmos_rwell^2
-let n2_amp = n2_amp + onoise_total_n.x2.xml1.nsg13_hv_pmos_ibd^2
-let n2_amp = n2_amp + onoise_total_n.x2.xml1.nsg13_hv_pmos_ibs^2
-let n2_amp = n2_amp + onoise_total_n.x2.xml2.nsg13_hv_pmos_flicker^2
-let n2_amp = n2_amp + onoise_total_n.x2.xml2.nsg13_hv_pmos_idid^2
-let n2_amp = n2_amp + onoise_total_n.x2.xml2.nsg13_hv_pmos_igig^2
-let n2_amp = n2_amp + onoise_total_n.x2.xml2.nsg13_hv_pmos_rgate^2
-let n2_amp = n2_amp + onoise_total_n.x2.xml2.nsg13_hv_pmos_rbulk^2
-let n2_amp = n2_amp + onoise_total_n.x2.xml2.nsg13_hv_pmos_rwell^2
-let n2_amp = n2_amp + onoise_total_n.x2.xml2.nsg13_hv_pmos_ibd^2
-let n2_amp = n2_amp + onoise_total_n.x2.xml2.nsg13_hv_pmos_ibs^2
-let n2_amp = n2_amp + onoise_total_n.x2.xmo.nsg13_hv_pmos_flicker^2
-let n2_amp = n2_amp + onoise_total_n.x2.xmo.nsg13_hv_pmos_idid^2
-let n2_amp = n2_amp + onoise_total_n.x2.xmo.nsg13_hv_pmos_igig^2
-let n2_amp = n2_amp + onoise_total_n.x2.xmo.nsg13_hv_pmos_rgate^2
-let n2_amp = n2_amp + onoise_total_n.x2.xmo.nsg13_hv_pmos_rbulk^2
-let n2_amp = n2_amp + onoise_total_n.x2.xmo.nsg13_hv_pmos_rwell^2
-let n2_amp = n2_amp + onoise_total_n.x2.xmo.nsg13_hv_pmos_ibd^2
-let n2_amp = n2_amp + onoise_total_n.x2.xmo.nsg13_hv_pmos_ibs^2
-let n2_amp = n2_amp + "onoise_total_n.x2.xrc.nr1_body thermal noise"^2
-let n2_amp = n2_amp + "onoise_total_n.x2.xrc.nr1_body 1/f noise"^2
-let n2_amp = n2_amp + "onoise_total_n.x2.xrc.nr1_end 1 resistance thermal noise"^2
-let n2_amp = n2_amp + "onoise_total_n.x2.xrc.nr1_end 2 resistance thermal noise"^2
+set resistor_terms = ( "body thermal noise" "body 1/f noise" "end 1 resistance thermal noise" "end 2 resistance thermal noise" )
+foreach term $resistor_terms
+  let n2_rt = n2_rt + "onoise_total_n.x1.xrt.nr1_$term"^2
+  let n2_ri_rpz = n2_ri_rpz + "onoise_total_n.x2.xri.nr1_$term"^2 + "onoise_total_n.x2.xrpz.nr1_$term"^2
+  let n2_rf = n2_rf + "onoise_total_n.x2.xrf.nr1_$term"^2
+  let n2_amp = n2_amp + "onoise_total_n.x2.xrc.nr1_$term"^2
+end
+foreach device xmb0.nsg13_hv_nmos xmt.nsg13_hv_nmos xmn.nsg13_hv_nmos xmi1.nsg13_hv_nmos xmi2.nsg13_hv_nmos xml1.nsg13_hv_pmos xml2.nsg13_hv_pmos xmo.nsg13_hv_pmos
+  foreach term _flicker _idid _igig _rgate _rbulk _rwell _ibd _ibs
+    let n2_amp = n2_amp + "onoise_total_n.x2.$device$term"^2
+  end
+end
 let n2_ref = "onoise_total_rrs_thermal"^2 + "onoise_total_rins_thermal"^2
+* the input stage is the rest of the total, so its device list is not repeated here
+let n2_input = onoise_total^2 - n2_rt - n2_ri_rpz - n2_rf - n2_amp - n2_ref
 let noise_input_uv = sqrt(n2_input)*1e6
 let noise_rt_uv = sqrt(n2_rt)*1e6
 let noise_ri_rpz_uv = sqrt(n2_ri_rpz)*1e6
 let noise_rf_uv = sqrt(n2_rf)*1e6
 let noise_amp_uv = sqrt(n2_amp)*1e6
 let noise_ref_uv = sqrt(n2_ref)*1e6
-let noise_sum_uv = sqrt(n2_input + n2_rt + n2_ri_rpz + n2_rf + n2_amp + n2_ref)*1e6
 let noise_pct = 100*onoise_total/(tran1.shpk - tran1.base)
 let peak = tran1.peak02_mv
 echo "peak02_mv = $&peak"
@@ -319,7 +67,6 @@ echo "noise_ri_rpz_uv = $&noise_ri_rpz_uv"
 echo "noise_rf_uv = $&noise_rf_uv"
 echo "noise_amp_uv = $&noise_amp_uv"
 echo "noise_ref_uv = $&noise_ref_uv"
-echo "noise_sum_uv = $&noise_sum_uv"
 echo "noise_pct = $&noise_pct"
 .endc
 .end
