@@ -98,6 +98,42 @@ def transfer_figures(events, pedestal, low_current, lo=1e-3, hi=20e-3):
     }
 
 
+def stage_figures(time, sh, hold, ramp_run, level, events):
+    """Each stage's share of an event's reading, from SH, HOLD and the ramp's run line.
+
+    events: (start, peak current) of each sensor pulse, in time order; the first ramp
+    before the first pulse is the pedestal's. SH's swing is its peak over the baseline
+    just before the pulse, and HOLD's error is HOLD at the ramp's start against that peak
+    (against the baseline for the pedestal)."""
+    runs = pulses(time, ramp_run, level)
+    starts = [0.0] + [start for start, _ in events]
+    windows = in_windows(runs, starts, time[-1] + 1)
+    figures, swings = {}, {}
+    for k, window in enumerate(windows):
+        if not window:
+            continue
+        read_end = window[0][0]
+        hold_read = np.interp(read_end, time, hold)
+        if k == 0:
+            quiet = (time >= read_end - 200e-9) & (time < read_end)
+            figures["hold_error_pedestal_mv"] = (hold_read - np.median(sh[quiet])) * 1e3
+            continue
+        start, current = events[k - 1]
+        quiet = (time >= start - 200e-9) & (time < start - 20e-9)
+        rising = (time >= start) & (time < read_end)
+        if not quiet.any() or not rising.any():
+            raise MeasureError(f"no SH samples around the event at {start * 1e6:g} us")
+        baseline, peak = np.median(sh[quiet]), np.max(sh[rising])
+        name = f"{current * 1e6:05.0f}ua"
+        swings[current] = (peak - baseline) * 1e3 / (current * 1e3)
+        figures[f"sh_swing_{name}_mv_ma"] = swings[current]
+        figures[f"hold_error_{name}_mv"] = (hold_read - peak) * 1e3
+    linear = [swing for current, swing in swings.items() if 1e-3 - 1e-12 <= current <= 20e-3 + 1e-12]
+    if len(linear) >= 2:
+        figures["sh_bow_pct"] = 100 * (max(linear) - min(linear)) / np.mean(linear)
+    return figures
+
+
 def sensor_events(deck):
     """(start, peak current) of every sensor pulse that the run's deck places."""
     found, depth = [], 0

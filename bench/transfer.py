@@ -4,7 +4,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).parent))
-from tot import MeasureError, fail, in_windows, pulses, read_wrdata, sensor_events, transfer_figures  # noqa: E402
+from tot import MeasureError, fail, in_windows, pulses, read_wrdata, sensor_events, stage_figures, transfer_figures  # noqa: E402
 
 
 def measure(folder, vddd):
@@ -39,6 +39,8 @@ def measure(folder, vddd):
     figures["missed_triggers"] = sum(len(window) == 0 for window in run_windows)
     for current, width in sorted(raw.items()):
         figures[f"tot_{current * 1e6:05.0f}ua_ns"] = width * 1e9
+    stage_time, (sh, hold, stage_run) = read_wrdata(folder / "stages.txt", 3)
+    figures.update(stage_figures(stage_time, sh, hold, stage_run, level, events))
     return figures
 
 

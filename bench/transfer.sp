@@ -23,10 +23,12 @@ Xevent5 in 0 sensor_pulse ipk=10m start=16.4u
 Xevent6 in 0 sensor_pulse ipk=15m start=19.6u
 Xevent7 in 0 sensor_pulse ipk=20m start=23.1u
 
-.save v(tot) v(ramp_run) v(busy) v(ovf)
+.save v(tot) v(ramp_run) v(busy) v(ovf) v(xchannel.sh) v(xchannel.hold)
 .tran 1n 25.3u 0 2.5n
 .control
 run
 wrdata transfer.txt v(tot) v(ramp_run)
+* each stage's share, for the post script
+wrdata stages.txt v(xchannel.sh) v(xchannel.hold) v(ramp_run)
 .endc
 .end

@@ -120,6 +120,8 @@ def run_folder(folder, tot_pulses, ramp_pulses=None):
     time, tot_signal = square(tot_pulses, stop=22e-6)
     _, run_signal = square(tot_pulses if ramp_pulses is None else ramp_pulses, stop=22e-6)
     write_wrdata(folder / "transfer.txt", time, tot_signal, run_signal)
+    flat = np.full_like(time, 0.5)
+    write_wrdata(folder / "stages.txt", time, flat, flat, run_signal)
     return folder
 
 
