@@ -9,10 +9,11 @@ NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(CELLS)))
 
 CORNER ?= typ
 CONFIG := signoff/shine.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 STDCELL_SPICE := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
-.PHONY: all netlists test check signoff sim corners mismatch testmode
-all: netlists cosim synth
+.PHONY: all netlists test check signoff sim corners mismatch testmode crossed
+all: netlists cosim synth layout
 
 test:
 	python3 -m pytest -q tests
@@ -20,7 +21,7 @@ test:
 check: all test signoff
 
 signoff: all
-	signoff run $(CONFIG)
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 # ToT against peak current over the amplitude sweep
 sim: all
@@ -32,11 +33,31 @@ corners: all
 mismatch: all
 	signoff sim $(CONFIG) transfer --corner typ --samples 8
 
+# block benches where process, passives, supply and temperature cross; outside CI
+CROSSED := slow_hot,fast_cold_low,fast_hot_low,typ_wcs,typ_bcs
+BLOCK_BENCHES := input shaper noise pdh ramp comparator trigger level stability
+crossed: all
+	signoff sim bench/crossed.toml $(BLOCK_BENCHES) --corner $(CROSSED) --samples 0 --out build/crossed | tee build/crossed.log
+
 testmode: all
 	signoff sim $(CONFIG) injection --corner $(CORNER) | tee build/testmode.$(CORNER).log
 	python3 bench/testmode.py build/testmode.$(CORNER).log
 
 netlists: $(NETLISTS)
+
+# drawn cells: Magic places the kit's generators, then the GDS gets the layers that Magic leaves out
+PYTHON_EXE ?= python3
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+DRAWN := shaper
+.PHONY: layout
+layout: $(addprefix build/layout/,$(addsuffix .gds,$(DRAWN)))
+
+build/layout/%.gds: layout/%.tcl layout/finish_gds.py
+	@mkdir -p $(@D)
+	LAYOUT_OUT=$(@D) magic -dnull -noconsole -rcfile $(MAGICRC) $< > $(@D)/$*.magic.log 2>&1 < /dev/null
+	@test -s $@ || { tail -20 $(@D)/$*.magic.log; echo "Magic wrote no GDS for $*"; exit 1; }
+	$(PYTHON_EXE) layout/finish_gds.py $@
+	$(PYTHON_EXE) layout/render.py $@ $(@D)/$*.png
 
 # xschem needs a ~/.xschem folder, and undo in memory when many runs start together
 build/xschem/%.spice: xschem/%.sch

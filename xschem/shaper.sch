@@ -12,10 +12,10 @@ C {iopin.sym} -300 -180 0 0 {name=p4 lab=IB}
 C {iopin.sym} -300 -140 0 0 {name=p5 lab=VDD}
 C {iopin.sym} -300 -100 0 0 {name=p6 lab=VSS}
 T {pole-zero network and integrator} 0 0 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 0 140 0 0 {name=CD model=cap_cmim w=126e-6 l=126e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 0 110 0 0 {name=l1 lab=TIA}
-C {lab_pin.sym} 0 170 0 0 {name=l2 lab=POLE_ZERO}
-T {about 24 pF} 50 90 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 140 0 0 {name=CD model=cap_cmim w=25e-6 l=25e-6 m=25 spiceprefix=X}
+C {lab_pin.sym} 0 110 0 0 {name=l1 lab=POLE_ZERO}
+C {lab_pin.sym} 0 170 0 0 {name=l2 lab=TIA}
+T {23.9 pF as 25 units; bottom plate on TIA, which RT holds low} 50 90 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 420 140 0 0 {name=RPZ w=2e-6 l=12.4e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 420 110 0 0 {name=l3 lab=TIA}
 C {lab_pin.sym} 420 170 0 0 {name=l4 lab=POLE_ZERO}
@@ -28,10 +28,10 @@ C {sg13g2_pr/rppd.sym} 1260 140 0 0 {name=RF w=2e-6 l=213e-6 model=rppd body=VSS
 C {lab_pin.sym} 1260 110 0 0 {name=l7 lab=SUM}
 C {lab_pin.sym} 1260 170 0 0 {name=l8 lab=SH}
 T {27.7 kOhm, DC gain RF/(RPZ+RI) about 5} 1310 90 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1680 140 0 0 {name=CF model=cap_cmim w=32.3e-6 l=32.3e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1680 140 0 0 {name=CF model=cap_cmim w=16e-6 l=16e-6 m=4 spiceprefix=X}
 C {lab_pin.sym} 1680 110 0 0 {name=l9 lab=SUM}
 C {lab_pin.sym} 1680 170 0 0 {name=l10 lab=SH}
-T {1.6 pF, sets peaking near 48 ns} 1730 90 0 0 0.2 0.2 {}
+T {1.6 pF as 4 units, sets peaking near 48 ns; bottom plate on SH} 1730 90 0 0 0.2 0.2 {}
 T {bias} 0 320 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 460 0 0 {name=MB0 l=2u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 430 0 0 {name=l11 lab=IB}
@@ -90,16 +90,3 @@ C {sg13g2_pr/cap_cmim.sym} 420 1100 0 0 {name=CC model=cap_cmim w=26e-6 l=26e-6 
 C {lab_pin.sym} 420 1070 0 0 {name=l45 lab=MILLER}
 C {lab_pin.sym} 420 1130 0 0 {name=l46 lab=SH}
 T {Miller compensation} 470 1050 0 0 0.2 0.2 {}
-T {estimated wire loads} 0 1360 0 0 0.3 0.3 {}
-C {capa.sym} 0 1500 0 0 {name=CWPZ m=1 value=10f}
-C {lab_pin.sym} 0 1470 0 0 {name=l47 lab=POLE_ZERO}
-C {lab_pin.sym} 0 1530 0 0 {name=l48 lab=VSS}
-C {capa.sym} 420 1500 0 0 {name=CWVG m=1 value=10f}
-C {lab_pin.sym} 420 1470 0 0 {name=l49 lab=SUM}
-C {lab_pin.sym} 420 1530 0 0 {name=l50 lab=VSS}
-C {capa.sym} 840 1500 0 0 {name=CWO1 m=1 value=5f}
-C {lab_pin.sym} 840 1470 0 0 {name=l51 lab=STAGE1}
-C {lab_pin.sym} 840 1530 0 0 {name=l52 lab=VSS}
-C {capa.sym} 1260 1500 0 0 {name=CWSH m=1 value=20f}
-C {lab_pin.sym} 1260 1470 0 0 {name=l53 lab=SH}
-C {lab_pin.sym} 1260 1530 0 0 {name=l54 lab=VSS}
