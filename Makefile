@@ -59,6 +59,17 @@ build/layout/%.gds: layout/%.tcl layout/finish_gds.py
 	$(PYTHON_EXE) layout/finish_gds.py $@
 	$(PYTHON_EXE) layout/render.py $@ $(@D)/$*.png
 
+# each drawn cell extracted and signed off alone, its device count against the schematic's,
+# then the whole channel's transfer at typical on the extraction
+.PHONY: pex
+pex: all
+	for cell in $(DRAWN); do \
+		signoff extract signoff/$$cell.toml $$cell || exit 1; \
+		echo "$$cell: $$(grep -ciE '^x' build/extracted/$$cell.spice) devices extracted, $$(grep -ciE '^x' build/xschem/$$cell.spice) in the schematic"; \
+		signoff run signoff/$$cell.toml || exit 1; \
+	done
+	signoff sim $(CONFIG) transfer --corner typ --samples 0
+
 # xschem needs a ~/.xschem folder, and undo in memory when many runs start together
 build/xschem/%.spice: xschem/%.sch
 	@mkdir -p $(@D) $(HOME)/.xschem
