@@ -52,7 +52,7 @@ DRAWN := shaper
 .PHONY: layout
 layout: $(addprefix build/layout/,$(addsuffix .gds,$(DRAWN)))
 
-build/layout/%.gds: layout/%.tcl layout/finish_gds.py
+build/layout/%.gds: layout/%.tcl layout/rows.tcl layout/finish_gds.py
 	@mkdir -p $(@D)
 	LAYOUT_OUT=$(@D) magic -dnull -noconsole -rcfile $(MAGICRC) $< > $(@D)/$*.magic.log 2>&1 < /dev/null
 	@test -s $@ || { tail -20 $(@D)/$*.magic.log; echo "Magic wrote no GDS for $*"; exit 1; }

@@ -1,239 +1,37 @@
-# SHINE shaper layout: the kit's device generators in one row, a routing channel below for
-# sources, drains and capacitor plates and one above for gates, metal3 tracks in both.
-# Run: magic -dnull -noconsole -rcfile $PDK_ROOT/.../ihp-sg13g2.magicrc layout/shaper.tcl
-set out [expr {[info exists env(LAYOUT_OUT)] ? $env(LAYOUT_OUT) : "build/layout"}]
-file mkdir $out
-load shaper -silent
-
-# geometry, um
-set row_y 0.0
-set gap 2.0
-set track_pitch 1.0
-set track_width 0.4
-set stub 0.2
-set via_pad 0.36
-
-proc paint_box {layer x1 y1 x2 y2} {
-    box [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
-    paint $layer
-}
-
-proc via_at {layer x y size} {
-    set h [expr {$size / 2.0}]
-    paint_box $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
-}
-
-# one generated device with its lower-left corner at x; returns its right edge
-proc place {name generator x parameters} {
-    global row_y
-    box 0 0 0 0
-    magic::gencell sg13g2::$generator $name {*}$parameters
-    select cell $name
-    move to [format %.3fum $x] [format %.3fum $row_y]
-    select cell $name
-    set placed [box values]
-    set def [instance list celldef $name]
-    load $def
-    select top cell
-    set child [box values]
-    set labels {}
-    set index [port first]
-    while {$index >= 0} {
-        set label [port $index name]
-        if {![dict exists $labels $label]} {
-            findlabel $label
-            dict set labels $label [lrange [box values] 0 1]
-        }
-        set index [port $index next]
-    }
-    load shaper
-    set dx [expr {[lindex $placed 0] - [lindex $child 0]}]
-    set dy [expr {[lindex $placed 1] - [lindex $child 1]}]
-    set absolute {}
-    dict for {label xy} $labels {
-        dict set absolute $label [list [expr {[lindex $xy 0] + $dx}] [expr {[lindex $xy 1] + $dy}]]
-    }
-    global devices
-    dict set devices $name [dict create bbox $placed ports $absolute]
-    return [lindex $placed 2]
-}
-
-# terminals: {net x y layer} where layer says where the stub starts
-set terminals {}
-proc terminal {side net x y from} {
-    global terminals
-    lappend terminals [list $side $net $x $y $from]
-}
-
-# a MOS device: stripes alternate D and S from the left; the gate bar is on top
-proc mos {name type x width length fingers drain source gate bulk {split 0}} {
-    global devices
-    # hv gates need 0.4 um to the ring's implant; vias short of the stripe ends clear the gate bar
-    set right [place $name sg13_hv_$type $x [list w $width l $length nf $fingers guard 1 conn_gates 1 topc 1 botc 0 set_y_to_guard 1.2 viasrc 80 viadrn 80]]
-    set ports [dict get $devices $name ports]
-    set first [expr {[dict exists $ports D0] ? "D0" : "D"}]
-    set second [expr {[dict exists $ports S1] ? "S1" : "S"}]
-    lassign [dict get $ports $first] x0 y0
-    set pitch [expr {[lindex [dict get $ports $second] 0] - $x0}]
-    for {set k 0} {$k <= $fingers} {incr k} {
-        terminal below [expr {$k % 2 ? $source : $drain}] [expr {$x0 + $k * $pitch}] $y0 metal2
-    }
-    lassign [dict get $ports G] xg yg
-    terminal above $gate $xg $yg metal2
-    set ring [expr {[lindex [dict get $devices $name bbox] 0] + ($type eq "nmos" ? 0.42 : 0.77)}]
-    terminal below $bulk $ring $y0 metal1
-    return $right
-}
-
-proc resistor {name x width length top bottom} {
-    global devices
-    set right [place $name rppd $x [list w $width l $length bar 0 guard 0]]
-    set ports [dict get $devices $name ports]
-    lassign [dict get $ports R1] x1 y1
-    lassign [dict get $ports R2] x2 y2
-    if {$top ne ""} { terminal above $top $x1 $y1 metal2 }
-    if {$bottom ne ""} { terminal below $bottom $x2 $y2 metal2 }
-    return $right
-}
+# SHINE shaper layout: transistors and resistors in one row, capacitors below (layout/rows.tcl).
+# Run: magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/shaper.tcl
+source [file join [file dirname [info script]] rows.tcl]
+start shaper
 
 # transistors: bias, tail and output sinks, the input pair as ABBA, the PMOS mirror as ABBA, output
-set x 0.0
-set x [expr {[mos XMB0 nmos $x 4 2 1 IB VSS IB VSS] + $gap}]
-set x [expr {[mos XMT nmos $x 4 2 12 TAIL VSS IB VSS] + $gap}]
-set x [expr {[mos XMN nmos $x 4 2 18 SH VSS IB VSS] + $gap}]
-set x [expr {[mos XMI1A nmos $x 10 1 5 MIRROR TAIL SUM VSS] + $gap}]
-set x [expr {[mos XMI2A nmos $x 10 1 5 STAGE1 TAIL VREF VSS] + $gap}]
-set x [expr {[mos XMI2B nmos $x 10 1 5 STAGE1 TAIL VREF VSS] + $gap}]
-set x [expr {[mos XMI1B nmos $x 10 1 5 MIRROR TAIL SUM VSS] + $gap}]
-set x [expr {[mos XML1A pmos $x 4 1 2 MIRROR VDD MIRROR VDD] + $gap}]
-set x [expr {[mos XML2A pmos $x 4 1 2 STAGE1 VDD MIRROR VDD] + $gap}]
-set x [expr {[mos XML2B pmos $x 4 1 2 STAGE1 VDD MIRROR VDD] + $gap}]
-set x [expr {[mos XML1B pmos $x 4 1 2 MIRROR VDD MIRROR VDD] + $gap}]
-set x [expr {[mos XMO pmos $x 4 0.5 12 SH VDD STAGE1 VDD] + $gap}]
+mos XMB0 nmos 4 2 1 IB VSS IB VSS
+mos XMT nmos 4 2 12 TAIL VSS IB VSS
+mos XMN nmos 4 2 18 SH VSS IB VSS
+mos XMI1A nmos 10 1 5 MIRROR TAIL SUM VSS
+mos XMI2A nmos 10 1 5 STAGE1 TAIL VREF VSS
+mos XMI2B nmos 10 1 5 STAGE1 TAIL VREF VSS
+mos XMI1B nmos 10 1 5 MIRROR TAIL SUM VSS
+mos XML1A pmos 4 1 2 MIRROR VDD MIRROR VDD
+mos XML2A pmos 4 1 2 STAGE1 VDD MIRROR VDD
+mos XML2B pmos 4 1 2 STAGE1 VDD MIRROR VDD
+mos XML1B pmos 4 1 2 MIRROR VDD MIRROR VDD
+mos XMO pmos 4 0.5 12 SH VDD STAGE1 VDD
 
 # resistors; RF is five segments in series, joined head to head
-set x [expr {[resistor XRPZ $x 2 12.4 POLE_ZERO TIA] + $gap}]
-set x [expr {[resistor XRI $x 2 30.4 POLE_ZERO SUM] + $gap}]
-set x [expr {[resistor XRFA $x 2 42.6 SUM ""] + $gap}]
-set x [expr {[resistor XRFB $x 2 42.6 "" ""] + $gap}]
-set x [expr {[resistor XRFC $x 2 42.6 "" ""] + $gap}]
-set x [expr {[resistor XRFD $x 2 42.6 "" ""] + $gap}]
-set x [expr {[resistor XRFE $x 2 42.6 "" SH] + $gap}]
-set x [expr {[resistor XRC $x 1 10 MILLER STAGE1] + $gap}]
-foreach {left right end} {XRFA XRFB R2 XRFB XRFC R1 XRFC XRFD R2 XRFD XRFE R1} {
-    lassign [dict get $devices $left ports $end] xa ya
-    lassign [dict get $devices $right ports $end] xb yb
-    paint_box metal2 $xa [expr {$ya - 0.15}] $xb [expr {$ya + 0.15}]
-}
+resistor XRPZ 2 12.4 POLE_ZERO TIA
+resistor XRI 2 30.4 POLE_ZERO SUM
+resistor XRFA 2 42.6 SUM ""
+resistor XRFB 2 42.6 "" ""
+resistor XRFC 2 42.6 "" ""
+resistor XRFD 2 42.6 "" ""
+resistor XRFE 2 42.6 "" SH
+resistor XRC 1 10 MILLER STAGE1
+jumpers {XRFA XRFB R2 XRFB XRFC R1 XRFC XRFD R2 XRFD XRFE R1}
 
-# channels
-set row_bottom 1e9
-set row_top -1e9
-dict for {name device} $devices {
-    lassign [dict get $device bbox] x1 y1 x2 y2
-    set row_bottom [expr {min($row_bottom, $y1)}]
-    set row_top [expr {max($row_top, $y2)}]
-}
-set below_nets {VSS VDD IB TAIL SH MIRROR STAGE1 SUM TIA POLE_ZERO MILLER}
-set above_nets {IB SUM VREF MIRROR STAGE1 POLE_ZERO MILLER}
-set track {}
-set k 0
-foreach net $below_nets {
-    dict set track below $net [expr {$row_bottom - 1.5 - $k * $track_pitch}]
-    incr k
-}
-set channel_bottom [expr {$row_bottom - 1.5 - $k * $track_pitch}]
-set k 0
-foreach net $above_nets {
-    dict set track above $net [expr {$row_top + 1.5 + $k * $track_pitch}]
-    incr k
-}
+channels {VSS VDD IB TAIL SH MIRROR STAGE1 SUM TIA POLE_ZERO MILLER} {IB SUM VREF MIRROR STAGE1 POLE_ZERO MILLER}
 
-# capacitors in a row below the lower channel, bottom plates on the low-impedance node
-set cap_top [expr {$channel_bottom - 6.0}]
-set x 0.0
-foreach {name width nx ny top bottom} {XCD 25 5 5 POLE_ZERO TIA XCF 16 2 2 SUM SH XCC 26 1 1 MILLER SH} {
-    set size [expr {($width + 1.6) * $ny}]
-    set row_y [expr {$cap_top - $size}]
-    set x [expr {[place $name cap_cmim $x [list w $width l $width nx $nx ny $ny]] + 6.0}]
-    lassign [dict get $devices $name bbox] cx1 cy1 cx2 cy2
-    set ports [dict get $devices $name ports]
-    # the generator joins the units of a column; straps join the columns
-    for {set column 1} {$column < $nx} {incr column} {
-        lassign [dict get $ports C2_[expr {$column - 1}]] gx
-        paint_box metal5 [expr {$gx - 0.5}] [expr {$cy1 + 1.0}] [expr {$gx + 1.2}] [expr {$cy2 - 1.0}]
-    }
-    if {$nx > 1} {
-        lassign [dict get $ports C1_0] sx sy
-        paint_box metal6 $sx [expr {$sy - 1.5}] [lindex [dict get $ports C1_[expr {$nx - 1}]] 0] [expr {$sy + 1.5}]
-    }
-    lassign [dict get $ports [expr {[dict exists $ports C2_0] ? "C2_0" : "C2"}]] bx by
-    terminal cap $bottom $bx $cy2 plate
-    via_at via4 $bx $by 1.0
-    paint_box metal4 [expr {$bx - 0.5}] $by [expr {$bx + 0.5}] $cy2
-    lassign [dict get $ports [expr {[dict exists $ports C1_0] ? "C1_0" : "C1"}]] tx ty
-    set exit_x [expr {$cx1 + 2.0 + 0.5 * $width}]
-    paint_box metal6 [expr {$exit_x - 1.5}] $ty [expr {$exit_x + 1.5}] [expr {$cy2 + 4.5}]
-    paint_box metal5 [expr {$exit_x - 1.5}] [expr {$cy2 + 1.5}] [expr {$exit_x + 1.5}] [expr {$cy2 + 4.5}]
-    via_at via5 $exit_x [expr {$cy2 + 3.0}] 1.6
-    via_at via4 $exit_x [expr {$cy2 + 3.0}] 1.0
-    terminal cap $top $exit_x [expr {$cy2 + 3.0}] plate
-}
-
-# stubs and tracks
-set span {}
-foreach item $terminals {
-    lassign $item side net x y from
-    if {$side eq "cap"} {
-        set ty [dict get $track below $net]
-        paint_box metal4 [expr {$x - 0.5}] $y [expr {$x + 0.5}] $ty
-        via_at via3 $x $ty 0.5
-        dict lappend span below,$net $x
-        continue
-    }
-    set ty [dict get $track $side $net]
-    if {$from eq "metal1"} { via_at via1 $x $y 0.29 }
-    set h [expr {$stub / 2.0}]
-    paint_box metal2 [expr {$x - $h}] [expr {min($y, $ty)}] [expr {$x + $h}] [expr {max($y, $ty)}]
-    via_at via2 $x $ty $via_pad
-    dict lappend span $side,$net $x
-}
-
-# nets in both channels: a metal4 link right of every device
-set link_x 0.0
-dict for {name device} $devices {
-    set link_x [expr {max($link_x, [lindex [dict get $device bbox] 2] + 2.0)}]
-}
-foreach net $above_nets {
-    if {![dict exists $span below,$net]} { continue }
-    set y1 [dict get $track below $net]
-    set y2 [dict get $track above $net]
-    paint_box metal4 [expr {$link_x - 0.3}] $y1 [expr {$link_x + 0.3}] $y2
-    via_at via3 $link_x $y1 0.5
-    via_at via3 $link_x $y2 0.5
-    dict lappend span below,$net $link_x
-    dict lappend span above,$net $link_x
-    set link_x [expr {$link_x + 1.5}]
-}
-set h [expr {$track_width / 2.0}]
-dict for {key xs} $span {
-    lassign [split $key ,] side net
-    set y [dict get $track $side $net]
-    paint_box metal3 [expr {[tcl::mathfunc::min {*}$xs] - 0.3}] [expr {$y - $h}] [expr {[tcl::mathfunc::max {*}$xs] + 0.3}] [expr {$y + $h}]
-}
-
-# ports on the lower tracks
-set index 1
-foreach net {TIA SH VREF IB VDD VSS} {
-    set side [expr {[dict exists $span below,$net] ? "below" : "above"}]
-    set y [dict get $track $side $net]
-    set x0 [expr {[tcl::mathfunc::min {*}[dict get $span $side,$net]] - 0.3}]
-    box [format %.3fum $x0] [format %.3fum [expr {$y - $h}]] [format %.3fum [expr {$x0 + 0.4}]] [format %.3fum [expr {$y + $h}]]
-    label $net FreeSans 0.2 0 0 0 c metal3
-    port make $index
-    incr index
-}
-
-select top cell
-gds write $out/shaper.gds
+# bottom plates on the low-impedance node
+capacitors {XCD 25 5 5 POLE_ZERO TIA XCF 16 2 2 SUM SH XCC 26 1 1 MILLER SH}
+wire
+finish {TIA SH VREF IB VDD VSS}
 quit -noprompt

@@ -1,0 +1,241 @@
+# Row placement and channel wiring shared by the drawn cells of SHINE. A cell script places the
+# kit's generated devices in one row, names the nets of the channel below (sources, drains,
+# bulk rings, resistor bottoms, capacitor plates) and above (gates, resistor tops), and lists
+# its capacitors. Each net gets one metal3 track in each channel it needs; stubs reach it in
+# metal2 (metal4 from the capacitors), and a net in both channels is linked in metal4.
+set out [expr {[info exists env(LAYOUT_OUT)] ? $env(LAYOUT_OUT) : "build/layout"}]
+file mkdir $out
+set devices {}
+
+proc start {name} {
+    global top
+    set top $name
+    load $name -silent
+}
+
+# geometry, um
+set row_y 0.0
+set gap 2.0
+set track_pitch 1.0
+set track_width 0.4
+set stub 0.2
+set via_pad 0.36
+
+proc paint_box {layer x1 y1 x2 y2} {
+    box [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
+    paint $layer
+}
+
+proc via_at {layer x y size} {
+    set h [expr {$size / 2.0}]
+    paint_box $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+}
+
+# one generated device with its lower-left corner at x; returns its right edge
+proc place {name generator x parameters} {
+    global row_y top
+    box 0 0 0 0
+    magic::gencell sg13g2::$generator $name {*}$parameters
+    select cell $name
+    move to [format %.3fum $x] [format %.3fum $row_y]
+    select cell $name
+    set placed [box values]
+    set def [instance list celldef $name]
+    load $def
+    select top cell
+    set child [box values]
+    set labels {}
+    set index [port first]
+    while {$index >= 0} {
+        set label [port $index name]
+        if {![dict exists $labels $label]} {
+            findlabel $label
+            dict set labels $label [lrange [box values] 0 1]
+        }
+        set index [port $index next]
+    }
+    load $top
+    set dx [expr {[lindex $placed 0] - [lindex $child 0]}]
+    set dy [expr {[lindex $placed 1] - [lindex $child 1]}]
+    set absolute {}
+    dict for {label xy} $labels {
+        dict set absolute $label [list [expr {[lindex $xy 0] + $dx}] [expr {[lindex $xy 1] + $dy}]]
+    }
+    global devices
+    dict set devices $name [dict create bbox $placed ports $absolute]
+    return [lindex $placed 2]
+}
+
+# terminals: {net x y layer} where layer says where the stub starts
+set terminals {}
+proc terminal {side net x y from} {
+    global terminals
+    lappend terminals [list $side $net $x $y $from]
+}
+
+# a MOS device at the row's cursor: stripes alternate D and S from the left; the gate bar is on top
+set cursor 0.0
+proc mos {name type width length fingers drain source gate bulk} {
+    global devices cursor gap
+    set x $cursor
+    # hv gates need 0.4 um to the ring's implant; vias short of the stripe ends clear the gate bar
+    set right [place $name sg13_hv_$type $x [list w $width l $length nf $fingers guard 1 conn_gates 1 topc 1 botc 0 set_y_to_guard 1.2 viasrc 80 viadrn 80]]
+    set ports [dict get $devices $name ports]
+    set first [expr {[dict exists $ports D0] ? "D0" : "D"}]
+    set second [expr {[dict exists $ports S1] ? "S1" : "S"}]
+    lassign [dict get $ports $first] x0 y0
+    set pitch [expr {[lindex [dict get $ports $second] 0] - $x0}]
+    for {set k 0} {$k <= $fingers} {incr k} {
+        terminal below [expr {$k % 2 ? $source : $drain}] [expr {$x0 + $k * $pitch}] $y0 metal2
+    }
+    lassign [dict get $ports G] xg yg
+    terminal above $gate $xg $yg metal2
+    set ring [expr {[lindex [dict get $devices $name bbox] 0] + ($type eq "nmos" ? 0.42 : 0.77)}]
+    terminal below $bulk $ring $y0 metal1
+    set cursor [expr {$right + $gap}]
+}
+
+# an rppd at the row's cursor; an empty net leaves that head for a jumper
+proc resistor {name width length top bottom} {
+    global devices cursor gap
+    set x $cursor
+    set right [place $name rppd $x [list w $width l $length bar 0 guard 0]]
+    set ports [dict get $devices $name ports]
+    lassign [dict get $ports R1] x1 y1
+    lassign [dict get $ports R2] x2 y2
+    if {$top ne ""} { terminal above $top $x1 $y1 metal2 }
+    if {$bottom ne ""} { terminal below $bottom $x2 $y2 metal2 }
+    set cursor [expr {$right + $gap}]
+}
+
+# resistor heads joined in metal2: {first second head ...}
+proc jumpers {list} {
+    global devices
+    foreach {left right end} $list {
+        lassign [dict get $devices $left ports $end] xa ya
+        lassign [dict get $devices $right ports $end] xb yb
+        paint_box metal2 $xa [expr {$ya - 0.15}] $xb [expr {$ya + 0.15}]
+    }
+}
+
+
+# one metal3 track a net in each channel, the lower one under every device, the upper one over it
+proc channels {below_nets above_nets} {
+    global devices track track_pitch channel_bottom above
+    set above $above_nets
+    set row_bottom 1e9
+    set row_top -1e9
+    dict for {name device} $devices {
+        lassign [dict get $device bbox] x1 y1 x2 y2
+        set row_bottom [expr {min($row_bottom, $y1)}]
+        set row_top [expr {max($row_top, $y2)}]
+    }
+    set track {}
+    set k 0
+    foreach net $below_nets {
+        dict set track below $net [expr {$row_bottom - 1.5 - $k * $track_pitch}]
+        incr k
+    }
+    set channel_bottom [expr {$row_bottom - 1.5 - $k * $track_pitch}]
+    set k 0
+    foreach net $above_nets {
+        dict set track above $net [expr {$row_top + 1.5 + $k * $track_pitch}]
+        incr k
+    }
+}
+
+# capacitors in a row below the lower channel: {name unit nx ny top-plate bottom-plate ...}
+proc capacitors {list} {
+    global devices channel_bottom row_y
+    set cap_top [expr {$channel_bottom - 6.0}]
+    set x 0.0
+    foreach {name width nx ny top bottom} $list {
+        set size [expr {($width + 1.6) * $ny}]
+        set row_y [expr {$cap_top - $size}]
+        set x [expr {[place $name cap_cmim $x [list w $width l $width nx $nx ny $ny]] + 6.0}]
+        lassign [dict get $devices $name bbox] cx1 cy1 cx2 cy2
+        set ports [dict get $devices $name ports]
+        # the generator joins the units of a column; straps join the columns
+        for {set column 1} {$column < $nx} {incr column} {
+            lassign [dict get $ports C2_[expr {$column - 1}]] gx
+            paint_box metal5 [expr {$gx - 0.5}] [expr {$cy1 + 1.0}] [expr {$gx + 1.2}] [expr {$cy2 - 1.0}]
+        }
+        if {$nx > 1} {
+            lassign [dict get $ports C1_0] sx sy
+            paint_box metal6 $sx [expr {$sy - 1.5}] [lindex [dict get $ports C1_[expr {$nx - 1}]] 0] [expr {$sy + 1.5}]
+        }
+        lassign [dict get $ports [expr {[dict exists $ports C2_0] ? "C2_0" : "C2"}]] bx by
+        terminal cap $bottom $bx $cy2 plate
+        via_at via4 $bx $by 1.0
+        paint_box metal4 [expr {$bx - 0.5}] $by [expr {$bx + 0.5}] $cy2
+        # the top plate leaves upwards in TopMetal1 and drops to metal4 clear of the bottom plate
+        lassign [dict get $ports [expr {[dict exists $ports C1_0] ? "C1_0" : "C1"}]] tx ty
+        set exit_x [expr {$cx1 + 2.0 + 0.5 * $width}]
+        paint_box metal6 [expr {$exit_x - 1.5}] $ty [expr {$exit_x + 1.5}] [expr {$cy2 + 4.5}]
+        paint_box metal5 [expr {$exit_x - 1.5}] [expr {$cy2 + 1.5}] [expr {$exit_x + 1.5}] [expr {$cy2 + 4.5}]
+        via_at via5 $exit_x [expr {$cy2 + 3.0}] 1.6
+        via_at via4 $exit_x [expr {$cy2 + 3.0}] 1.0
+        terminal cap $top $exit_x [expr {$cy2 + 3.0}] plate
+    }
+}
+
+# stubs to the tracks, metal4 links for nets in both channels, then the tracks themselves
+proc wire {} {
+    global devices terminals track stub via_pad track_width above span
+    set span {}
+    foreach item $terminals {
+        lassign $item side net x y from
+        if {$side eq "cap"} {
+            set ty [dict get $track below $net]
+            paint_box metal4 [expr {$x - 0.5}] $y [expr {$x + 0.5}] $ty
+            via_at via3 $x $ty 0.5
+            dict lappend span below,$net $x
+            continue
+        }
+        set ty [dict get $track $side $net]
+        if {$from eq "metal1"} { via_at via1 $x $y 0.29 }
+        set h [expr {$stub / 2.0}]
+        paint_box metal2 [expr {$x - $h}] [expr {min($y, $ty)}] [expr {$x + $h}] [expr {max($y, $ty)}]
+        via_at via2 $x $ty $via_pad
+        dict lappend span $side,$net $x
+    }
+    set link_x 0.0
+    dict for {name device} $devices {
+        set link_x [expr {max($link_x, [lindex [dict get $device bbox] 2] + 2.0)}]
+    }
+    foreach net $above {
+        if {![dict exists $span below,$net]} { continue }
+        set y1 [dict get $track below $net]
+        set y2 [dict get $track above $net]
+        paint_box metal4 [expr {$link_x - 0.3}] $y1 [expr {$link_x + 0.3}] $y2
+        via_at via3 $link_x $y1 0.5
+        via_at via3 $link_x $y2 0.5
+        dict lappend span below,$net $link_x
+        dict lappend span above,$net $link_x
+        set link_x [expr {$link_x + 1.5}]
+    }
+    set h [expr {$track_width / 2.0}]
+    dict for {key xs} $span {
+        lassign [split $key ,] side net
+        set y [dict get $track $side $net]
+        paint_box metal3 [expr {[tcl::mathfunc::min {*}$xs] - 0.3}] [expr {$y - $h}] [expr {[tcl::mathfunc::max {*}$xs] + 0.3}] [expr {$y + $h}]
+    }
+}
+
+# port labels at the left end of each port's track, in the schematic's order, then the GDS
+proc finish {port_nets} {
+    global span track track_width top out
+    set h [expr {$track_width / 2.0}]
+    set index 1
+    foreach net $port_nets {
+        set side [expr {[dict exists $span below,$net] ? "below" : "above"}]
+        set y [dict get $track $side $net]
+        set x0 [expr {[tcl::mathfunc::min {*}[dict get $span $side,$net]] - 0.3}]
+        box [format %.3fum $x0] [format %.3fum [expr {$y - $h}]] [format %.3fum [expr {$x0 + 0.4}]] [format %.3fum [expr {$y + $h}]]
+        label $net FreeSans 0.2 0 0 0 c metal3
+        port make $index
+        incr index
+    }
+    select top cell
+    gds write $out/$top.gds
+}
