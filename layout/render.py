@@ -11,10 +11,11 @@ def render(gds, png, width=900):
     view.max_hier()
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
-    view.zoom_fit()
-    box = view.box()
-    height = int(width * box.height() / box.width()) if box.width() else width
-    view.save_image(png, width, max(height, 200))
+    cell = view.cellview(0).layout().top_cell().dbbox()
+    height = max(int(width * cell.height() / cell.width()), 120) if cell.width() else width
+    view.resize(width, height)
+    view.zoom_box(cell.enlarged(cell.width() * 0.01, cell.height() * 0.01))
+    view.save_image(png, width, height)
 
 
 if __name__ == "__main__":

@@ -79,17 +79,22 @@ proc mos {name type width length fingers drain source gate bulk} {
     global devices cursor gap
     set x $cursor
     # hv gates need 0.4 um to the ring's implant; vias short of the stripe ends clear the gate bar
-    set right [place $name sg13_hv_$type $x [list w $width l $length nf $fingers guard 1 conn_gates 1 topc 1 botc 0 set_y_to_guard 1.2 viasrc 80 viadrn 80]]
+    # below 1 um the stripe's metal2 comes too close to the gate bar's, so the gate gets its own via
+    set narrow [expr {$width < 1.0}]
+    set right [place $name sg13_hv_$type $x [list w $width l $length nf $fingers guard 1 conn_gates 1 topc 1 botc 0 set_y_to_guard 1.2 viasrc 80 viadrn 80 viagate [expr {$narrow ? 0 : 100}]]]
     set ports [dict get $devices $name ports]
     set first [expr {[dict exists $ports D0] ? "D0" : "D"}]
     set second [expr {[dict exists $ports S1] ? "S1" : "S"}]
     lassign [dict get $ports $first] x0 y0
     set pitch [expr {[lindex [dict get $ports $second] 0] - $x0}]
     for {set k 0} {$k <= $fingers} {incr k} {
-        terminal below [expr {$k % 2 ? $source : $drain}] [expr {$x0 + $k * $pitch}] $y0 metal2
+        set xk [expr {$x0 + $k * $pitch}]
+        terminal below [expr {$k % 2 ? $source : $drain}] $xk $y0 metal2
+        # a narrow stripe's metal1 is under the minimum area; widen it away from the gate bar
+        if {$narrow} { paint_box metal1 [expr {$xk - 0.15}] [expr {$y0 - 0.35}] [expr {$xk + 0.15}] [expr {$y0 + 0.1}] }
     }
     lassign [dict get $ports G] xg yg
-    terminal above $gate $xg $yg metal2
+    terminal above $gate $xg $yg [expr {$narrow ? "metal1" : "metal2"}]
     set ring [expr {[lindex [dict get $devices $name bbox] 0] + ($type eq "nmos" ? 0.42 : 0.77)}]
     terminal below $bulk $ring $y0 metal1
     set cursor [expr {$right + $gap}]
