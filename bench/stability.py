@@ -11,9 +11,13 @@ HERE = Path(__file__).parent / "stability"
 
 # figure, cell, instance, terminal (0 = first node), fixture, operating points {label: parameters}
 # The integrator's DC gain is about 5, so 20 mA DC drives SH into the rail. Its loaded point
-# is 6.5 mA DC, which puts SH near 2.4 V, the top of its linear range.
+# is 6.5 mA DC, which puts SH near 2.4 V, the top of its linear range. The input stage runs
+# with the sensor's 320 pF and with a bare pad's 4 pF, the production tester's load.
 LOOPS = [
-    ("pm_input_deg", "input_stage", "XMCG", 1, "input.sp", {"idle": {"op": 0}, "20ma": {"op": 20e-3}}),
+    ("pm_input_deg", "input_stage", "XMCG", 1, "input.sp", {
+        f"{load}_{label}": {"op": current, "csens": capacitance}
+        for load, capacitance in (("sensor", 320e-12), ("pad", 4e-12))
+        for label, current in (("idle", 0), ("20ma", 20e-3))}),
     ("pm_shaper_deg", "shaper", "XMI1", 1, "shaper.sp", {"idle": {"op": 0}, "6p5ma": {"op": 6.5e-3}}),
     ("pm_pdh_deg", "pdh", "XMN1", 1, "pdh_track.sp", {
         f"track_{level:.1f}v_{sink * 1e6:g}ua".replace(".", "p"): {"level": level, "sink": sink}

@@ -71,23 +71,23 @@ T {5.4 pF, VB follows fast steps of MIRROR_GATE} 1730 330 0 0 0.2 0.2 {}
 T {regulation amplifier} 0 560 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 700 0 0 {name=MA1 l=0.5u w=400u ng=40 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 670 0 0 {name=l37 lab=TAIL}
-C {lab_pin.sym} -20 700 0 0 {name=l38 lab=IN}
+C {lab_pin.sym} -20 700 0 0 {name=l38 lab=SOURCE}
 C {lab_pin.sym} 20 730 0 0 {name=l39 lab=GATE}
 C {lab_pin.sym} 20 700 0 0 {name=l40 lab=TAIL}
-T {wide pair in weak inversion, bulk on tail} 50 650 0 0 0.2 0.2 {}
+T {wide pair in weak inversion, bulk on tail; senses SOURCE, so RS stays outside the regulated node} 50 650 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 420 700 0 0 {name=MA2 l=0.5u w=400u ng=40 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 440 670 0 0 {name=l41 lab=TAIL}
 C {lab_pin.sym} 400 700 0 0 {name=l42 lab=VINREF}
 C {lab_pin.sym} 440 730 0 0 {name=l43 lab=MIRROR}
 C {lab_pin.sym} 440 700 0 0 {name=l44 lab=TAIL}
 T {same as MA1} 470 650 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 840 700 0 0 {name=MA3 l=1u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 840 700 0 0 {name=MA3 l=1u w=16u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 860 670 0 0 {name=l45 lab=GATE}
 C {lab_pin.sym} 820 700 0 0 {name=l46 lab=MIRROR}
 C {lab_pin.sym} 860 730 0 0 {name=l47 lab=VSS}
 C {lab_pin.sym} 860 700 0 0 {name=l48 lab=VSS}
-T {mirror load, output to GATE} 890 650 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1260 700 0 0 {name=MA4 l=1u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {mirror load, output to GATE; wide, so it stays saturated with GATE at 0.2 V} 890 650 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1260 700 0 0 {name=MA4 l=1u w=16u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1280 670 0 0 {name=l49 lab=MIRROR}
 C {lab_pin.sym} 1240 700 0 0 {name=l50 lab=MIRROR}
 C {lab_pin.sym} 1280 730 0 0 {name=l51 lab=VSS}
@@ -97,10 +97,10 @@ C {sg13g2_pr/rppd.sym} 1680 700 0 0 {name=RZ w=1e-6 l=20e-6 model=rppd body=VSS 
 C {lab_pin.sym} 1680 670 0 0 {name=l53 lab=GATE}
 C {lab_pin.sym} 1680 730 0 0 {name=l54 lab=ZERO}
 T {5 kOhm, sets loop gain above 1 MHz} 1730 650 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 940 0 0 {name=CZ model=cap_cmim w=80e-6 l=80e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 940 0 0 {name=CZ model=cap_cmim w=57e-6 l=57e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 910 0 0 {name=l55 lab=ZERO}
 C {lab_pin.sym} 0 970 0 0 {name=l56 lab=VSS}
-T {9.6 pF, high loop gain at DC} 50 890 0 0 0.2 0.2 {}
+T {4.8 pF, high loop gain at DC; its peaking at 1 mA offsets the shaper's compression at 20 mA} 50 890 0 0 0.2 0.2 {}
 T {fast path, class AB pull-down of GATE} 0 1200 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 1340 0 0 {name=MF l=0.5u w=200u ng=20 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1310 0 0 {name=l57 lab=GATE}
@@ -138,13 +138,22 @@ T {common gate} 0 1840 0 0 0.3 0.3 {}
 C {sg13g2_pr/rppd.sym} 0 1980 0 0 {name=RS w=100e-6 l=4e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 1950 0 0 {name=l77 lab=IN}
 C {lab_pin.sym} 0 2010 0 0 {name=l78 lab=SOURCE}
-T {about 10 Ohm, holds loop phase margin at 20 mA} 50 1930 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 420 1980 0 0 {name=MCG l=0.45u w=700u ng=35 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {about 10 Ohm, damps the sensor's 320 pF at 20 mA; IN rises 0.2 V over SOURCE there} 50 1930 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 420 1980 0 0 {name=MCG l=0.45u w=875u ng=35 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 440 1950 0 0 {name=l79 lab=SOURCE}
 C {lab_pin.sym} 400 1980 0 0 {name=l80 lab=GATE}
 C {lab_pin.sym} 440 2010 0 0 {name=l81 lab=MIRROR_GATE}
 C {lab_pin.sym} 440 1980 0 0 {name=l82 lab=SOURCE}
-T {carries up to 25 mA, bulk on source} 470 1930 0 0 0.2 0.2 {}
+T {carries up to 25 mA, bulk on source; GATE stays 0.25 V above VSS at 20 mA at slow} 470 1930 0 0 0.2 0.2 {}
+T {bare-pad snubber} 840 1840 0 0 0.3 0.3 {}
+C {sg13g2_pr/rppd.sym} 840 1980 0 0 {name=RC w=5e-6 l=4e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 840 1950 0 0 {name=l113 lab=IN}
+C {lab_pin.sym} 840 2010 0 0 {name=l114 lab=SNUB}
+T {about 200 Ohm} 890 1930 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1260 1980 0 0 {name=CC model=cap_cmim w=82e-6 l=82e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1260 1950 0 0 {name=l115 lab=SNUB}
+C {lab_pin.sym} 1260 2010 0 0 {name=l116 lab=VSS}
+T {10 pF; without the sensor it sets the input pole below the gate pole} 1310 1930 0 0 0.2 0.2 {}
 T {mirror 20:1} 0 2240 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 2380 0 0 {name=MM1 l=1u w=2000u ng=200 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 2350 0 0 {name=l83 lab=DRAIN_IN}
@@ -191,6 +200,9 @@ C {lab_pin.sym} 1260 3210 0 0 {name=l108 lab=VSS}
 C {capa.sym} 1680 3180 0 0 {name=CWVB m=1 value=10f}
 C {lab_pin.sym} 1680 3150 0 0 {name=l109 lab=VB}
 C {lab_pin.sym} 1680 3210 0 0 {name=l110 lab=VSS}
+C {capa.sym} 420 3420 0 0 {name=CWSNUB m=1 value=20f}
+C {lab_pin.sym} 420 3390 0 0 {name=l117 lab=SNUB}
+C {lab_pin.sym} 420 3450 0 0 {name=l118 lab=VSS}
 C {capa.sym} 0 3420 0 0 {name=CWTIA m=1 value=20f}
 C {lab_pin.sym} 0 3390 0 0 {name=l111 lab=TIA}
 C {lab_pin.sym} 0 3450 0 0 {name=l112 lab=VSS}
