@@ -3,7 +3,8 @@
 .option reltol=1e-3
 .include harness.spice
 
-Csensor in 0 320p
+* production tester's load: a bare pad and probe, no sensor
+Cpad in 0 4p
 
 * external trigger: pedestal at 4 us, exact steps at 6, 10 and 14 us; test injection from 17 us
 Vmode1 mode1_source 0 pwl(0 0 17u 0 17.001u {vddd})
@@ -25,7 +26,7 @@ Rexact_source exact_source exact_step 50
 Xrexact exact_step exact_plate vss rppd w=2e-6 l=30.6e-6 m=1 b=0
 Cexact exact_plate in 10p
 
-.save v(tot)
+.save v(tot) v(in)
 .tran 1n 29u 0 2.5n
 .control
 run
@@ -48,6 +49,21 @@ if err30 > inj_err_pct
 end
 let gain_ns_pc = 1e9*(inj30 - inj3)/27
 let pedestal_ns = pedestal*1e9
-print err3 err10 err30 inj_err_pct gain_ns_pc pedestal_ns
+
+* IN below its baseline after each exact step, before the step falls 2 us later
+let in_overshoot_mv = 0
+foreach start 6.03u 10.03u 14.03u
+  let early = $start - 300n
+  let late = $start - 20n
+  let stop = $start + 1.9u
+  unlet in_base in_low
+  meas tran in_base avg v(in) from=$&early to=$&late
+  meas tran in_low min v(in) from=$start to=$&stop
+  let undershoot = (in_base - in_low)*1e3
+  if undershoot > in_overshoot_mv
+    let in_overshoot_mv = undershoot
+  end
+end
+print err3 err10 err30 inj_err_pct gain_ns_pc pedestal_ns in_overshoot_mv
 .endc
 .end

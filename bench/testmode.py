@@ -12,10 +12,13 @@ LIMITS = {
     "inj_err_pct": (0.0, 15.0),
 }
 
+# printed for the record, not judged
+SHOWN = ("in_overshoot_mv",)
+
 
 def figures(text):
     found = {}
-    for name in LIMITS:
+    for name in (*LIMITS, *SHOWN):
         values = re.findall(rf"(?m)\b{name}\s*[=:]\s*([-+0-9.eE]+)", text)
         if len(values) != 1:
             raise ValueError(f"{name} is printed {len(values)} times, not once")
@@ -29,6 +32,7 @@ def verdict(found):
         good = low <= found[name] <= high
         passed &= good
         lines.append(f"{name} = {found[name]:.4g}  ({low:g} to {high:g})  {'pass' if good else 'FAIL'}")
+    lines += [f"{name} = {found[name]:.4g}  (not judged)" for name in SHOWN if name in found]
     return lines, passed
 
 

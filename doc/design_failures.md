@@ -16,6 +16,14 @@ Each note gives what went wrong while the channel was built, its cause and the f
 
 **Margin at 20 mA.** The input pole rises with the common-gate device's gm, and the margin fell to 29 degrees at typical. Source degeneration (RS), a wider common-gate device and VINREF raised from 0.55 to 0.60 of VDD brought it to 67 degrees at typical. The fast corner is still at 43 degrees.
 
+**Shaper bench with two sensors.** The shaper bench placed two sensor instances on IN, each with its own 320 pF, so the front end ran with 640 pF. Only the first pulse now carries the sensor's capacitance and the others are bare pulses of the same sensor.
+
+**Gate at its rail at 20 mA at the slow corner.** RS's drop of 0.2 V at 20 mA was taken from the common-gate device's gate drive, because the amplifier sensed IN above RS, and at the slow corner GATE reached VSS and the loop had no gain. The amplifier now senses SOURCE below RS, so IN rises by RS times the current and the gate drive keeps those 0.2 V. With the common-gate device at 875 um and a load mirror wide enough to stay saturated near 0.2 V, GATE sits at 0.26 V with 27 dB of loop gain at 20 mA at slow.
+
+**Input loop without a sensor.** With only a bare pad on IN, the input pole sat next to the gate pole and the loop had 26 degrees at idle. A 10 pF cap_cmim through about 200 Ohm on IN keeps the input pole below the gate pole without a sensor, and it is small beside the sensor's 320 pF. The worst margin over both loads and all corners is now 49 degrees, with the bare pad at 20 mA at fast.
+
+**Gain bow from the input loop's speed.** SH's swing per mA bowed by 2.8% over 1 to 20 mA. With an ideal current copy in place of the input stage, the shaper alone still falls by 1.1% at 20 mA, and the input stage's own transfer varied by 3.5%, because the loop's speed follows the common-gate device's transconductance (4 mS at idle, 36 mS at 20 mA) and the gate pull-down MF turns on exponentially with the step on IN. Within the stage's power the idle loop cannot be made fast enough to remove the lag, so CZ was halved to 4.8 pF, whose peaking at 1 to 2 mA offsets both the lag and the shaper's compression; the bow is 0.45% at typical, 0.72% at slow and 0.63% at fast.
+
 ## Peak detector
 
 **Floating resistor body.** An rppd body on `sub!` is a floating local net inside a subcircuit, and ngspice stopped with a singular matrix. Resistor bodies are on VSS in every cell.
