@@ -64,10 +64,10 @@ C {lab_pin.sym} 1240 380 0 0 {name=l32 lab=IB}
 C {lab_pin.sym} 1280 410 0 0 {name=l33 lab=VSS}
 C {lab_pin.sym} 1280 380 0 0 {name=l34 lab=VSS}
 T {10 uA through RVB} 1310 330 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1680 380 0 0 {name=CXV model=cap_cmim w=170e-6 l=170e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1680 380 0 0 {name=CXV model=cap_cmim w=60e-6 l=60e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1680 350 0 0 {name=l35 lab=MIRROR_GATE}
 C {lab_pin.sym} 1680 410 0 0 {name=l36 lab=VB}
-T {43 pF; on a 20 mA edge it must carry the charge of MC1's gate, or DRAIN_IN collapses} 1730 330 0 0 0.2 0.2 {}
+T {5.4 pF, VB follows fast steps of MIRROR_GATE} 1730 330 0 0 0.2 0.2 {}
 T {regulation amplifier} 0 560 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 700 0 0 {name=MA1 l=0.5u w=400u ng=40 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 670 0 0 {name=l37 lab=TAIL}
@@ -97,10 +97,10 @@ C {sg13g2_pr/rppd.sym} 1680 700 0 0 {name=RZ w=1e-6 l=20e-6 model=rppd body=VSS 
 C {lab_pin.sym} 1680 670 0 0 {name=l53 lab=GATE}
 C {lab_pin.sym} 1680 730 0 0 {name=l54 lab=ZERO}
 T {5 kOhm, sets loop gain above 1 MHz} 1730 650 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 940 0 0 {name=CZ model=cap_cmim w=113e-6 l=113e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 940 0 0 {name=CZ model=cap_cmim w=57e-6 l=57e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 910 0 0 {name=l55 lab=ZERO}
 C {lab_pin.sym} 0 970 0 0 {name=l56 lab=VSS}
-T {19 pF, high loop gain at DC} 50 890 0 0 0.2 0.2 {}
+T {4.8 pF, high loop gain at DC; its peaking at 1 mA offsets the shaper's compression at 20 mA} 50 890 0 0 0.2 0.2 {}
 T {fast path, class AB pull-down of GATE} 0 1200 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 1340 0 0 {name=MF l=0.5u w=200u ng=20 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1310 0 0 {name=l57 lab=GATE}
@@ -184,10 +184,6 @@ C {sg13g2_pr/rppd.sym} 0 2780 0 0 {name=RT w=4e-6 l=15e-6 model=rppd body=VSS sp
 C {lab_pin.sym} 0 2750 0 0 {name=l99 lab=VDD}
 C {lab_pin.sym} 0 2810 0 0 {name=l100 lab=TIA}
 T {about 1 kOhm, 1 V drop at 20 mA} 50 2730 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 420 2780 0 0 {name=CT model=cap_cmim w=58e-6 l=58e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 420 2750 0 0 {name=l119 lab=VDD}
-C {lab_pin.sym} 420 2810 0 0 {name=l120 lab=TIA}
-T {5 pF, pole near 30 MHz; the current spike of a large pulse would slew the shaper} 470 2730 0 0 0.2 0.2 {}
 T {estimated wire loads} 0 3040 0 0 0.3 0.3 {}
 C {capa.sym} 0 3180 0 0 {name=CWIN m=1 value=50f}
 C {lab_pin.sym} 0 3150 0 0 {name=l101 lab=IN}
