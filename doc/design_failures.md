@@ -22,9 +22,9 @@ Each note gives what went wrong while the channel was built, its cause and the f
 
 **Input loop without a sensor.** With only a bare pad on IN, the input pole sat next to the gate pole and the loop had 26 degrees at idle. A 10 pF cap_cmim through about 200 Ohm on IN keeps the input pole below the gate pole without a sensor, and it is small beside the sensor's 320 pF. The worst margin over both loads and all corners is now 49 degrees, with the bare pad at 20 mA at fast.
 
-**Cascode bias lagging on large edges.** A mismatch sample of the transfer bench stopped with 'timestep too small' at MIRROR_GATE during the 10 mA event, and the transfer deck at typical with seed 8 reproduces the stop with the previous input stage at 16.41 us. On a 10 mA edge MIRROR_GATE rose by 0.54 V, but VB fell by 0.15 V, because the input cascode MC1 (4000 um by 2 um) needs about 12 pC more gate charge at 20 mA than at idle and CXV (5.4 pF) delivered a quarter of it. So DRAIN_IN collapsed to 0.1 V, MM1 went into triode and the mirror ratio broke for the length of the edge. CXV is now 43 pF, so VB follows and DRAIN_IN stays above 0.33 V at 20 mA.
+**Cascode bias lagging on large edges.** A mismatch sample of the transfer bench stopped with 'timestep too small' at MIRROR_GATE during the 10 mA event, and the transfer deck at typical with seed 8 reproduces the stop with the first-cut input stage at 16.41 us. On a 10 mA edge MIRROR_GATE rose by 0.54 V, but VB fell by 0.15 V, because the input cascode MC1 (4000 um by 2 um) needs about 12 pC more gate charge at 20 mA than at idle and CXV (5.4 pF) delivers a quarter of it. So DRAIN_IN collapses to about 0.1 V, MM1 goes into triode and the mirror ratio breaks for the length of the edge, also without mismatch (DRAIN_IN falls to 0.07 V at 20 mA in the shaper bench). A 43 pF CXV keeps DRAIN_IN above 0.33 V, but it was taken out again (see the next note), so this is still open.
 
-**Gain bow from the input loop's speed.** SH's swing per mA bowed by 2.8% over 1 to 20 mA. With an ideal current copy in place of the input stage the shaper alone falls by 1.1% at 20 mA, and the input stage's own transfer moved by 3.5%, because the loop's speed follows the common-gate device's transconductance (4 mS at idle, 36 mS at 20 mA) and the gate pull-down MF turns on exponentially with the step on IN. Part of the earlier flat reading came from the collapsing cascode above, which added charge at 10 and 20 mA. With the cascode fixed, a 19 pF CZ keeps the loop's peaking at low current small, and a 5 pF capacitor across RT stops the current spike of large pulses from slewing the shaper; the bow is 1.0% at typical and slow and 1.2% at fast, falling smoothly with amplitude.
+**Gain bow from the input loop's speed.** SH's swing per mA bowed by 2.8% over 1 to 20 mA. With an ideal current copy in place of the input stage the shaper alone falls by 1.1% at 20 mA, and the input stage's own transfer moved by 3.5%, because the loop's speed follows the common-gate device's transconductance (4 mS at idle, 36 mS at 20 mA) and the gate pull-down MF turns on exponentially with the step on IN. CZ at 4.8 pF gives peaking at 1 to 2 mA that offsets this, and the bow is 0.45% at typical, 0.24% at slow and 2.8% at fast. Part of that flatness is the collapsing cascode above, which adds about 2% of charge at 10 and 20 mA. With a 43 pF CXV the bow rose to 3 to 5%; a 19 pF CZ and 5 pF across RT brought it to 1.0% and the transfer bench to 0.46% at typical and 0.78% at fast, but the input then overshot by 10 mV at power-up, the peak detector held it into the pedestal (low_err_pct 47% at fast), and the slow transfer run did not finish within 30 minutes.
 
 ## Peak detector
 

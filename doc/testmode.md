@@ -12,4 +12,4 @@ The sequence is a pedestal on the external trigger (MODE 1), then 3, 10 and 30 p
 
 The bench also prints in_overshoot_mv, the largest dip of IN below its baseline after each of the three exact steps. It shows whether the input loop rings on the bare pad, and it is printed but not judged.
 
-`make testmode CORNER=slow` on this commit printed gain_ns_pc = 1.587, pedestal_ns = 104.6 and inj_err_pct = 2.43, and TESTMODE PASS.
+The injection bench at slow on this commit printed gain_ns_pc = 1.532, pedestal_ns = 104.5, inj_err_pct = 3.57 and in_overshoot_mv = 0.34, and bench/testmode.py gave TESTMODE PASS.
