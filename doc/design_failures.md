@@ -16,6 +16,16 @@ Each note gives what went wrong while the channel was built, its cause and the f
 
 **Margin at 20 mA.** The input pole rises with the common-gate device's gm, and the margin fell to 29 degrees at typical. Source degeneration (RS), a wider common-gate device and VINREF raised from 0.55 to 0.60 of VDD brought it to 67 degrees at typical. The fast corner is still at 43 degrees.
 
+**Shaper bench with two sensors.** The shaper bench placed two sensor instances on IN, each with its own 320 pF, so the front end ran with 640 pF. Only the first pulse now carries the sensor's capacitance and the others are bare pulses of the same sensor.
+
+**Gate at its rail at 20 mA at the slow corner.** RS's drop of 0.2 V at 20 mA was taken from the common-gate device's gate drive, because the amplifier sensed IN above RS, and at the slow corner GATE reached VSS and the loop had no gain. The amplifier now senses SOURCE below RS, so IN rises by RS times the current and the gate drive keeps those 0.2 V. With the common-gate device at 875 um and a load mirror wide enough to stay saturated near 0.2 V, GATE sits at 0.26 V with 27 dB of loop gain at 20 mA at slow.
+
+**Input loop without a sensor.** With only a bare pad on IN, the input pole sat next to the gate pole and the loop had 26 degrees at idle. A 10 pF cap_cmim through about 200 Ohm on IN keeps the input pole below the gate pole without a sensor, and it is small beside the sensor's 320 pF. The worst margin over both loads and all corners is now 49 degrees, with the bare pad at 20 mA at fast.
+
+**Cascode bias lagging on large edges.** A mismatch sample of the transfer bench stopped with 'timestep too small' at MIRROR_GATE during the 10 mA event, and the transfer deck at typical with seed 8 reproduces the stop with the first-cut input stage at 16.41 us. On a 10 mA edge MIRROR_GATE rose by 0.54 V, but VB fell by 0.15 V, because the input cascode MC1 (4000 um by 2 um) needs about 12 pC more gate charge at 20 mA than at idle and CXV (5.4 pF) delivers a quarter of it. So DRAIN_IN collapses to about 0.1 V, MM1 goes into triode and the mirror ratio breaks for the length of the edge, also without mismatch (DRAIN_IN falls to 0.07 V at 20 mA in the shaper bench). A 43 pF CXV keeps DRAIN_IN above 0.33 V, but it was taken out again (see the next note), so this is still open.
+
+**Gain bow from the input loop's speed.** SH's swing per mA bowed by 2.8% over 1 to 20 mA. With an ideal current copy in place of the input stage the shaper alone falls by 1.1% at 20 mA, and the input stage's own transfer moved by 3.5%, because the loop's speed follows the common-gate device's transconductance (4 mS at idle, 36 mS at 20 mA) and the gate pull-down MF turns on exponentially with the step on IN. CZ at 4.8 pF gives peaking at 1 to 2 mA that offsets this, and the bow is 0.45% at typical, 0.24% at slow and 2.8% at fast. Part of that flatness is the collapsing cascode above, which adds about 2% of charge at 10 and 20 mA. With a 43 pF CXV the bow rose to 3 to 5%; a 19 pF CZ and 5 pF across RT brought it to 1.0% and the transfer bench to 0.46% at typical and 0.78% at fast, but the input then overshot by 10 mV at power-up, the peak detector held it into the pedestal (low_err_pct 47% at fast), and the slow transfer run did not finish within 30 minutes.
+
 ## Peak detector
 
 **Floating resistor body.** An rppd body on `sub!` is a floating local net inside a subcircuit, and ngspice stopped with a singular matrix. Resistor bodies are on VSS in every cell.
