@@ -1,10 +1,11 @@
-* pdh: peak error against level, pedestal, read settling, droop and supply
+* pdh: held error against level, pedestal, track current, read settling, droop and supply
 VDD vdd_s 0 {vdd}
 RVDD vdd_s vdd 1
 Ib vdd ib 10u
-* semi-Gaussian shaper pulses (CR-RC, peaking 48 ns) on a 0.515 V baseline, 1 kOhm source
+* semi-Gaussian shaper pulses (CR-RC, peaking 48 ns) on a 0.515 V baseline, 1 kOhm source;
+* SH spans 0.5 to 2.1 V
 .param tp=48n base=0.515
-.param a1=0.015 a2=0.08 a3=0.4 a4=1.2 a5=1.65
+.param a1=0.015 a2=0.08 a3=0.4 a4=1.2 a5=1.6
 .param t1=6900n t2=11500n t3=16100n t4=20700n t5=25300n
 Bsig sig 0 V = {base}
 + + {a1}*(time>{t1} ? (time-{t1})/{tp}*exp(1-(time-{t1})/{tp}) : 0)
@@ -38,142 +39,88 @@ Vread read 0 pwl(0 0
 X1 sh hold read reset ib vdd 0 pdh
 * comparator input
 CL hold 0 50f
-.save v(sh) v(hold) i(VDD)
+.save v(sh) v(hold) i(VDD) @n.x1.xmph.nsg13_hv_pmos[ids]
 .tran 0.2n 27600n
 .control
 run
-* held value 95 ns into READ, baseline just before the pulse, peak, settling and droop
-meas tran h0 find v(hold) at=2535n
-meas tran b0 find v(sh) at=2295n
-meas tran p0 max v(sh) from=2300n to=2440n
-meas tran f0 find v(hold) at=2740n
-meas tran d0 find v(hold) at=2640n
-meas tran e0 find v(hold) at=4440n
-meas tran h1 find v(hold) at=7135n
-meas tran b1 find v(sh) at=6895n
-meas tran p1 max v(sh) from=6900n to=7040n
-meas tran f1 find v(hold) at=7340n
-meas tran d1 find v(hold) at=7240n
-meas tran e1 find v(hold) at=9040n
-meas tran h2 find v(hold) at=11735n
-meas tran b2 find v(sh) at=11495n
-meas tran p2 max v(sh) from=11500n to=11640n
-meas tran f2 find v(hold) at=11940n
-meas tran d2 find v(hold) at=11840n
-meas tran e2 find v(hold) at=13640n
-meas tran h3 find v(hold) at=16335n
-meas tran b3 find v(sh) at=16095n
-meas tran p3 max v(sh) from=16100n to=16240n
-meas tran f3 find v(hold) at=16540n
-meas tran d3 find v(hold) at=16440n
-meas tran e3 find v(hold) at=18240n
-meas tran h4 find v(hold) at=20935n
-meas tran b4 find v(sh) at=20695n
-meas tran p4 max v(sh) from=20700n to=20840n
-meas tran f4 find v(hold) at=21140n
-meas tran d4 find v(hold) at=21040n
-meas tran e4 find v(hold) at=22840n
-meas tran h5 find v(hold) at=25535n
-meas tran b5 find v(sh) at=25295n
-meas tran p5 max v(sh) from=25300n to=25440n
-meas tran f5 find v(hold) at=25740n
-meas tran d5 find v(hold) at=25640n
-meas tran e5 find v(hold) at=27440n
-meas tran ivdd avg i(VDD) from=0 to=27600n
-* guard: a failed measure leaves the vector unset
-if length(h0) = 0 or length(e0) = 0 or length(h1) = 0 or length(e1) = 0 or length(h2) = 0 or length(e2) = 0 or length(h3) = 0 or length(e3) = 0 or length(h4) = 0 or length(e4) = 0 or length(h5) = 0 or length(e5) = 0 or length(ivdd) = 0
-  echo "pdh_err_mv = 999"
-  quit
-end
-let ped = 1000*(h0 - b0)
-let err = 0
+* per event k, READ starts at 2441 ns + k*4600 ns. The held value is taken 95 ns into READ,
+* the baseline 146 ns before READ, the peak between them.
+let start = 2441n + 4600n*vector(6)
+let held = vector(6)
+let level = vector(6)
 let settle = 0
 let droop = 0
-let o0 = (time ge 2441n)*(time le 2540n)*(abs(v(hold) - f0) gt 0.5m)
-let s0 = vecmax(time*o0) - 2441n
-if s0 > settle
-  let settle = s0
+let k = 0
+while k < 6
+  let t0 = start[k]
+  let th = t0 + 95n
+  let tb = t0 - 146n
+  let tp0 = t0 - 141n
+  let tp1 = t0 - 1n
+  let tf = t0 + 299n
+  let td = t0 + 199n
+  let te = t0 + 1999n
+  * a failed measure keeps the value before it, so each starts from a mark
+  let hk = -99
+  let bk = -99
+  let pk = -99
+  let fk = -99
+  let dk = -99
+  let ek = -99
+  meas tran hk find v(hold) at=$&th
+  meas tran bk find v(sh) at=$&tb
+  meas tran pk max v(sh) from=$&tp0 to=$&tp1
+  meas tran fk find v(hold) at=$&tf
+  meas tran dk find v(hold) at=$&td
+  meas tran ek find v(hold) at=$&te
+  if hk = -99 or bk = -99 or pk = -99 or fk = -99 or dk = -99 or ek = -99
+    echo "pdh measure failed in event $&k"
+    quit 1
+  end
+  let held[k] = hk
+  if k = 0
+    let level[k] = bk
+  else
+    let level[k] = pk
+  end
+  let outside = (time ge t0)*(time le t0 + 100n)*(abs(v(hold) - fk) gt 0.5m)
+  let sk = vecmax(time*outside) - t0
+  if sk > settle
+    let settle = sk
+  end
+  let dr = abs(dk - ek)*1000/1.8
+  if dr > droop
+    let droop = dr
+  end
+  let k = k + 1
 end
-let dr0 = abs(d0 - e0)*1000/1.8
-if dr0 > droop
-  let droop = dr0
-end
-let er1 = 1000*(h1 - h0 - (p1 - b1))
-if abs(er1) > err
-  let err = abs(er1)
-end
-echo "pdh_err_15mv_mv = $&er1"
-let o1 = (time ge 7041n)*(time le 7140n)*(abs(v(hold) - f1) gt 0.5m)
-let s1 = vecmax(time*o1) - 7041n
-if s1 > settle
-  let settle = s1
-end
-let dr1 = abs(d1 - e1)*1000/1.8
-if dr1 > droop
-  let droop = dr1
-end
-let er2 = 1000*(h2 - h0 - (p2 - b2))
-if abs(er2) > err
-  let err = abs(er2)
-end
-echo "pdh_err_80mv_mv = $&er2"
-let o2 = (time ge 11641n)*(time le 11740n)*(abs(v(hold) - f2) gt 0.5m)
-let s2 = vecmax(time*o2) - 11641n
-if s2 > settle
-  let settle = s2
-end
-let dr2 = abs(d2 - e2)*1000/1.8
-if dr2 > droop
-  let droop = dr2
-end
-let er3 = 1000*(h3 - h0 - (p3 - b3))
-if abs(er3) > err
-  let err = abs(er3)
-end
-echo "pdh_err_400mv_mv = $&er3"
-let o3 = (time ge 16241n)*(time le 16340n)*(abs(v(hold) - f3) gt 0.5m)
-let s3 = vecmax(time*o3) - 16241n
-if s3 > settle
-  let settle = s3
-end
-let dr3 = abs(d3 - e3)*1000/1.8
-if dr3 > droop
-  let droop = dr3
-end
-let er4 = 1000*(h4 - h0 - (p4 - b4))
-if abs(er4) > err
-  let err = abs(er4)
-end
-echo "pdh_err_1200mv_mv = $&er4"
-let o4 = (time ge 20841n)*(time le 20940n)*(abs(v(hold) - f4) gt 0.5m)
-let s4 = vecmax(time*o4) - 20841n
-if s4 > settle
-  let settle = s4
-end
-let dr4 = abs(d4 - e4)*1000/1.8
-if dr4 > droop
-  let droop = dr4
-end
-let er5 = 1000*(h5 - h0 - (p5 - b5))
-if abs(er5) > err
-  let err = abs(er5)
-end
-echo "pdh_err_1650mv_mv = $&er5"
-let o5 = (time ge 25441n)*(time le 25540n)*(abs(v(hold) - f5) gt 0.5m)
-let s5 = vecmax(time*o5) - 25441n
-if s5 > settle
-  let settle = s5
-end
-let dr5 = abs(d5 - e5)*1000/1.8
-if dr5 > droop
-  let droop = dr5
-end
+meas tran ivdd avg i(VDD) from=0 to=27600n
+meas tran ipeak max @n.x1.xmph.nsg13_hv_pmos[ids] from=25300n to=25400n
+* held error: the held value against SH's peak, or against its baseline for the pulse-free event
+let error = 1000*(held - level)
+let relative = error - error[0]
+let err = vecmax(abs(relative))
+let spread = vecmax(error) - vecmin(error)
+let r1 = relative[1]
+let r2 = relative[2]
+let r3 = relative[3]
+let r4 = relative[4]
+let r5 = relative[5]
+let pedestal = error[0]
+echo "pdh_err_15mv_mv = $&r1"
+echo "pdh_err_80mv_mv = $&r2"
+echo "pdh_err_400mv_mv = $&r3"
+echo "pdh_err_1200mv_mv = $&r4"
+echo "pdh_err_1600mv_mv = $&r5"
 let settle = settle*1e9
 let ipdh = -ivdd*1e6
+let ipeak = ipeak*1e6
 echo "pdh_err_mv = $&err"
-echo "pdh_pedestal_mv = $&ped"
+echo "pdh_err_spread_mv = $&spread"
+echo "pdh_pedestal_mv = $&pedestal"
 echo "pdh_settle_ns = $&settle"
 echo "pdh_droop_mv_us = $&droop"
 echo "pdh_supply_ua = $&ipdh"
+echo "pdh_track_peak_ua = $&ipeak"
 .endc
 .end

@@ -1,5 +1,6 @@
 """Stability bench: Tian's probe in each loop, at each operating point; prints the worst margins."""
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -9,6 +10,11 @@ from tian import LoopError, cut, loop_gain, phase_margin, read_runs  # noqa: E40
 
 HERE = Path(__file__).parent / "stability"
 
+# The loaded point of the pdh track loop draws from the hold capacitor the largest current
+# that the loop delivers into it on the 20 mA edge, with SH at its level of that moment; both
+# come from a transient at the same corner.
+EDGE = "edge"
+
 # figure, cell, instance, terminal (0 = first node), fixture, operating points {label: parameters}
 # The integrator's DC gain is about 5, so 20 mA DC drives SH into the rail. Its loaded point
 # is 6.5 mA DC, which puts SH near 2.4 V, the top of its linear range.
@@ -16,8 +22,8 @@ LOOPS = [
     ("pm_input_deg", "input_stage", "XMCG", 1, "input.sp", {"idle": {"op": 0}, "20ma": {"op": 20e-3}}),
     ("pm_shaper_deg", "shaper", "XMI1", 1, "shaper.sp", {"idle": {"op": 0}, "6p5ma": {"op": 6.5e-3}}),
     ("pm_pdh_deg", "pdh", "XMN1", 1, "pdh_track.sp", {
-        f"track_{level:.1f}v_{sink * 1e6:g}ua".replace(".", "p"): {"level": level, "sink": sink}
-        for level in (0.5, 1.3, 2.1) for sink in (1.8e-6, 180e-6)}),
+        **{f"track_{level:.1f}v_1p8ua".replace(".", "p"): {"level": level, "sink": 1.8e-6} for level in (0.5, 1.3, 2.1)},
+        "track_edge": {"level": EDGE, "sink": EDGE}}),
     ("pm_pdh_deg", "pdh", "XMN2", 1, "pdh_read.sp", {
         f"read_{level:.1f}v".replace(".", "p"): {"level": level} for level in (0.5, 1.3, 2.1)}),
     ("pm_reference_deg", "bias", "XMPF", 1, "reference.sp", {"idle": {"op": 0}, "ramp_load": {"op": 1}}),
@@ -74,6 +80,58 @@ def run_loop(folder, header, netlist, figure, cell, instance, terminal, fixture,
     return phase_margin(frequency, loop_gain(va, vb, current))
 
 
+def edge_point(text):
+    """SH's level in V and the hold device's peak current in A, from the edge run's printout."""
+    found = {}
+    for name, scale, low, high in (("pdh_track_peak_level_v", 1, 0, 5), ("pdh_track_peak_ua", 1e-6, 0, 1e-2)):
+        match = re.search(rf"^{name}\s*=\s*(\S+)\s*$", text, re.M)
+        if not match:
+            raise LoopError(f"the edge run printed no {name}")
+        try:
+            value = float(match[1]) * scale
+        except ValueError:
+            raise LoopError(f"{name} is {match[1]!r}") from None
+        if not low < value < high:
+            raise LoopError(f"{name} of {match[1]} is out of range")
+        found[name] = value
+    return {"level": found["pdh_track_peak_level_v"], "sink": found["pdh_track_peak_ua"]}
+
+
+def run_edge(folder, header, netlist):
+    """The pdh track loop's loaded point: its largest current on the 20 mA edge, and SH's level then."""
+    deck = folder / "pdh_edge.sp"
+    deck.write_text("\n".join([
+        "* pdh track loop on the 20 mA edge",
+        f'.include "{header}"',
+        netlist,
+        (HERE / "pdh_edge.sp").read_text(),
+        ".save v(sh) @n.xdut.xmph.nsg13_hv_pmos[ids]",
+        ".tran 0.2n 1150n",
+        ".control",
+        "run",
+        "let peak = -1",
+        "let moment = -1",
+        "let level = -1",
+        "meas tran peak max @n.xdut.xmph.nsg13_hv_pmos[ids] from=1000n to=1100n",
+        "let near = 0.999*peak",
+        "meas tran moment when @n.xdut.xmph.nsg13_hv_pmos[ids]=$&near rise=1 from=1000n",
+        "meas tran level find v(sh) at=$&moment",
+        "if peak < 0 or moment < 0 or level < 0",
+        "  quit 1",
+        "end",
+        "let peak_ua = peak*1e6",
+        'echo "pdh_track_peak_ua = $&peak_ua"',
+        'echo "pdh_track_peak_level_v = $&level"',
+        ".endc",
+        ".end",
+    ]))
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, timeout=600)
+    (folder / "pdh_edge.log").write_text(done.stdout + done.stderr)
+    if done.returncode:
+        raise LoopError(f"ngspice failed on {deck.name}")
+    return edge_point(done.stdout)
+
+
 def main():
     try:
         folder = Path(os.environ["SIGNOFF_DIR"])
@@ -82,10 +140,16 @@ def main():
     except (KeyError, OSError) as error:
         sys.exit(f"stability: {error}")
     # a loop with a point that gives no margin prints no figure for its row
-    margins, broken = {}, set()
+    margins, broken, edge = {}, set(), None
     for figure, cell, instance, terminal, fixture, points in LOOPS:
         for op_label, parameters in points.items():
             try:
+                if EDGE in parameters.values():
+                    if edge is None:
+                        edge = run_edge(folder, header, netlist)
+                        print(f"pdh_track_peak_ua = {edge['sink'] * 1e6:.4g}")
+                        print(f"pdh_track_peak_level_v = {edge['level']:.4g}")
+                    parameters = {key: edge[key] if value == EDGE else value for key, value in parameters.items()}
                 margin, crossing = run_loop(folder, header, netlist, figure, cell, instance, terminal, fixture, op_label, parameters)
             except (LoopError, OSError, subprocess.TimeoutExpired) as error:
                 print(f"{figure} at {op_label}: {error}", file=sys.stderr)

@@ -31,12 +31,12 @@ C {lab_pin.sym} 860 30 0 0 {name=l10 lab=PB}
 C {lab_pin.sym} 820 0 0 0 {name=l11 lab=PB}
 C {lab_pin.sym} 860 0 0 0 {name=l12 lab=VDD}
 T {pmos diode} 900 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1260 0 0 0 {name=MPT l=2u w=32u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1260 0 0 0 {name=MPT l=2u w=128u ng=16 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1280 -30 0 0 {name=l13 lab=VDD}
 C {lab_pin.sym} 1280 30 0 0 {name=l14 lab=TP}
-C {lab_pin.sym} 1240 0 0 0 {name=l15 lab=PB}
+C {lab_pin.sym} 1240 0 0 0 {name=l15 lab=PB2}
 C {lab_pin.sym} 1280 0 0 0 {name=l16 lab=VDD}
-T {pair tail 80 uA} 1320 -60 0 0 0.2 0.2 {}
+T {pair tail 80 uA, own wide diode for a low saturation voltage at 2.97 V} 1320 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1680 0 0 0 {name=MPX0 l=2u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1700 -30 0 0 {name=l17 lab=VDD}
 C {lab_pin.sym} 1700 30 0 0 {name=l18 lab=X}
@@ -134,12 +134,12 @@ C {lab_pin.sym} 20 1070 0 0 {name=l80 lab=VSS}
 C {lab_pin.sym} -20 1040 0 0 {name=l81 lab=RESET}
 C {lab_pin.sym} 20 1040 0 0 {name=l82 lab=VSS}
 T {reset} 60 980 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 420 1040 0 0 {name=MPBD l=2u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 420 1040 0 0 {name=MPBD l=8u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 440 1010 0 0 {name=l83 lab=VDD}
 C {lab_pin.sym} 440 1070 0 0 {name=l84 lab=BG}
 C {lab_pin.sym} 400 1040 0 0 {name=l85 lab=PB}
 C {lab_pin.sym} 440 1040 0 0 {name=l86 lab=VDD}
-T {2.5 uA} 480 980 0 0 0.2 0.2 {}
+T {0.6 uA} 480 980 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 840 1040 0 0 {name=MNBD l=1u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 860 1010 0 0 {name=l87 lab=BG}
 C {lab_pin.sym} 860 1070 0 0 {name=l88 lab=VSS}
@@ -147,17 +147,11 @@ C {lab_pin.sym} 820 1040 0 0 {name=l89 lab=BG}
 C {lab_pin.sym} 860 1040 0 0 {name=l90 lab=VSS}
 T {wide diode, weak inversion} 900 980 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1260 1040 0 0 {name=MNBL l=10u w=0.4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1280 1010 0 0 {name=l91 lab=BL}
-C {lab_pin.sym} 1280 1070 0 0 {name=l92 lab=VSS}
+C {lab_pin.sym} 1280 1010 0 0 {name=l91 lab=CH}
+C {lab_pin.sym} 1280 1070 0 0 {name=l92 lab=BS}
 C {lab_pin.sym} 1240 1040 0 0 {name=l93 lab=BG}
 C {lab_pin.sym} 1280 1040 0 0 {name=l94 lab=VSS}
-T {bleed 16 nA removes the reacquisition overshoot} 1320 980 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1680 1040 0 0 {name=MNBE l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1700 1010 0 0 {name=l95 lab=CH}
-C {lab_pin.sym} 1700 1070 0 0 {name=l96 lab=BL}
-C {lab_pin.sym} 1660 1040 0 0 {name=l97 lab=TRK}
-C {lab_pin.sym} 1700 1040 0 0 {name=l98 lab=VSS}
-T {bleed only in track} 1740 980 0 0 0.2 0.2 {}
+T {bleed 4 nA removes the reacquisition overshoot, droops 0.2 mV before READ} 1320 980 0 0 0.2 0.2 {}
 T {read stage: MN2 2 x MND, cascoded against the HOLD swing} 0 1210 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 1300 0 0 {name=MN2 l=0.5u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1270 0 0 {name=l99 lab=K2}
@@ -280,3 +274,21 @@ C {lab_pin.sym} 2100 2370 0 0 {name=l184 lab=VSS}
 C {capa.sym} 0 2600 0 0 {name=CWBA m=1 value=5f}
 C {lab_pin.sym} 0 2570 0 0 {name=l185 lab=BA}
 C {lab_pin.sym} 0 2630 0 0 {name=l186 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1680 1040 0 0 {name=MNBS l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1700 1010 0 0 {name=l187 lab=BS}
+C {lab_pin.sym} 1700 1070 0 0 {name=l188 lab=VSS}
+C {lab_pin.sym} 1660 1040 0 0 {name=l189 lab=TRK}
+C {lab_pin.sym} 1700 1040 0 0 {name=l190 lab=VSS}
+T {bleed only in track; switched at its source, away from CH} 1740 980 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2520 0 0 0 {name=MNPB2 l=2u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2540 -30 0 0 {name=l191 lab=PB2}
+C {lab_pin.sym} 2540 30 0 0 {name=l192 lab=VSS}
+C {lab_pin.sym} 2500 0 0 0 {name=l193 lab=IB}
+C {lab_pin.sym} 2540 0 0 0 {name=l194 lab=VSS}
+T {10 uA} 2580 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2940 0 0 0 {name=MPB2 l=2u w=16u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2960 -30 0 0 {name=l195 lab=VDD}
+C {lab_pin.sym} 2960 30 0 0 {name=l196 lab=PB2}
+C {lab_pin.sym} 2920 0 0 0 {name=l197 lab=PB2}
+C {lab_pin.sym} 2960 0 0 0 {name=l198 lab=VDD}
+T {tail diode, W/L 4 x MPB} 3000 -60 0 0 0.2 0.2 {}
