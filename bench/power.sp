@@ -11,11 +11,14 @@ Vddd vddd_source 0 pwl(0 0 1u {vddd})
 Rddd vddd_source vddd 1
 Vss vss_source 0 0
 Rss vss_source vss 1
+* The sequencer returns its current through its own ground pin, as a digital ground pad would.
+* On the analog VSS its clock edges left ngspice without a timestep in the first cycles.
+Rssd vss_source vssd 1
 Ibias bias_source ibias 10u
 Vbias bias_source 0 {vdd}
 
 Xchannel in vcal ibias vdd vddd vss cmp trig pdh_reset pdh_read ramp_run trig_az inj shine_channel
-Xfsm clk rst_n mode_0 mode_1 ext_trig trig cmp tot busy ovf pdh_reset pdh_read ramp_run trig_az inj vddd vss shine_fsm
+Xfsm clk rst_n mode_0 mode_1 ext_trig trig cmp tot busy ovf pdh_reset pdh_read ramp_run trig_az inj vddd vssd shine_fsm
 Csensor in 0 320p
 
 * tester pins through 50 Ohm; reset is released after five clock cycles

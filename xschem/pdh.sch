@@ -67,7 +67,7 @@ C {lab_pin.sym} 860 290 0 0 {name=l34 lab=VSS}
 C {lab_pin.sym} 820 260 0 0 {name=l35 lab=VCL}
 C {lab_pin.sym} 860 260 0 0 {name=l36 lab=VSS}
 T {weak diode sets cascode gate} 900 200 0 0 0.2 0.2 {}
-T {pmos input pair, bulk on tail, wide for headroom at 2.2 V; CH stays on MPIB} 0 430 0 0 0.3 0.3 {}
+T {pmos input pair for the bottom of the range, bulk on tail; CH stays on MPIB} 0 430 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 520 0 0 {name=MPIA l=0.5u w=40u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 490 0 0 {name=l37 lab=TP}
 C {lab_pin.sym} 20 550 0 0 {name=l38 lab=BA}
@@ -95,8 +95,8 @@ C {lab_pin.sym} 1700 550 0 0 {name=l54 lab=VSS}
 C {lab_pin.sym} 1660 520 0 0 {name=l55 lab=X}
 C {lab_pin.sym} 1700 520 0 0 {name=l56 lab=VSS}
 T {X diode, stage output in current mode} 1740 460 0 0 0.2 0.2 {}
-T {track stage: MN1 8 x MND, 4:1 mirror into the hold capacitor sets the crossover} 0 690 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 780 0 0 {name=MN1 l=0.5u w=8u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {track stage: MN1 at 5.4 x MND stops at the X current of the read stage; 4:1 mirror into the hold capacitor} 0 690 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 780 0 0 {name=MN1 l=0.5u w=5.4u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 750 0 0 {name=l57 lab=D}
 C {lab_pin.sym} 20 810 0 0 {name=l58 lab=E1}
 C {lab_pin.sym} -20 780 0 0 {name=l59 lab=X}
@@ -292,3 +292,49 @@ C {lab_pin.sym} 2960 30 0 0 {name=l196 lab=PB2}
 C {lab_pin.sym} 2920 0 0 0 {name=l197 lab=PB2}
 C {lab_pin.sym} 2960 0 0 0 {name=l198 lab=VDD}
 T {tail diode, W/L 4 x MPB} 3000 -60 0 0 0.2 0.2 {}
+T {nmos input pair for the top of the range; its currents fold into X and BA} 0 2800 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 2900 0 0 {name=MNTN l=2u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 2870 0 0 {name=l199 lab=TN}
+C {lab_pin.sym} 20 2930 0 0 {name=l200 lab=VSS}
+C {lab_pin.sym} -20 2900 0 0 {name=l201 lab=IB}
+C {lab_pin.sym} 20 2900 0 0 {name=l202 lab=VSS}
+T {tail 20 uA, a third of the pmos pair gm keeps both loops near 50 degrees} 60 2840 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 420 2900 0 0 {name=MNIA l=0.5u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 440 2870 0 0 {name=l203 lab=YA}
+C {lab_pin.sym} 440 2930 0 0 {name=l204 lab=TN}
+C {lab_pin.sym} 400 2900 0 0 {name=l205 lab=INP}
+C {lab_pin.sym} 440 2900 0 0 {name=l206 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 840 2900 0 0 {name=MNIB l=0.5u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 860 2870 0 0 {name=l207 lab=YB}
+C {lab_pin.sym} 860 2930 0 0 {name=l208 lab=TN}
+C {lab_pin.sym} 820 2900 0 0 {name=l209 lab=CH}
+C {lab_pin.sym} 860 2900 0 0 {name=l210 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1260 2900 0 0 {name=MPLA l=0.5u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1280 2870 0 0 {name=l211 lab=VDD}
+C {lab_pin.sym} 1280 2930 0 0 {name=l212 lab=YA}
+C {lab_pin.sym} 1240 2900 0 0 {name=l213 lab=YA}
+C {lab_pin.sym} 1280 2900 0 0 {name=l214 lab=VDD}
+T {fold diodes} 1320 2840 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1680 2900 0 0 {name=MPMA l=0.5u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1700 2870 0 0 {name=l215 lab=VDD}
+C {lab_pin.sym} 1700 2930 0 0 {name=l216 lab=X}
+C {lab_pin.sym} 1660 2900 0 0 {name=l217 lab=YA}
+C {lab_pin.sym} 1700 2900 0 0 {name=l218 lab=VDD}
+T {into X} 1740 2840 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2100 2900 0 0 {name=MPLB l=0.5u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2120 2870 0 0 {name=l219 lab=VDD}
+C {lab_pin.sym} 2120 2930 0 0 {name=l220 lab=YB}
+C {lab_pin.sym} 2080 2900 0 0 {name=l221 lab=YB}
+C {lab_pin.sym} 2120 2900 0 0 {name=l222 lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2520 2900 0 0 {name=MPMB l=0.5u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2540 2870 0 0 {name=l223 lab=VDD}
+C {lab_pin.sym} 2540 2930 0 0 {name=l224 lab=BA}
+C {lab_pin.sym} 2500 2900 0 0 {name=l225 lab=YB}
+C {lab_pin.sym} 2540 2900 0 0 {name=l226 lab=VDD}
+T {into the mirror diode} 2580 2840 0 0 0.2 0.2 {}
+C {capa.sym} 2940 2900 0 0 {name=CWYA m=1 value=5f}
+C {lab_pin.sym} 2940 2870 0 0 {name=l227 lab=YA}
+C {lab_pin.sym} 2940 2930 0 0 {name=l228 lab=VSS}
+C {capa.sym} 3360 2900 0 0 {name=CWYB m=1 value=5f}
+C {lab_pin.sym} 3360 2870 0 0 {name=l229 lab=YB}
+C {lab_pin.sym} 3360 2930 0 0 {name=l230 lab=VSS}
