@@ -12,7 +12,6 @@ Rddd vddd_source vddd 1
 Vss vss_source 0 0
 Rss vss_source vss 1
 * The sequencer returns its current through its own ground pin, as a digital ground pad would.
-* On the analog VSS its clock edges left ngspice without a timestep in the first cycles.
 Rssd vss_source vssd 1
 Ibias bias_source ibias 10u
 Vbias bias_source 0 {vdd}

@@ -40,6 +40,16 @@ Each note gives what went wrong while the channel was built, its cause and the f
 
 **Hold mirror ratio.** A 2:1 mirror to the hold device left the track loop at 38 degrees, because of poles between 100 and 300 MHz. A 4:1 mirror gives 60 degrees at 48 MHz.
 
+**Bleed droop after a peak.** The 16 nA bleed pulled CH down by 0.7 mV in the 90 ns between a peak and READ, while in a pulse-free event the loop supplied it, so the pedestal sat 0.7 mV above a small pulse. Its switch sat on CH and injected a level-dependent charge at the end of track as well. The bleed is now 4 nA and is switched at the source of its current source (MNBS), away from CH.
+
+**Top of the range at slow.** At 2.97 V and -10 C the PMOS pair's tail left saturation near 2 V on SH, and the 2.1 V peak was held 3 to 4 mV low. The tail got its own wide diode, and an NMOS pair (20 uA tail) whose currents fold into X and the mirror diode now covers the top of the range.
+
+**Track and read stop at different currents.** The track transistor MN1 runs at a far higher drain voltage than its diode MND, so the track stage stopped with 3.9 uA in MND while the read stage stopped with 5.7 uA. This left about 5 mV between the phases, and with the NMOS pair it changed with level as the pair transconductance changed. MN1 at 5.4 times MND stops both stages at the same current.
+
+**Read margin with both pairs.** With a 40 uA NMOS tail both pairs together raised the read loop's crossover to 115 MHz and its margin to 42 degrees at typical. A 20 uA tail with 10 um devices gives 50 to 54 degrees over the corners, at the cost of 1.9 mV at 2.1 V at slow.
+
+**Pedestal at fast.** At fast the loop holds CH 5.9 mV above SH while it supplies the bleed, against about 3 mV above the peak for a pulse, so the pedestal reads 2.9 mV above a small pulse. This is still open.
+
 ## Comparator
 
 **Tail steering during the crossing.** The current between the NMOS and PMOS input pairs was steered by the PMOS pair's own source node, which moves as the pair leaves balance, so the tails changed while the ramp crossed and the delay had a 1 ns bump mid-range. A separate steering cell now looks at INP alone.
@@ -76,6 +86,6 @@ Each note gives what went wrong while the channel was built, its cause and the f
 
 **Timestep at the sequencer's edges.** The whole-channel runs stopped with 'timestep too small' at a PDH_RESET edge from the d_cosim bridge at reltol=1e-4, with gear and with trapezoidal integration alike. The whole-channel benches run at reltol=1e-3, which passes, and the bridge edges are 200 ps.
 
-**Timestep in the power run.** The power bench stops with 'timestep too small' at a rising clock edge shortly after the gate-level FSM's clock starts. 20 pF of MIM decoupling on each supply let one run with the previous peak detector reach the end (4.26 mW), but with the present peak detector it stops at 3.49 us with gear integration (also with maxord=2), at 3.64 us with trapezoidal integration and itl4=100, and at 3.72 us with gmin=1e-10. Each stop is at a rising clock edge. This is still open.
+**Timestep in the power run.** The power bench stopped with 'timestep too small' within the first 14 clock cycles. At reltol=1e-3 it stops with the old peak detector as with the new one, and the gate-level FSM alone (the channel replaced by two sources) stops the same way, so the cause lies in the standard cells and their supply, not in the analog blocks. Slower clock edges, a 1 ns maximum step, KLU, trapezoidal integration and abstol=1e-10 each moved the stop by a few cycles. The FSM alone ran through with 1 mOhm in place of its 1 Ohm supply and ground resistors. With the sequencer's current returned through its own 1 Ohm ground, the run at the sign-off's reltol=1e-4 reached its end three times out of three. The exact cause inside the cells is still open.
 
 **Input loop without a sensor.** With no capacitance on IN the input stage's regulation loop has only about 30 degrees of margin at idle; it needs about 100 pF or more on IN, which the sensor's 320 pF provides. A bare input pad could ring. The stability bench runs with the sensor's 320 pF, so it does not show this. This is still open.
