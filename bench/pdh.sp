@@ -39,7 +39,7 @@ Vread read 0 pwl(0 0
 X1 sh hold read reset ib vdd 0 pdh
 * comparator input
 CL hold 0 50f
-.save v(sh) v(hold) i(VDD) @n.x1.xmph.nsg13_hv_pmos[ids]
+.save v(sh) v(hold) i(VDD) v(x1.ch)
 .tran 0.2n 27600n
 .control
 run
@@ -95,7 +95,9 @@ while k < 6
   let k = k + 1
 end
 meas tran ivdd avg i(VDD) from=0 to=27600n
-meas tran ipeak max @n.x1.xmph.nsg13_hv_pmos[ids] from=25300n to=25400n
+* the hold device's current, as CH's slope times the 2.03 pF hold capacitor
+let charging = 2.03p*deriv(v(x1.ch))
+meas tran ipeak max charging from=25300n to=25400n
 * held error: the held value against SH's peak, or against its baseline for the pulse-free event
 let error = 1000*(held - level)
 let relative = error - error[0]

@@ -14,23 +14,24 @@ HERE = Path(__file__).parent / "stability"
 # that the loop delivers into it on the 20 mA edge, with SH at its level of that moment; both
 # come from a transient at the same corner.
 EDGE = "edge"
+HOLD_FARAD = 2.03e-12
 
-# figure, cell, instance, terminal (0 = first node), fixture, operating points {label: parameters}
+# figure, cell, the probed gate as (model, gate net, drain or source net), fixture, operating points
 # The integrator's DC gain is about 5, so 20 mA DC drives SH into the rail. Its loaded point
 # is 6.5 mA DC, which puts SH near 2.4 V, the top of its linear range. The input stage runs
 # with the sensor's 320 pF and with a bare pad's 4 pF, the production tester's load.
 LOOPS = [
-    ("pm_input_deg", "input_stage", "XMCG", 1, "input.sp", {
+    ("pm_input_deg", "input_stage", ("sg13_hv_pmos", "GATE", "MIRROR_GATE"), "input.sp", {
         f"{load}_{label}": {"op": current, "csens": capacitance}
         for load, capacitance in (("sensor", 320e-12), ("pad", 4e-12))
         for label, current in (("idle", 0), ("20ma", 20e-3))}),
-    ("pm_shaper_deg", "shaper", "XMI1", 1, "shaper.sp", {"idle": {"op": 0}, "6p5ma": {"op": 6.5e-3}}),
-    ("pm_pdh_deg", "pdh", "XMN1", 1, "pdh_track.sp", {
+    ("pm_shaper_deg", "shaper", ("sg13_hv_nmos", "SUM", "MIRROR"), "shaper.sp", {"idle": {"op": 0}, "6p5ma": {"op": 6.5e-3}}),
+    ("pm_pdh_deg", "pdh", ("sg13_hv_nmos", "X", "D"), "pdh_track.sp", {
         **{f"track_{level:.1f}v_1p8ua".replace(".", "p"): {"level": level, "sink": 1.8e-6} for level in (0.5, 1.3, 2.1)},
         "track_edge": {"level": EDGE, "sink": EDGE}}),
-    ("pm_pdh_deg", "pdh", "XMN2", 1, "pdh_read.sp", {
+    ("pm_pdh_deg", "pdh", ("sg13_hv_nmos", "X", "K2"), "pdh_read.sp", {
         f"read_{level:.1f}v".replace(".", "p"): {"level": level} for level in (0.5, 1.3, 2.1)}),
-    ("pm_reference_deg", "bias", "XMPF", 1, "reference.sp", {"idle": {"op": 0}, "ramp_load": {"op": 1}}),
+    ("pm_reference_deg", "bias", ("sg13_hv_pmos", "VRS", "FOLD"), "reference.sp", {"idle": {"op": 0}, "ramp_load": {"op": 1}}),
 ]
 
 
@@ -52,8 +53,9 @@ def top_node(netlist, cell, net, fixture):
     raise LoopError("the fixture has no instance Xdut")
 
 
-def run_loop(folder, header, netlist, figure, cell, instance, terminal, fixture, op_label, parameters):
-    cut_netlist, net = cut(netlist, cell, instance, terminal)
+def run_loop(folder, header, netlist, figure, cell, gate, fixture, op_label, parameters):
+    model, net, beside = gate
+    cut_netlist, net = cut(netlist, cell, model, 1, net, beside)
     name = f"{figure}_{op_label}"
     node = top_node(netlist, cell, net, (HERE / fixture).read_text())
     deck = folder / f"{name}.sp"
@@ -109,16 +111,18 @@ def run_edge(folder, header, netlist):
         f'.include "{header}"',
         netlist,
         (HERE / "pdh_edge.sp").read_text(),
-        ".save v(sh) @n.xdut.xmph.nsg13_hv_pmos[ids]",
+        ".save v(sh) v(xdut.ch)",
         ".tran 0.2n 1150n",
         ".control",
         "run",
         "let peak = -1",
         "let moment = -1",
         "let level = -1",
-        "meas tran peak max @n.xdut.xmph.nsg13_hv_pmos[ids] from=1000n to=1100n",
+        # the hold device's current, as CH's slope times the hold capacitor, so it needs no device name
+        f"let charging = {HOLD_FARAD:g}*deriv(v(xdut.ch))",
+        "meas tran peak max charging from=1000n to=1100n",
         "let near = 0.999*peak",
-        "meas tran moment when @n.xdut.xmph.nsg13_hv_pmos[ids]=$&near rise=1 from=1000n",
+        "meas tran moment when charging=$&near rise=1 from=1000n",
         "meas tran level find v(sh) at=$&moment",
         "if peak < 0 or moment < 0 or level < 0",
         "  quit 1",
@@ -145,7 +149,7 @@ def main():
         sys.exit(f"stability: {error}")
     # a loop with a point that gives no margin prints no figure for its row
     margins, broken, edge = {}, set(), None
-    for figure, cell, instance, terminal, fixture, points in LOOPS:
+    for figure, cell, gate, fixture, points in LOOPS:
         for op_label, parameters in points.items():
             try:
                 if EDGE in parameters.values():
@@ -154,7 +158,7 @@ def main():
                         print(f"pdh_track_peak_ua = {edge['sink'] * 1e6:.4g}")
                         print(f"pdh_track_peak_level_v = {edge['level']:.4g}")
                     parameters = {key: edge[key] if value == EDGE else value for key, value in parameters.items()}
-                margin, crossing = run_loop(folder, header, netlist, figure, cell, instance, terminal, fixture, op_label, parameters)
+                margin, crossing = run_loop(folder, header, netlist, figure, cell, gate, fixture, op_label, parameters)
             except (LoopError, OSError, subprocess.TimeoutExpired) as error:
                 print(f"{figure} at {op_label}: {error}", file=sys.stderr)
                 broken.add(figure)

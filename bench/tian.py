@@ -15,28 +15,45 @@ class LoopError(Exception):
     pass
 
 
-def cut(netlist, cell, instance, terminal):
-    """The netlist with one terminal of one instance in one subcircuit moved onto a probe."""
-    lines, inside, done, net = netlist.split("\n"), False, False, None
-    out = []
-    for line in lines:
+def cut(netlist, cell, model, terminal, net, beside):
+    """The netlist with one terminal of some devices in one subcircuit moved onto a probe.
+
+    The devices are every `model` whose `terminal` is on `net` and whose first or third
+    terminal is on `beside`. An extracted cell splits a device into fingers and renames them,
+    so they are found by what they connect, and the fingers are cut together."""
+    out, inside, found = [], False, 0
+    for line in netlist.split("\n"):
         words = line.split()
         if words[:1] and words[0].lower() == ".subckt":
             inside = len(words) > 1 and words[1].lower() == cell.lower()
-        elif inside and words[:1] and words[0].lower() == instance.lower():
-            if terminal + 1 >= len(words):
-                raise LoopError(f"{instance} in {cell} has no terminal {terminal}")
-            net, words[terminal + 1] = words[terminal + 1], "tian_b"
-            line = " ".join(words)
-            done = True
-            out += [line, f"Vtian tian_b {net} dc 0 ac {{tian_v}}", f"Itian 0 {net} dc 0 ac {{tian_i}}"]
-            continue
         elif words[:1] and words[0].lower().startswith(".ends"):
             inside = False
+        elif inside and words and words[0][:1].lower() in "xm":
+            plain = [word for word in words[1:] if "=" not in word]
+            nets = [word.lower() for word in plain[:-1]]
+            if plain and plain[-1].lower() == model.lower() and len(nets) > max(terminal, 2):
+                if nets[terminal] == net.lower() and beside.lower() in (nets[0], nets[2]):
+                    words[1 + terminal] = "tian_b"
+                    line = " ".join(words)
+                    found += 1
         out.append(line)
-    if not done:
-        raise LoopError(f"no instance {instance} in subcircuit {cell}")
+    if not found:
+        raise LoopError(f"no {model} in {cell} with terminal {terminal} on {net} beside {beside}")
+    for k, line in enumerate(out):
+        words = line.split()
+        if words[:1] and words[0].lower().startswith(".ends") and cell_ends(out, k, cell):
+            out[k:k] = [f"Vtian tian_b {net} dc 0 ac {{tian_v}}", f"Itian 0 {net} dc 0 ac {{tian_i}}"]
+            break
     return "\n".join(out), net
+
+
+def cell_ends(lines, index, cell):
+    """Whether the .ends at index closes the subcircuit cell."""
+    for line in reversed(lines[:index]):
+        words = line.split()
+        if words[:1] and words[0].lower() == ".subckt":
+            return len(words) > 1 and words[1].lower() == cell.lower()
+    return False
 
 
 def loop_gain(va_v, vb_v, iprobe_i):

@@ -61,16 +61,27 @@ def test_loop_never_below_one_or_never_above_refused():
 
 
 def test_cut_moves_one_terminal():
-    netlist = ".subckt amp in out vdd vss\nXM1 out in vss vss nmos\nXM2 out out vdd vdd pmos\n.ends amp\n.subckt other a\nXM1 a a a a nmos\n.ends other"
-    out, net = tian.cut(netlist, "amp", "XM1", 1)
+    netlist = ".subckt amp in out vdd vss\nXM1 out in vss vss nmos w=1u\nXM2 out out vdd vdd pmos\n.ends amp\n.subckt other a\nXM1 a a a a nmos\n.ends other"
+    out, net = tian.cut(netlist, "amp", "nmos", 1, "in", "out")
     assert net == "in"
-    assert "XM1 out tian_b vss vss nmos" in out
+    assert "XM1 out tian_b vss vss nmos w=1u" in out
+    assert "XM2 out out vdd vdd pmos" in out
     assert "Vtian tian_b in dc 0 ac {tian_v}" in out
+    assert out.index("Vtian") < out.index(".ends amp")
     assert "XM1 a a a a nmos" in out
     with pytest.raises(tian.LoopError):
-        tian.cut(netlist, "amp", "XM9", 1)
+        tian.cut(netlist, "amp", "nmos", 1, "in", "vdd")
     with pytest.raises(tian.LoopError):
-        tian.cut(netlist, "amp", "XM1", 7)
+        tian.cut(netlist, "amp", "pmos", 1, "in", "out")
+
+
+def test_cut_takes_every_finger_either_way_round():
+    # an extraction: fingers renamed, drain and source swapped on one, a second device on the same gate
+    netlist = ".subckt amp IN OUT VSS\nX0 out in tail VSS nmos w=1u\nX1 tail in out VSS nmos w=1u\nX2 k2 in tail VSS nmos\n.ends amp"
+    out, _ = tian.cut(netlist, "amp", "nmos", 1, "in", "out")
+    assert "X0 out tian_b tail VSS nmos w=1u" in out
+    assert "X1 tail tian_b out VSS nmos w=1u" in out
+    assert "X2 k2 in tail VSS nmos" in out
 
 
 def test_missing_and_garbled_runs(tmp_path):
