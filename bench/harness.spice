@@ -11,8 +11,8 @@ Vss vss_source 0 0
 Rss vss_source vss 1
 Ibias vdd_source ibias 10u
 
-Xchannel in vcal ibias vdd vddd vss cmp trig pdh_reset pdh_read ramp_run trig_az inj shine_channel
-Xfsm clk rst_n mode1 mode0 ext_trig trig cmp tot busy ovf pdh_reset pdh_read ramp_run trig_az inj shine_fsm_cosim vddd_level={vddd}
+Xchannel in vcal ibias vdd vddd vss cmp trig over pdh_reset pdh_read ramp_run trig_az inj shine_channel
+Xfsm clk rst_n mode1 mode0 ext_trig trig cmp over tot busy ovf pdh_reset pdh_read ramp_run trig_az inj shine_fsm_cosim vddd_level={vddd}
 
 Vclk clk_source 0 pulse(0 {vddd} 0 0.5n 0.5n 4.5n 10n)
 Rclk clk_source clk 50

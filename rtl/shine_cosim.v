@@ -1,16 +1,17 @@
 // FSM with one input and one output vector for ngspice's d_cosim, which
 // reorders separate ports. d_cosim takes a vector's nodes from its highest
-// bit down, so the deck lists them in the order of the bits below, from 6.
+// bit down, so the deck lists them in the order of the bits below, from 7.
 module shine_cosim (
-    input  wire [6:0] din,
+    input  wire [7:0] din,
     output wire [7:0] dout
 );
 
   shine_fsm fsm (
-      .clk      (din[6]),
-      .rst_n    (din[5]),
-      .trig     (din[4]),
-      .cmp      (din[3]),
+      .clk      (din[7]),
+      .rst_n    (din[6]),
+      .trig     (din[5]),
+      .cmp      (din[4]),
+      .over     (din[3]),
       .mode     (din[2:1]),
       .ext_trig (din[0]),
       .tot      (dout[7]),

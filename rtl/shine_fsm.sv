@@ -3,6 +3,9 @@
 // shaper to peak, switches the peak detector to READ, then runs the ramp until the
 // comparator sees it cross the held peak. RESET empties the hold capacitor and
 // SETTLE lets it and the trigger's coupling node settle back to the baseline.
+// RESET lasts until TRIG has been low for a while, because the trigger's auto-zero
+// in SETTLE must see a quiet SH, and an idle channel passes through RESET every
+// 1000 cycles to refresh both. OVF flags a held peak beyond the linear range.
 module shine_fsm (
     input  logic       clk,
     input  logic       rst_n,
@@ -10,6 +13,7 @@ module shine_fsm (
     input  logic       ext_trig,
     input  logic       trig,
     input  logic       cmp,
+    input  logic       over,
     output logic       tot,
     output logic       busy,
     output logic       ovf,
@@ -25,6 +29,8 @@ module shine_fsm (
   localparam int RAMP_CYCLES = 250;
   localparam int RESET_CYCLES = 20;
   localparam int RESET_INJ_CYCLES = 100;
+  localparam int RESET_EXTEND_CYCLES = 80;
+  localparam int QUIET_CYCLES = 10;
   localparam int SETTLE_CYCLES = 10;
   localparam int IDLE_CYCLES = 1000;
   localparam int CMP_FIRST_CYCLE = 2;
@@ -43,7 +49,7 @@ module shine_fsm (
   } state_t;
 
   state_t state;
-  logic [1:0] trig_sync, cmp_sync, ext_sync;
+  logic [1:0] trig_sync, cmp_sync, ext_sync, over_sync;
   logic [1:0] mode_meta, mode_sync;
   logic trig_last, ext_last;
   logic inj_seen;
@@ -54,6 +60,7 @@ module shine_fsm (
       trig_sync <= '0;
       cmp_sync  <= '0;
       ext_sync  <= '0;
+      over_sync <= '0;
       mode_meta <= '0;
       mode_sync <= '0;
       trig_last <= 1'b0;
@@ -62,11 +69,20 @@ module shine_fsm (
       trig_sync <= {trig_sync[0], trig};
       cmp_sync  <= {cmp_sync[0], cmp};
       ext_sync  <= {ext_sync[0], ext_trig};
+      over_sync <= {over_sync[0], over};
       mode_meta <= mode;
       mode_sync <= mode_meta;
       trig_last <= trig_sync[1];
       ext_last  <= ext_sync[1];
     end
+  end
+
+  // cycles since TRIG was last seen high, up to QUIET_CYCLES
+  logic [3:0] quiet;
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) quiet <= '0;
+    else if (trig_sync[1]) quiet <= '0;
+    else if (quiet != 4'(QUIET_CYCLES)) quiet <= quiet + 1'b1;
   end
 
   logic trig_rise, ext_rise, start;
@@ -85,6 +101,8 @@ module shine_fsm (
 
   state_t next;
   logic [9:0] count, count_next;
+  logic [9:0] reset_cycles;
+  assign reset_cycles = inj_seen ? 10'(RESET_INJ_CYCLES) : 10'(RESET_CYCLES);
   logic inj_next, inj_seen_next, ovf_next;
 
   // next state; every decision on MODE is taken here, as the event leaves ARMED
@@ -103,7 +121,7 @@ module shine_fsm (
           inj_next      = mode_sync == MODE_INJECT;
           inj_seen_next = mode_sync == MODE_INJECT;
         end else if (count == 10'(IDLE_CYCLES - 1)) begin
-          next       = SETTLE;
+          next       = RESET;
           count_next = '0;
         end
       DELAY:
@@ -111,10 +129,12 @@ module shine_fsm (
           next       = READ;
           count_next = '0;
         end
+      // HOLD has settled by the last READ cycle; earlier it still sits a gate voltage high
       READ:
         if (count == 10'(READ_CYCLES - 1)) begin
           next       = RAMP;
           count_next = '0;
+          ovf_next   = ovf | over_sync[1];
         end
       // HOLD and the comparator need two cycles after the ramp starts, so CMP counts from the third
       RAMP:
@@ -128,9 +148,11 @@ module shine_fsm (
           inj_next   = 1'b0;
           ovf_next   = 1'b1;
         end
-      // after an injection the input needs the long reset to recover from the falling step
+      // after an injection the input needs the long reset to recover from the falling step;
+      // a pulse on SH holds RESET until TRIG is quiet, up to RESET_EXTEND_CYCLES more
       RESET:
-        if (count == 10'((inj_seen ? RESET_INJ_CYCLES : RESET_CYCLES) - 1)) begin
+        if (count >= reset_cycles - 1'b1 && (quiet == 4'(QUIET_CYCLES) ||
+                                             count == reset_cycles + 10'(RESET_EXTEND_CYCLES - 1))) begin
           next          = SETTLE;
           count_next    = '0;
           inj_seen_next = 1'b0;

@@ -1,6 +1,6 @@
 * SHINE energy channel, analog part
 * Logic-side pins are 1.2 V levels; the level shifters drive the 3.3 V blocks.
-.subckt shine_channel IN VCAL IBIAS VDD VDDD VSS CMP TRIG PDH_RESET PDH_READ RAMP_RUN TRIG_AZ INJ
+.subckt shine_channel IN VCAL IBIAS VDD VDDD VSS CMP TRIG OVER PDH_RESET PDH_READ RAMP_RUN TRIG_AZ INJ
 
 * bias and references
 Xbias IBIAS IB_IN IB_SH IB_PDH IB_RAMP IB_CMP IB_TRIG VREF VBL VTH VINREF VRS VDD VSS bias
@@ -11,7 +11,8 @@ Xshaper TIA SH VREF IB_SH VDD VSS shaper
 Xpdh SH HOLD READ_HV RESET_HV IB_PDH VDD VSS pdh
 Xramp RAMP VRS RUN_HV IB_RAMP VDD VSS ramp
 Xcomparator HOLD RAMP CMP IB_CMP VDD VDDD VSS comparator
-Xtrigger SH VBL VTH AZ_HV TRIG IB_TRIG VDD VDDD VSS trigger
+* trigger on SH, and over-range of HOLD against VREF
+Xtrigger SH HOLD VBL VTH VREF AZ_HV TRIG OVER IB_TRIG VDD VDDD VSS trigger
 Xinjector IN VCAL INJ_HV VDD VSS injector
 
 * control lines to 3.3 V
