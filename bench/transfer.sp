@@ -1,4 +1,4 @@
-* SHINE transfer: pedestal, then 0.2 to 20 mA on the self-trigger
+* SHINE transfer: pedestal, then 0.2 to 20 mA on the self-trigger, and one event over the range
 * ngspice loses its timestep at the sequencer's edges with reltol=1e-4, so the whole channel runs at 1e-3
 .option reltol=1e-3
 .include harness.spice
@@ -22,11 +22,13 @@ Xevent4 in 0 sensor_pulse ipk=5m start=13.6u
 Xevent5 in 0 sensor_pulse ipk=10m start=16.4u
 Xevent6 in 0 sensor_pulse ipk=15m start=19.6u
 Xevent7 in 0 sensor_pulse ipk=20m start=23.1u
+* over the linear range: SH clips, and OVF must be set
+Xevent8 in 0 sensor_pulse ipk=40m start=26.6u
 
 .save v(tot) v(ramp_run) v(busy) v(ovf)
-.tran 1n 25.3u 0 2.5n
+.tran 1n 29.9u 0 2.5n
 .control
 run
-wrdata transfer.txt v(tot) v(ramp_run)
+wrdata transfer.txt v(tot) v(ramp_run) v(ovf)
 .endc
 .end

@@ -114,12 +114,13 @@ def test_sensor_events_from_deck():
         tot.sensor_events(CASES / "no_events.sp")
 
 
-def run_folder(folder, tot_pulses, ramp_pulses=None):
-    """A transfer run folder with the four-event deck and the given (start, end) pulses."""
-    (folder / "run.sp").write_text((CASES / "transfer_deck.sp").read_text())
-    time, tot_signal = square(tot_pulses, stop=22e-6)
-    _, run_signal = square(tot_pulses if ramp_pulses is None else ramp_pulses, stop=22e-6)
-    write_wrdata(folder / "transfer.txt", time, tot_signal, run_signal)
+def run_folder(folder, tot_pulses, ramp_pulses=None, ovf_pulses=(), deck="transfer_deck.sp", stop=22e-6):
+    """A transfer run folder with a case deck and the given (start, end) pulses of TOT, RAMP_RUN and OVF."""
+    (folder / "run.sp").write_text((CASES / deck).read_text())
+    time, tot_signal = square(tot_pulses, stop=stop)
+    _, run_signal = square(tot_pulses if ramp_pulses is None else ramp_pulses, stop=stop)
+    _, ovf_signal = square(ovf_pulses, stop=stop)
+    write_wrdata(folder / "transfer.txt", time, tot_signal, run_signal, ovf_signal)
     return folder
 
 
@@ -162,5 +163,49 @@ def test_transfer_run_missing_low_event(tmp_path):
 
 def test_transfer_run_without_pedestal_fails(tmp_path):
     folder = run_folder(tmp_path, [(6.2e-6, 6.3e-6), (10.2e-6, 10.34e-6), (14.2e-6, 14.58e-6), (18.2e-6, 19.48e-6)])
+    with pytest.raises(tot.MeasureError):
+        transfer.measure(folder, 1.2)
+
+
+# the four-event deck with a 40 mA event at 22 us, and its ToT ending at 24.7 us by the ramp's timeout
+OVER_PULSES = [(s, s + w) for s, w in zip(STARTS, WIDTHS)] + [(22.2e-6, 24.7e-6)]
+
+
+def test_overrange_flag_read(tmp_path):
+    # OVF rises at the end of the 40 mA event's READ and stays until the next event would start
+    folder = run_folder(tmp_path, OVER_PULSES, ovf_pulses=[(22.1e-6, 25.9e-6)], deck="transfer_overrange_deck.sp", stop=26e-6)
+    figures = transfer.measure(folder, 1.2)
+    assert figures["overrange_ovf"] == 1
+    assert figures["inrange_ovf"] == 0
+    # the 40 mA event stays out of the fit and out of the full-scale figure
+    assert figures["tot20_us"] == pytest.approx(1.28, abs=0.002)
+    assert figures["slope_ns_ma"] == pytest.approx(60, rel=0.01)
+
+
+def test_overrange_flag_missing(tmp_path):
+    folder = run_folder(tmp_path, OVER_PULSES, deck="transfer_overrange_deck.sp", stop=26e-6)
+    assert transfer.measure(folder, 1.2)["overrange_ovf"] == 0
+
+
+def test_inrange_flag_set(tmp_path):
+    # OVF set by the 20 mA event is an error, even when the 40 mA event sets it too
+    folder = run_folder(tmp_path, OVER_PULSES, ovf_pulses=[(18.3e-6, 22.1e-6), (22.1e-6, 25.9e-6)],
+                        deck="transfer_overrange_deck.sp", stop=26e-6)
+    figures = transfer.measure(folder, 1.2)
+    assert figures["inrange_ovf"] == 1
+    assert figures["overrange_ovf"] == 1
+
+
+def test_flag_left_from_previous_event_ignored(tmp_path):
+    # OVF of the 40 mA event is still high when the next event starts; it is read after that event's ramp
+    pulses = [(s, s + w) for s, w in zip(STARTS, WIDTHS)]
+    folder = run_folder(tmp_path, pulses, ovf_pulses=[(3e-6, 4.1e-6)])
+    assert transfer.measure(folder, 1.2)["inrange_ovf"] == 0
+
+
+def test_flag_column_missing(tmp_path):
+    folder = run_folder(tmp_path, [(s, s + w) for s, w in zip(STARTS, WIDTHS)])
+    time, tot_signal = square([(s, s + w) for s, w in zip(STARTS, WIDTHS)], stop=22e-6)
+    write_wrdata(folder / "transfer.txt", time, tot_signal, tot_signal)
     with pytest.raises(tot.MeasureError):
         transfer.measure(folder, 1.2)

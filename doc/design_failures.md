@@ -60,7 +60,11 @@ Each note gives what went wrong while the channel was built, its cause and the f
 
 **Switch charge.** The auto-zero switch alone put about -5 mV on the coupling node. A half-size dummy switch driven by the inverted AZ cancels it to about -0.01 mV.
 
-**Offset with mismatch.** The threshold ranges from 4.7 to 11.9 mV over 8 samples, mostly from the NMOS loads, and in the whole channel two samples miss low-amplitude events. Longer loads cut the spread but made the trigger too slow for the 16 mV pulse. This is still open.
+**Offset with mismatch.** The threshold ranged from 4.7 to 11.9 mV over 8 samples, mostly from the NMOS loads, and in the whole channel two samples missed low-amplitude events, because the auto-zero set the coupling node to VBL and stored none of the comparator's offset. A first stage now closes in unity gain during the auto-zero with its reference input on VBL, so its offset is stored on the coupling node, and its reference input moves to VTH afterwards. The latch follows as a second stage that compares the first stage's output with VBL, so its own offset is divided by the first stage's gain of about 15. The threshold spans 8.9 to 9.6 mV over 8 samples.
+
+**Reference switched with the feedback still closed.** If the reference input moves from VBL to VTH before the feedback switch has opened, the loop follows for part of the step and takes that part off the 8 mV threshold. The switches on the reference input are driven through a weak inverter loaded by a small cmim, so they change about 10 ns after the feedback switch opens.
+
+**Over-range comparator output.** The over-range comparator's NMOS pair sits near VREF, so its output falls only to the tail node at about 1.7 V, and an inverter on it never switched. A PMOS common-source stage with a 2.5 uA pull-down follows the pair now.
 
 ## Whole channel
 
@@ -72,7 +76,7 @@ Each note gives what went wrong while the channel was built, its cause and the f
 
 **Slow reference ladder.** The ladder at 17 uA with 45 pF of decoupling settled with a time constant of about 2 us, so VINREF and VREF, and with them IN and the SH baseline, were still moving at the first event. The ladder now carries 50 uA and settles within 3 us of power-up.
 
-**First auto-zero after power-up.** The trigger's coupling node starts far from VBL, and the first auto-zero dumps about 0.5 pC into VBL. The kick moves every ladder tap by up to 36 mV, and the SH baseline needs about 1 us to recover, which spoilt a pedestal taken 0.7 us later. The benches release RST_N at 2 us, so the first auto-zero is over 1.5 us before the pedestal. The kick itself is not fixed: a buffered VBL or more decoupling would reduce it.
+**First auto-zero after power-up.** The trigger's coupling node started far from VBL, and the first auto-zero dumped about 0.5 pC into VBL through the switch. The kick moved every ladder tap by up to 36 mV and the SH baseline for about 1 us, and after the pedestal's auto-zero it halved the next threshold. The coupling node is now charged by the trigger's own first stage, so VBL, VTH and VREF drive only gates, and the trigger bench sees 0.4 mV on VBL and VTH and under 0.01 mV on VREF at an auto-zero.
 
 **Timestep at the sequencer's edges.** The whole-channel runs stopped with 'timestep too small' at a PDH_RESET edge from the d_cosim bridge at reltol=1e-4, with gear and with trapezoidal integration alike. The whole-channel benches run at reltol=1e-3, which passes, and the bridge edges are 200 ps.
 
