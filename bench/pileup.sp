@@ -38,35 +38,45 @@ let second = lone_end + 1u
 let before = settle_lone - 100n
 let inside = settle_small + 30n
 let late = settle_small + 10.7u
+let latest = late - 10n
+let small_ns = small*1e9
+let lone_us = lone*1e6
+print lone_us small_ns
+* vectors stay with their run's plot, so the next runs take them as variables
+set second = "$&second"
+set before = "$&before"
+set inside = "$&inside"
+set late = "$&late"
+set latest = "$&latest"
+set pedestal = "$&pedestal"
+set lone = "$&lone"
+set small = "$&small"
 
 * a second 20 mA event 1 us after the first ToT
-alterparam second_start = $&second
+alterparam second_start = $second
 alterparam small_start = 40u
 reset
 run
 meas tran piled trig v(tot) val=half rise=3 targ v(tot) val=half fall=3
+let pileup_err_pct = 100*abs(piled - $lone)/($lone - $pedestal)
+let piled_us = piled*1e6
+print pileup_err_pct piled_us
 
 * 20 mA 100 ns before the SETTLE after the lone 20 mA, then the 1 mA event; then 20 mA inside the
 * SETTLE after that one, which blinds the trigger until the idle refresh, and 1 mA after the refresh
 alterparam second_start = 40u
 alterparam small_start = 9.6u
-alterparam before_start = $&before
-alterparam inside_start = $&inside
-alterparam late_start = $&late
+alterparam before_start = $before
+alterparam inside_start = $inside
+alterparam late_start = $late
 reset
 tran 1n 22u 0 2.5n
 meas tran small_before trig v(tot) val=half td=9.6u rise=1 targ v(tot) val=half td=9.6u fall=1
 meas tran settle_inside when v(trig_az)=half rise=1 td=9.7u
-let latest = late - 10n
-meas tran small_inside trig v(tot) val=half td=$&latest rise=1 targ v(tot) val=half td=$&latest fall=1
-
-let pileup_err_pct = 100*abs(piled - lone)/(lone - pedestal)
-let settle_before_err_pct = 100*abs(small_before - small)/(small - pedestal)
-let settle_inside_err_pct = 100*abs(small_inside - small)/(small - pedestal)
-let settle_inside_offset_ns = (inside - settle_inside)*1e9
-let lone_us = lone*1e6
-let piled_us = piled*1e6
-let small_ns = small*1e9
-print pileup_err_pct settle_before_err_pct settle_inside_err_pct settle_inside_offset_ns lone_us piled_us small_ns
+meas tran small_inside trig v(tot) val=half td=$latest rise=1 targ v(tot) val=half td=$latest fall=1
+let settle_before_err_pct = 100*abs(small_before - $small)/($small - $pedestal)
+let settle_inside_err_pct = 100*abs(small_inside - $small)/($small - $pedestal)
+let settle_inside_offset_ns = ($inside - settle_inside)*1e9
+print settle_before_err_pct settle_inside_err_pct settle_inside_offset_ns
 .endc
 .end

@@ -26,7 +26,7 @@ Xevent7 in 0 sensor_pulse ipk=20m start=23.1u
 Xevent8 in 0 sensor_pulse ipk=40m start=26.6u
 
 .save v(tot) v(ramp_run) v(busy) v(ovf)
-.tran 1n 29.9u 0 2.5n
+.tran 1n 29.5u 0 2.5n
 .control
 run
 wrdata transfer.txt v(tot) v(ramp_run) v(ovf)

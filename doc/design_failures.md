@@ -78,6 +78,12 @@ Each note gives what went wrong while the channel was built, its cause and the f
 
 **First auto-zero after power-up.** The trigger's coupling node started far from VBL, and the first auto-zero dumped about 0.5 pC into VBL through the switch. The kick moved every ladder tap by up to 36 mV and the SH baseline for about 1 us, and after the pedestal's auto-zero it halved the next threshold. The coupling node is now charged by the trigger's own first stage, so VBL, VTH and VREF drive only gates, and the trigger bench sees 0.4 mV on VBL and VTH and under 0.01 mV on VREF at an auto-zero.
 
+**A pulse just before SETTLE.** A 20 mA pulse 100 ns before SETTLE lost its TRIG edge, the peak detector tracked up to SH's 0.75 V in SETTLE, and the auto-zero stored a threshold of about 100 mV. The idle refresh skipped RESET, so the held value bled away only over 10 us. RESET now lasts until the synchronised TRIG has been low for 10 cycles, at most 80 cycles beyond its normal length, and the idle refresh passes through RESET.
+
+**A pulse inside SETTLE.** TRIG is blind while the auto-zero runs, so a pulse whose peak falls inside SETTLE is stored as the baseline, and the trigger misses events until the next idle refresh, at most 10 us later. The refresh's RESET also clears the held peak, so the first event after it reads correctly. Nothing in the channel detects this case earlier.
+
+**Over-range without a flag.** Above about 33 mA SH clips near the rail, and the ToT came out shorter with no flag, because the 250-cycle timeout is longer than any clipped ToT. The trigger cell now also compares HOLD with VREF, the top of the linear range, and the FSM sets OVF when that comparator is high at the last cycle of READ, where HOLD has settled.
+
 **Timestep at the sequencer's edges.** The whole-channel runs stopped with 'timestep too small' at a PDH_RESET edge from the d_cosim bridge at reltol=1e-4, with gear and with trapezoidal integration alike. The whole-channel benches run at reltol=1e-3, which passes, and the bridge edges are 200 ps.
 
 **Timestep in the power run.** The power bench stops with 'timestep too small' at a rising clock edge shortly after the gate-level FSM's clock starts. 20 pF of MIM decoupling on each supply let one run with the previous peak detector reach the end (4.26 mW), but with the present peak detector it stops at 3.49 us with gear integration (also with maxord=2), at 3.64 us with trapezoidal integration and itl4=100, and at 3.72 us with gmin=1e-10. Each stop is at a rising clock edge. This is still open.
