@@ -69,7 +69,7 @@ C {lab_pin.sym} 1280 450 0 0 {name=l32 lab=VSS}
 C {lab_pin.sym} 1240 420 0 0 {name=l33 lab=AZB}
 C {lab_pin.sym} 1280 420 0 0 {name=l34 lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 1680 420 0 0 {name=CY model=cap_cmim w=6e-6 l=6e-6 m=1 spiceprefix=X}
-T {sets the delay near 10 ns} 1740 390 0 0 0.2 0.2 {}
+T {releases VBL about 4 ns after AZ falls} 1740 390 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1680 390 0 0 {name=l35 lab=AZD}
 C {lab_pin.sym} 1680 450 0 0 {name=l36 lab=VSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2100 420 0 0 {name=MWP l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -132,7 +132,7 @@ C {lab_pin.sym} 1700 1410 0 0 {name=l74 lab=VSS}
 C {lab_pin.sym} 1660 1380 0 0 {name=l75 lab=DA}
 C {lab_pin.sym} 1700 1380 0 0 {name=l76 lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2100 1380 0 0 {name=MAS l=2u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {diode share sets the gain near 15} 2160 1350 0 0 0.2 0.2 {}
+T {diode share sets the gain near 13} 2160 1350 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2120 1350 0 0 {name=l77 lab=O1}
 C {lab_pin.sym} 2120 1410 0 0 {name=l78 lab=VSS}
 C {lab_pin.sym} 2080 1380 0 0 {name=l79 lab=O1}

@@ -60,9 +60,9 @@ Each note gives what went wrong while the channel was built, its cause and the f
 
 **Switch charge.** The auto-zero switch alone put about -5 mV on the coupling node. A half-size dummy switch driven by the inverted AZ cancels it to about -0.01 mV.
 
-**Offset with mismatch.** The threshold ranged from 4.7 to 11.9 mV over 8 samples, mostly from the NMOS loads, and in the whole channel two samples missed low-amplitude events, because the auto-zero set the coupling node to VBL and stored none of the comparator's offset. A first stage now closes in unity gain during the auto-zero with its reference input on VBL, so its offset is stored on the coupling node, and its reference input moves to VTH afterwards. The latch follows as a second stage that compares the first stage's output with VBL, so its own offset is divided by the first stage's gain of about 15. The threshold spans 8.9 to 9.6 mV over 8 samples.
+**Offset with mismatch.** The threshold ranged from 4.7 to 11.9 mV over 8 samples, mostly from the NMOS loads, and in the whole channel two samples missed low-amplitude events, because the auto-zero set the coupling node to VBL and stored none of the comparator's offset. A first stage now closes in unity gain during the auto-zero with its reference input on VBL, so its offset is stored on the coupling node, and its reference input moves to VTH afterwards. The latch follows as a second stage that compares the first stage's output with VBL, so its own offset is divided by the first stage's gain of about 13. The threshold spans 8.8 to 9.6 mV over 8 samples at typical, and reads 8.2 mV at slow and 9.4 mV at fast.
 
-**Reference switched with the feedback still closed.** If the reference input moves from VBL to VTH before the feedback switch has opened, the loop follows for part of the step and takes that part off the 8 mV threshold. The switches on the reference input are driven through a weak inverter loaded by a small cmim, so they change about 10 ns after the feedback switch opens.
+**Reference switched with the feedback still closed.** If the reference input moves from VBL to VTH before the feedback switch has opened, the loop follows for part of the step and takes that part off the 8 mV threshold. The switches on the reference input are driven through a weak inverter loaded by a small cmim, so they change about 4 ns after the feedback switch opens.
 
 **Over-range comparator output.** The over-range comparator's NMOS pair sits near VREF, so its output falls only to the tail node at about 1.7 V, and an inverter on it never switched. A PMOS common-source stage with a 2.5 uA pull-down follows the pair now.
 
