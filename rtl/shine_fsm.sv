@@ -31,6 +31,7 @@ module shine_fsm (
   localparam int RESET_INJ_CYCLES = 100;
   localparam int RESET_EXTEND_CYCLES = 80;
   localparam int QUIET_CYCLES = 10;
+  localparam int TRIG_BLANK_CYCLES = 5;
   localparam int SETTLE_CYCLES = 10;
   localparam int IDLE_CYCLES = 1000;
   localparam int CMP_FIRST_CYCLE = 2;
@@ -52,6 +53,7 @@ module shine_fsm (
   logic [1:0] trig_sync, cmp_sync, ext_sync, over_sync;
   logic [1:0] mode_meta, mode_sync;
   logic trig_last, ext_last;
+  logic [9:0] count, count_next;
   logic inj_seen;
 
   // two-stage synchronisers
@@ -89,10 +91,15 @@ module shine_fsm (
   assign trig_rise = trig_sync[1] & ~trig_last;
   assign ext_rise  = ext_sync[1] & ~ext_last;
 
+  // TRIG is undefined while the auto-zero runs and settles within about 15 ns of its end, so
+  // a self-trigger counts only once the synchronisers hold TRIG from after SETTLE
+  logic trig_ready;
+  assign trig_ready = count >= 10'(TRIG_BLANK_CYCLES);
+
   // MODE 3 is reserved and takes no trigger
   always_comb begin
     case (mode_sync)
-      MODE_SELF:     start = trig_rise;
+      MODE_SELF:     start = trig_rise & trig_ready;
       MODE_EXTERNAL: start = ext_rise;
       MODE_INJECT:   start = ext_rise;
       default:       start = 1'b0;
@@ -100,7 +107,6 @@ module shine_fsm (
   end
 
   state_t next;
-  logic [9:0] count, count_next;
   logic [9:0] reset_cycles;
   assign reset_cycles = inj_seen ? 10'(RESET_INJ_CYCLES) : 10'(RESET_CYCLES);
   logic inj_next, inj_seen_next, ovf_next;
