@@ -1,11 +1,9 @@
 // SHINE event sequencer.
-// An event starts in ARMED on a trigger of the latched mode, waits DELAY for the
-// shaper to peak, switches the peak detector to READ, then runs the ramp until the
-// comparator sees it cross the held peak. RESET empties the hold capacitor and
-// SETTLE lets it and the trigger's coupling node settle back to the baseline.
-// RESET lasts until TRIG has been low for a while, because the trigger's auto-zero
-// in SETTLE must see a quiet SH, and an idle channel passes through RESET every
-// 1000 cycles to refresh both. OVF flags a held peak beyond the linear range.
+// An event starts in ARMED on a trigger of the latched mode, waits DELAY for the shaper to
+// peak, switches the peak detector to READ, then runs the ramp until the comparator sees it
+// cross the held peak. RESET empties the hold capacitor and lasts until TRIG has been quiet,
+// and SETTLE auto-zeroes the trigger on the quiet baseline; an idle channel passes through
+// both every 1000 cycles. OVF flags a ramp timeout or a held peak beyond the linear range.
 module shine_fsm (
     input  logic       clk,
     input  logic       rst_n,

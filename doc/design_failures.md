@@ -80,7 +80,11 @@ Each note gives what went wrong while the channel was built, its cause and the f
 
 **A pulse just before SETTLE.** A 20 mA pulse 100 ns before SETTLE lost its TRIG edge, the peak detector tracked up to SH's 0.75 V in SETTLE, and the auto-zero stored a threshold of about 100 mV. The idle refresh skipped RESET, so the held value bled away only over 10 us. RESET now lasts until the synchronised TRIG has been low for 10 cycles, at most 80 cycles beyond its normal length, and the idle refresh passes through RESET.
 
-**A pulse inside SETTLE.** TRIG is blind while the auto-zero runs, so a pulse whose peak falls inside SETTLE is stored as the baseline, and the trigger misses events until the next idle refresh, at most 10 us later. The refresh's RESET also clears the held peak, so the first event after it reads correctly. Nothing in the channel detects this case earlier.
+**A pulse inside SETTLE.** TRIG is blind while the auto-zero runs, so a pulse whose peak falls inside SETTLE can be stored as the baseline, and then the trigger misses events until the next idle refresh, at most 10 us later. The refresh's RESET also clears the held peak, so the first event after it reads correctly. In the pile-up run at typical, a 20 mA pulse starting 30 ns into SETTLE still fired TRIG just after the auto-zero, and the FSM read it as an event. Nothing in the channel detects the blind case earlier.
+
+**TRIG at the end of the auto-zero.** At fast the channel triggered itself every 640 ns after its first event (20 idle triggers). During the auto-zero the second stage compares O1, which equals the coupling node, with VBL, and the first stage's systematic offset put O1 4 mV below VBL, so TRIG was high in SETTLE and fell about 12 ns after it. The synchronisers carried that high into ARMED, where it looked like a rising edge. The FSM now takes a self-trigger only from the sixth ARMED cycle on.
+
+**SH baseline after power-up.** At fast the SH baseline rose from 0.49 V to 0.56 V between 2.2 and 3 us, after the first auto-zero at 2.2 us, so TRIG stayed high until the pedestal's RESET. The whole-channel benches hold RST_N low until 3 us, and the transfer bench prints whether TRIG fires between the first auto-zero and the pedestal.
 
 **Over-range without a flag.** Above about 33 mA SH clips near the rail, and the ToT came out shorter with no flag, because the 250-cycle timeout is longer than any clipped ToT. The trigger cell now also compares HOLD with VREF, the top of the linear range, and the FSM sets OVF when that comparator is high at the last cycle of READ, where HOLD has settled.
 
