@@ -25,14 +25,14 @@ Xevent7 in 0 sensor_pulse ipk=20m start=23.1u
 * over the linear range: SH clips, and OVF must be set
 Xevent8 in 0 sensor_pulse ipk=40m start=26.6u
 
-* TRIG must stay low between the first auto-zero after reset and the pedestal
-.meas tran trig_powerup_max max v(trig) from=3.5u to=3.99u
-.meas tran trig_powerup_fires param='trig_powerup_max > vddd/2 ? 1 : 0'
-
 .save v(tot) v(ramp_run) v(busy) v(ovf) v(trig)
 .tran 1n 29.5u 0 2.5n
 .control
 run
 wrdata transfer.txt v(tot) v(ramp_run) v(ovf)
+* TRIG must stay low between the first auto-zero after reset and the pedestal
+meas tran trig_powerup_max max v(trig) from=3.5u to=3.99u
+let trig_powerup_fires = trig_powerup_max > half
+print trig_powerup_fires
 .endc
 .end

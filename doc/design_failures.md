@@ -76,7 +76,7 @@ Each note gives what went wrong while the channel was built, its cause and the f
 
 **Slow reference ladder.** The ladder at 17 uA with 45 pF of decoupling settled with a time constant of about 2 us, so VINREF and VREF, and with them IN and the SH baseline, were still moving at the first event. The ladder now carries 50 uA and settles within 3 us of power-up.
 
-**First auto-zero after power-up.** The trigger's coupling node started far from VBL, and the first auto-zero dumped about 0.5 pC into VBL through the switch. The kick moved every ladder tap by up to 36 mV and the SH baseline for about 1 us, and after the pedestal's auto-zero it halved the next threshold. The coupling node is now charged by the trigger's own first stage, so VBL, VTH and VREF drive only gates, and the trigger bench sees 0.4 mV on VBL and VTH and under 0.01 mV on VREF at an auto-zero.
+**First auto-zero after power-up.** The trigger's coupling node started far from VBL, and the first auto-zero dumped about 0.5 pC into VBL through the switch. The kick moved every ladder tap by up to 36 mV and the SH baseline for about 1 us, and after the pedestal's auto-zero it halved the next threshold. The coupling node is now charged by the trigger's own first stage, so VBL, VTH and VREF drive only gates, and the trigger bench sees at most 0.44 mV on VBL and VTH and 0.05 mV on VREF at an auto-zero over the three corners.
 
 **A pulse just before SETTLE.** A 20 mA pulse 100 ns before SETTLE lost its TRIG edge, the peak detector tracked up to SH's 0.75 V in SETTLE, and the auto-zero stored a threshold of about 100 mV. The idle refresh skipped RESET, so the held value bled away only over 10 us. RESET now lasts until the synchronised TRIG has been low for 10 cycles, at most 80 cycles beyond its normal length, and the idle refresh passes through RESET.
 
