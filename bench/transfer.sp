@@ -32,7 +32,7 @@ run
 wrdata transfer.txt v(tot) v(ramp_run) v(ovf)
 * TRIG must stay low between the first auto-zero after reset and the pedestal
 meas tran trig_powerup_max max v(trig) from=3.5u to=3.99u
-let trig_powerup_fires = trig_powerup_max > half
+let trig_powerup_fires = trig_powerup_max gt half
 print trig_powerup_fires
 .endc
 .end
