@@ -11,12 +11,12 @@ Vss vss_source 0 0
 Rss vss_source vss 1
 Ibias vdd_source ibias 10u
 
-Xchannel in vcal ibias vdd vddd vss cmp trig pdh_reset pdh_read ramp_run trig_az inj shine_channel
-Xfsm clk rst_n mode1 mode0 ext_trig trig cmp tot busy ovf pdh_reset pdh_read ramp_run trig_az inj shine_fsm_cosim vddd_level={vddd}
+Xchannel in vcal ibias vdd vddd vss cmp trig over pdh_reset pdh_read ramp_run trig_az inj shine_channel
+Xfsm clk rst_n mode1 mode0 ext_trig trig cmp over tot busy ovf pdh_reset pdh_read ramp_run trig_az inj shine_fsm_cosim vddd_level={vddd}
 
 Vclk clk_source 0 pulse(0 {vddd} 0 0.5n 0.5n 4.5n 10n)
 Rclk clk_source clk 50
-* the first auto-zero after power-up kicks the reference ladder; its 1 us recovery ends before the pedestal
-Vrst rst_source 0 pwl(0 0 2u 0 2.001u {vddd})
+* reset held until IN and SH have settled (about 3 us at fast), so the first auto-zero sees the real baseline
+Vrst rst_source 0 pwl(0 0 3u 0 3.001u {vddd})
 Rrst rst_source rst_n 50
 .csparam half={vddd/2}

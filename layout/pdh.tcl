@@ -25,8 +25,19 @@ mos XMNSA nmos 8 0.5 1 BA VSS BA VSS
 mos XMNSB nmos 8 0.5 1 X VSS BA VSS
 mos XMND nmos 1 0.5 1 X VSS X VSS
 
+# NMOS pair for the top of the input range in ABBA, its tail and its folding mirrors
+mos XMNTN nmos 8 2 1 TN VSS IB VSS
+mos XMNIAA nmos 5 0.5 1 YA TN INP VSS
+mos XMNIBA nmos 5 0.5 1 YB TN CH VSS
+mos XMNIBB nmos 5 0.5 1 YB TN CH VSS
+mos XMNIAB nmos 5 0.5 1 YA TN INP VSS
+mos XMPLA pmos 4 0.5 1 YA VDD YA VDD
+mos XMPMA pmos 4 0.5 1 X VDD YA VDD
+mos XMPLB pmos 4 0.5 1 YB VDD YB VDD
+mos XMPMB pmos 4 0.5 1 BA VDD YB VDD
+
 # track and read stages side by side, with their enables and the read cascode
-mos XMN1 nmos 4 0.5 2 D E1 X VSS
+mos XMN1 nmos 2.7 0.5 2 D E1 X VSS
 mos XMN2 nmos 2 0.5 1 K2 E2 X VSS
 mos XMNE1 nmos 8 0.45 4 E1 VSS TRK VSS
 mos XMNE2 nmos 8 0.45 1 E2 VSS RD VSS
@@ -61,7 +72,7 @@ mos XMNI2 nmos 0.5 0.45 1 RD VSS RB1 VSS
 mos XMPI3 pmos 1 0.45 1 RDB VDD RD VDD
 mos XMNI3 nmos 0.5 0.45 1 RDB VSS RD VSS
 
-channels {VSS VDD TP IB PB PB2 X BA D E1 E2 K2 HOLD CH VCL BG BS INP SH NA TRK RB1 RD RDB} {IB PB PB2 INP CH BA X D VCL TRK RD RDB BG RESET READ RB1}
+channels {VSS VDD TP TN YA YB IB PB PB2 X BA D E1 E2 K2 HOLD CH VCL BG BS INP SH NA TRK RB1 RD RDB} {IB PB PB2 INP CH YA YB BA X D VCL TRK RD RDB BG RESET READ RB1}
 
 # bottom plates on VSS
 capacitors {XCHOLD 18.13 2 2 CH VSS XCO 25.8 1 1 HOLD VSS}
