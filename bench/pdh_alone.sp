@@ -15,11 +15,11 @@ CL hold 0 50f
 .tran 0.2n 5400n
 .control
 run
-* settled: the last time within READ's first 100 ns that HOLD is more than 0.5 mV from its value 250 ns in
+* settled: the last time within READ's first 100 ns that HOLD is more than 0.5 mV from its value 150 ns in
 let settle = 0
 foreach start 2442n 5141n
   let final = -99
-  let t_final = $start + 250n
+  let t_final = $start + 150n
   meas tran final find v(hold) at=$&t_final
   if final = -99
     echo "pdh_alone: no HOLD at $&t_final"

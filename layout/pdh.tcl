@@ -2,6 +2,8 @@
 # Run: magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/pdh.tcl
 source [file join [file dirname [info script]] rows.tcl]
 start pdh
+# wider track pitch: coupling between the amplifier's nets slows READ
+set track_pitch 1.6
 
 # bias
 mos XMNB nmos 4 2 1 IB VSS IB VSS
@@ -72,7 +74,8 @@ mos XMNI2 nmos 0.5 0.45 1 RD VSS RB1 VSS
 mos XMPI3 pmos 1 0.45 1 RDB VDD RD VDD
 mos XMNI3 nmos 0.5 0.45 1 RDB VSS RD VSS
 
-channels {VSS VDD TP TN YA YB IB PB PB2 X BA D E1 E2 K2 HOLD CH VCL BG BS INP SH NA TRK RB1 RD RDB} {IB PB PB2 INP CH YA YB BA X D VCL TRK RD RDB BG RESET READ RB1}
+# the amplifier's high-impedance nets alternate with supplies and bias lines, which shield them
+channels {VSS X VDD BA IB D PB CH PB2 YA TP YB TN INP E1 HOLD E2 K2 VCL BG BS SH NA TRK RB1 RD RDB} {IB X PB BA PB2 CH TRK YA RD YB RDB INP VCL D BG RESET READ RB1}
 
 # bottom plates on VSS
 capacitors {XCHOLD 18.13 2 2 CH VSS XCO 25.8 1 1 HOLD VSS}

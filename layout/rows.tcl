@@ -184,6 +184,13 @@ proc capacitors {list} {
     }
 }
 
+proc crowded {x taken} {
+    foreach used $taken {
+        if {abs($used - $x) < 1.6} { return 1 }
+    }
+    return 0
+}
+
 # stubs to the tracks, metal4 links for nets in both channels, then the tracks themselves
 proc wire {} {
     global devices terminals track stub via_pad track_width above span
@@ -204,12 +211,18 @@ proc wire {} {
         via_at via2 $x $ty $via_pad
         dict lappend span $side,$net $x
     }
-    set link_x 0.0
-    dict for {name device} $devices {
-        set link_x [expr {max($link_x, [lindex [dict get $device bbox] 2] + 2.0)}]
+    # each link stands just right of its net's last stub, clear of the capacitor stubs and other links
+    set taken {}
+    foreach item $terminals {
+        if {[lindex $item 0] eq "cap"} { lappend taken [lindex $item 2] }
     }
     foreach net $above {
         if {![dict exists $span below,$net]} { continue }
+        set link_x [expr {max([tcl::mathfunc::max {*}[dict get $span below,$net]], [tcl::mathfunc::max {*}[dict get $span above,$net]]) + 0.8}]
+        while {[crowded $link_x $taken]} {
+            set link_x [expr {$link_x + 0.8}]
+        }
+        lappend taken $link_x
         set y1 [dict get $track below $net]
         set y2 [dict get $track above $net]
         paint_box metal4 [expr {$link_x - 0.3}] $y1 [expr {$link_x + 0.3}] $y2
@@ -217,7 +230,6 @@ proc wire {} {
         via_at via3 $link_x $y2 0.5
         dict lappend span below,$net $link_x
         dict lappend span above,$net $link_x
-        set link_x [expr {$link_x + 1.5}]
     }
     set h [expr {$track_width / 2.0}]
     dict for {key xs} $span {
