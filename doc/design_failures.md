@@ -112,4 +112,18 @@ Each note gives what went wrong while the channel was built, its cause and the f
 
 **Timestep in the power run.** The power bench stopped with 'timestep too small' within the first 14 clock cycles. At reltol=1e-3 it stops with the old peak detector as with the new one, and the gate-level FSM alone (the channel replaced by two sources) stops the same way, so the cause lies in the standard cells and their supply, not in the analog blocks. Slower clock edges, a 1 ns maximum step, KLU, trapezoidal integration and abstol=1e-10 each moved the stop by a few cycles. The FSM alone ran through with 1 mOhm in place of its 1 Ohm supply and ground resistors. With the sequencer's current returned through its own 1 Ohm ground, the run at the sign-off's reltol=1e-4 reached its end three times out of three. The exact cause inside the cells is still open.
 
-**Input loop without a sensor.** With no capacitance on IN the input stage's regulation loop has only about 30 degrees of margin at idle; it needs about 100 pF or more on IN, which the sensor's 320 pF provides. A bare input pad could ring. The stability bench runs with the sensor's 320 pF, so it does not show this. This is still open.
+**Input loop without a sensor.** With no capacitance on IN the input stage's regulation loop had only about 30 degrees of margin at idle, and the stability bench ran with the sensor's 320 pF only, so it did not show this. The bare-pad snubber of the input stage's section fixed it, and the stability bench now runs the bare pad as well.
+
+## Layout
+
+**Guard ring too close to hv gates.** The kit's MOS generator places its guard ring for the thin-oxide rules, so KLayout's deck found the ring's implant 0.04 um from the hv gates' poly ends (pSD.j1 asks for 0.40 um). The cells set `set_y_to_guard 1.2`. That left a ThickGateOx strip 0.84 um wide between the device and its ring (TGO.f asks for 0.86 um), so layout/finish_gds.py covers each hv device's ThickGateOx without holes.
+
+**Stripe and gate-bar metal2.** With vias over the whole stripe, the generator's stripe metal2 ends 0.105 um from its gate-bar metal2 (M2.b asks for 0.21 um). The stripes' vias cover 80% of the finger. Below 1 um of finger width that is still too close, so narrow devices get no gate-bar metal2 and a via of their own, and their stripe metal1 is widened downwards to its minimum area.
+
+**MIM arrays in columns.** The generator's `nx` by `ny` array joins the units of each column only, so LVS found five separate capacitors in CD. Straps in metal5 and TopMetal1 join the columns.
+
+**Resistors without EXTBlock.** Magic writes rppd without its EXTBlock layer, so LVS saw no resistor. layout/finish_gds.py adds it over each rppd.
+
+**READ settling on the extraction.** The extracted peak detector settled in READ in 90 to 100 ns against 23 to 27 ns on the schematic. Every net in both channels had its metal4 link at the far end of the row, so the amplifier's nets ran the whole 400 um, and BA and X lay on neighbouring tracks with 37 fF between them. The links now stand beside each net's last stub, supplies and bias lines lie between the amplifier's nets, and the pdh's track pitch is 1.6 um. It settles in 34 to 42 ns (`signoff sim signoff/pdh.toml alone`).
+
+**Probes by instance name.** The stability bench cut each loop at a named instance, and the noise and pdh benches probed named devices. An extracted cell renames its devices and splits them into fingers, so those benches found nothing once the shaper was drawn. The loops are now cut at every device of a model whose gate and drain nets match, the noise sources are grouped by what they connect, and the hold device's current is taken from CH's slope.
