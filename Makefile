@@ -13,7 +13,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 STDCELL_SPICE := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 .PHONY: all netlists test check signoff sim corners mismatch testmode crossed
-all: netlists cosim synth layout
+all: netlists cosim synth layout extracted
 
 test:
 	python3 -m pytest -q tests
@@ -58,6 +58,14 @@ build/layout/%.gds: layout/%.tcl layout/rows.tcl layout/finish_gds.py
 	@test -s $@ || { tail -20 $(@D)/$*.magic.log; echo "Magic wrote no GDS for $*"; exit 1; }
 	$(PYTHON_EXE) layout/finish_gds.py $@
 	$(PYTHON_EXE) layout/render.py $@ $(@D)/$*.png
+
+# Magic's extraction of each drawn cell, its fingers merged for the channel's runs
+.PHONY: extracted
+extracted: $(addprefix build/extracted/,$(addsuffix .merged.spice,$(DRAWN)))
+
+build/extracted/%.merged.spice: build/layout/%.gds build/xschem/%.spice tools/merge_parallel.py
+	signoff extract signoff/$*.toml $*
+	python3 tools/merge_parallel.py build/extracted/$*.spice $@
 
 # each drawn cell extracted and signed off alone, its device count against the schematic's,
 # then the whole channel's transfer at typical on the extraction

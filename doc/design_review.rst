@@ -20,13 +20,13 @@ that covers it. Where a finding is not covered yet, the reason is given.
      - Blocks the low-end rows and the self-trigger.
      - The trigger is AC-coupled. Its inner node is set to VBL during SETTLE, so the threshold is
        VTH - VBL (8 mV) above the real baseline. The FSM refreshes it after 1000 idle cycles.
-     - transfer: idle_triggers is 0 and low_end is met at typical, slow and fast. Two of the
-       8 mismatch samples miss low-amplitude events through the trigger's own offset, so the
-       mismatch rows are open (signoff/pending).
+     - transfer: idle_triggers and missed_triggers at typical, slow and fast and over the 8
+       mismatch samples, and the low-end rows. The trigger's own offset is stored by its
+       auto-zero since V2 below.
    * - R2
      - A gate-level power run clocked from power-up needs more than the 30 minutes of a run.
      - Blocks the power row by time-out.
-     - The power bench clocks only its last 0.6 us and sets its own limit of 15 minutes.
+     - The power bench clocks only its last 0.6 us.
      - power; its run time is in the README.
    * - R3
      - With RI = 20 kOhm the integrator amplifier and RI alone exceed 2% of the 0.2 mA peak.
@@ -41,8 +41,9 @@ that covers it. Where a finding is not covered yet, the reason is given.
        with 1.8 uA and 180 uA drawn from HOLD) and prints the worst.
      - stability (pm_input_deg, pm_shaper_deg, pm_pdh_deg, pm_reference_deg). The shaper's loaded
        point is 6.5 mA DC, not 20 mA: its DC gain is about 5, so 20 mA DC drives SH into the rail,
-       and 6.5 mA puts SH near 2.4 V, the top of its linear range. The pdh track loop at 180 uA has
-       no DC operating point in the present pdh (signoff/pending).
+       and 6.5 mA puts SH near 2.4 V, the top of its linear range. The pdh track loop's loaded
+       point is the largest current it delivers on the 20 mA edge (V6 below), and the input
+       loop also runs on a bare pad (V5).
    * - R5
      - With only the output cascoded the mirror's ratio drifts by 1 to 2.6% at 1 mA.
      - Cuts the linearity margin.
@@ -52,8 +53,8 @@ that covers it. Where a finding is not covered yet, the reason is given.
      - The pdh amplifier slews from a rail in READ, so CMP is still low at the first RAMP cycle.
      - Blocks linearity and the low end.
      - READ lasts 10 cycles, and the FSM takes CMP low only from the third RAMP cycle on.
-     - pdh block bench: pdh_settle_ns is 28.9 ns and pdh_err_mv 0.72 mV at typical
-       (`signoff sim signoff/shine.toml pdh --corner typ`), and transfer.
+     - pdh: the row settle_alone of signoff/pdh.toml holds HOLD's settling within the 100 ns of
+       READ on the extracted peak detector, and transfer.
    * - R7
      - The resets dump about 10 pC into soft ladder taps that VBL and VTH share.
      - Blocks pile-up.
@@ -67,3 +68,113 @@ that covers it. Where a finding is not covered yet, the reason is given.
        and RESET's length comes from a flag set with INJ.
      - injection. The logic bench case that changes MODE during RESET is not built yet
        (signoff/pending).
+
+Review of the first cut
+=======================
+
+The first cut was reviewed as netlists and waveforms, and its repair plan once more. The second
+table keeps those findings. Figures name the run that gave them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 15 25 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - SH's swing per mA bowed by 2% over 1 to 20 mA, because the input stage's loop speed and
+       the charge parked on the sensor's 320 pF changed with amplitude. The 1 mA point read 5.2%
+       above the line at typical.
+     - Blocks the linearity rows.
+     - The regulation amplifier senses the common-gate source below RS, so RS's drop no longer
+       takes the gate drive, and RS damps the 320 pF. The integrator capacitor CZ is 4.8 pF, so
+       the loop's peaking at low current offsets the shaper's own compression at 20 mA. The
+       stage's own transfer still moves by about 3.5% with an ideal current copy behind it, so
+       the line is met by that balance, not by a flat stage.
+     - transfer: lin_dev_pct at typical, slow and fast, and over 8 mismatch samples, with SH's
+       swing per mA, sh_bow_pct and HOLD's error at each amplitude printed. shaper: bow_pct over
+       five amplitudes in one run.
+   * - V2
+     - The auto-zero stored none of the trigger comparator's offset. The threshold ran from 4.7
+       to 11.9 mV over 8 samples, and 2 samples missed events.
+     - Blocks the mismatch rows.
+     - A first stage closes in unity gain during the auto-zero with its reference input on VBL,
+       and the reference moves to VTH about 4 ns after the feedback opens. The latch compares
+       the first stage's output with VBL, so its offset is divided by about 13.
+     - trigger: the threshold over 8 samples at typical and at slow and fast. transfer:
+       missed_triggers and idle_triggers over 8 samples.
+   * - V3
+     - The power bench stopped with 'timestep too small' at the gate-level sequencer's first
+       clock edges.
+     - Blocks the power row.
+     - The sequencer returns its current through its own 1 Ohm ground, as a digital ground pad
+       would. With it the run reaches its end at the sign-off's reltol. The cause inside the
+       standard cells was not found.
+     - power: power_mw and the run's time in the CI log.
+   * - V4
+     - At slow with 20 mA into IN the common-gate gate reached VSS and the loop had no gain, so
+       pm_input_deg had no figure.
+     - Blocks stability_input at slow.
+     - The amplifier senses SOURCE below RS, the common-gate device is 875 um wide, and the
+       load mirror is wide enough to stay saturated with GATE near 0.2 V. GATE sits at 0.26 V
+       with 27 dB of loop gain there.
+     - stability: pm_input_deg at 20 mA at slow.
+   * - V5
+     - The tester runs the test mode on a bare die, where the input loop had about 26 degrees.
+     - Production test rings.
+     - A 10 pF cap_cmim through about 200 Ohm on IN keeps the input pole below the gate pole
+       without a sensor. The injection bench and `make testmode` run on a 4 pF pad and print
+       IN's overshoot.
+     - stability: pm_input_deg over the sensor and the bare pad, idle and 20 mA. injection:
+       in_overshoot_mv.
+   * - V6
+     - 180 uA drawn from the hold capacitor had no operating point, so pm_pdh_deg had no figure.
+     - Blocks stability_pdh.
+     - A transient at the same corner finds the hold device's largest current on the 20 mA
+       edge, as CH's slope times the hold capacitor, and SH's level then. The loaded point
+       draws that current at that level.
+     - stability: pm_pdh_deg, with pdh_track_peak_ua printed.
+   * - V7
+     - Each auto-zero kicked VBL and, through the shared ladder, VREF.
+     - Halves the threshold after an auto-zero.
+     - The coupling node is charged by the trigger's own first stage, so VBL, VTH and VREF drive
+       only gates. RST_N is released at 3 us, after SH has settled.
+     - trigger: the kick on VBL, VTH and VREF at an auto-zero. transfer: trig_powerup_fires.
+   * - V8
+     - A mismatch sample stopped with 'timestep too small' at the input mirror's gate.
+     - A stopped sample fails its row.
+     - The cause was found but not mended. On a 10 or 20 mA edge the input cascode needs about
+       12 pC more gate charge, CXV delivers a quarter of it, VB falls, DRAIN_IN collapses and
+       the mirror leaves saturation for the length of the edge. A 43 pF CXV keeps DRAIN_IN above
+       0.33 V, but the collapse had been adding about 2% of charge at 10 to 20 mA, and without
+       it the bow went to 3 to 5%. That change was taken back.
+     - linearity_mismatch and low_end_mismatch, where a stopped sample fails.
+   * - V9
+     - A pulse just before or inside SETTLE left a stored threshold of about 100 mV.
+     - Events below about 8 mA read wrong for up to 10 us.
+     - The idle refresh passes through RESET, and RESET lasts until the synchronised TRIG has
+       been low for 10 cycles, at most 80 cycles more. A self-trigger counts from the sixth
+       ARMED cycle. A pulse whose peak falls wholly inside SETTLE can still blind the trigger
+       until the next refresh.
+     - pileup: settle_before_err_pct and settle_inside_err_pct, each a 1 mA event after the
+       pulse against a lone one.
+   * - V10
+     - Above about 33 mA SH clips and the ToT shortens with no flag.
+     - A clipped event reads as a valid one.
+     - A comparator in the trigger cell compares HOLD with VREF, the top of SH's linear range,
+       and the FSM latches it into OVF at the last READ cycle. Events between about 24 and
+       29 mA, by corner, are not flagged.
+     - transfer: overrange_ovf for a 40 mA event and inrange_ovf for the others.
+   * - V11
+     - Magic extracts every finger, so an extracted core could slow the slow transfer past its
+       30 minutes.
+     - Blocks the rows on the extracted core by time-out.
+     - The shaper and the peak detector are drawn. Every channel bench simulates Magic's
+       extraction of them with each device's fingers merged into one device of ng fingers
+       (tools/merge_parallel.py, signoff's extracted key), which matches the schematic and keeps
+       all of Magic's capacitance. The input stage, with most of the fingers, is not drawn yet.
+     - `make pex`, which prints each drawn cell's device count against the schematic's, and
+       the transfer's time in the CI log.
