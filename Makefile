@@ -12,7 +12,7 @@ CONFIG := signoff/shine.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 STDCELL_SPICE := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
-.PHONY: all netlists test check signoff sim corners mismatch testmode crossed
+.PHONY: all netlists test check signoff sim corners mismatch testmode blocks crossed
 all: netlists cosim synth layout extracted
 
 test:
@@ -33,7 +33,10 @@ corners: all
 mismatch: all
 	signoff sim $(CONFIG) transfer --corner typ --samples 8
 
-# block benches where process, passives, supply and temperature cross; outside CI
+# the block benches at one corner, and where process, passives, supply and temperature cross
+blocks: all
+	signoff sim bench/blocks.toml $(BLOCK_BENCHES) --corner $(CORNER) --samples 0 | tee build/blocks.$(CORNER).log
+
 CROSSED := slow_hot,fast_cold_low,fast_hot_low,typ_wcs,typ_bcs
 BLOCK_BENCHES := input shaper noise pdh ramp comparator trigger level stability
 crossed: all

@@ -16,8 +16,8 @@ Rssd vss_source vssd 1
 Ibias bias_source ibias 10u
 Vbias bias_source 0 {vdd}
 
-Xchannel in vcal ibias vdd vddd vss cmp trig pdh_reset pdh_read ramp_run trig_az inj shine_channel
-Xfsm clk rst_n mode_0 mode_1 ext_trig trig cmp tot busy ovf pdh_reset pdh_read ramp_run trig_az inj vddd vssd shine_fsm
+Xchannel in vcal ibias vdd vddd vss cmp trig over pdh_reset pdh_read ramp_run trig_az inj shine_channel
+Xfsm clk rst_n mode_0 mode_1 ext_trig trig cmp over tot busy ovf pdh_reset pdh_read ramp_run trig_az inj vddd vssd shine_fsm
 Csensor in 0 320p
 
 * tester pins through 50 Ohm; reset is released after five clock cycles
