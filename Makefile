@@ -67,7 +67,7 @@ build/layout/%.gds: layout/%.tcl layout/rows.tcl layout/finish_gds.py
 extracted: $(addprefix build/extracted/,$(addsuffix .merged.spice,$(DRAWN)))
 
 build/extracted/%.merged.spice: build/layout/%.gds build/xschem/%.spice tools/merge_parallel.py
-	signoff extract signoff/$*.toml $*
+	signoff extract layout/extract.toml $*
 	python3 tools/merge_parallel.py build/extracted/$*.spice $@
 
 # each drawn cell extracted and signed off alone, its device count against the schematic's,
@@ -75,7 +75,7 @@ build/extracted/%.merged.spice: build/layout/%.gds build/xschem/%.spice tools/me
 .PHONY: pex
 pex: all
 	for cell in $(DRAWN); do \
-		signoff extract signoff/$$cell.toml $$cell || exit 1; \
+		signoff extract layout/extract.toml $$cell || exit 1; \
 		echo "$$cell: $$(grep -ciE '^x' build/extracted/$$cell.spice) devices extracted, $$(grep -ciE '^x' build/xschem/$$cell.spice) in the schematic"; \
 		signoff run signoff/$$cell.toml || exit 1; \
 	done
