@@ -119,8 +119,9 @@ def stage_figures(time, sh, hold, ramp_run, level, events):
             figures["hold_error_pedestal_mv"] = (hold_read - np.median(sh[quiet])) * 1e3
             continue
         start, current = events[k - 1]
+        # SH's peak comes about 50 ns after the pulse starts; READ, which kicks SH, starts later
         quiet = (time >= start - 200e-9) & (time < start - 20e-9)
-        rising = (time >= start) & (time < read_end)
+        rising = (time >= start) & (time < min(read_end, start + 100e-9))
         if not quiet.any() or not rising.any():
             raise MeasureError(f"no SH samples around the event at {start * 1e6:g} us")
         baseline, peak = np.median(sh[quiet]), np.max(sh[rising])

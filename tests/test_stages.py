@@ -55,3 +55,11 @@ def test_event_without_ramp_leaves_no_figure():
 def test_missing_stage_file(tmp_path):
     with pytest.raises(tot.MeasureError):
         tot.read_wrdata(tmp_path / "stages.txt", 3)
+
+
+def test_kick_at_read_is_not_the_peak():
+    # READ starts about 150 ns into the event and kicks SH above the 1 mA peak for a moment
+    time, sh, hold, run = signals([84.0, 82.0], [0, 0])
+    sh[(time >= 2.15e-6) & (time < 2.155e-6)] += 0.2
+    figures = tot.stage_figures(time, sh, hold, run, 0.6, EVENTS)
+    assert figures["sh_swing_01000ua_mv_ma"] == pytest.approx(84.0, rel=1e-3)
