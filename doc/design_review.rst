@@ -53,8 +53,7 @@ that covers it. Where a finding is not covered yet, the reason is given.
      - The pdh amplifier slews from a rail in READ, so CMP is still low at the first RAMP cycle.
      - Blocks linearity and the low end.
      - READ lasts 10 cycles, and the FSM takes CMP low only from the third RAMP cycle on.
-     - pdh: the row settle_alone of signoff/pdh.toml holds HOLD's settling within the 100 ns of
-       READ on the extracted peak detector, and transfer.
+     - pdh block bench (bench/blocks.toml): pdh_settle_ns from either rail, and transfer.
    * - R7
      - The resets dump about 10 pC into soft ladder taps that VBL and VTH share.
      - Blocks pile-up.
@@ -172,9 +171,9 @@ table keeps those findings. Figures name the run that gave them.
      - Magic extracts every finger, so an extracted core could slow the slow transfer past its
        30 minutes.
      - Blocks the rows on the extracted core by time-out.
-     - The shaper and the peak detector are drawn. Every channel bench simulates Magic's
-       extraction of them with each device's fingers merged into one device of ng fingers
-       (tools/merge_parallel.py, signoff's extracted key), which matches the schematic and keeps
-       all of Magic's capacitance. The input stage, with most of the fingers, is not drawn yet.
+     - The shaper is drawn. Every channel bench simulates Magic's extraction of it with each
+       device's fingers merged into one device of ng fingers (tools/merge_parallel.py, signoff's
+       extracted key), which matches the schematic and keeps all of Magic's capacitance. The
+       input stage, with most of the fingers, and the peak detector are not drawn yet.
      - `make pex`, which prints each drawn cell's device count against the schematic's, and
        the transfer's time in the CI log.

@@ -31,12 +31,12 @@ C {lab_pin.sym} 860 30 0 0 {name=l10 lab=PB}
 C {lab_pin.sym} 820 0 0 0 {name=l11 lab=PB}
 C {lab_pin.sym} 860 0 0 0 {name=l12 lab=VDD}
 T {pmos diode} 900 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1260 0 0 0 {name=MPT l=2u w=128u ng=16 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1260 0 0 0 {name=MPT l=2u w=32u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1280 -30 0 0 {name=l13 lab=VDD}
 C {lab_pin.sym} 1280 30 0 0 {name=l14 lab=TP}
-C {lab_pin.sym} 1240 0 0 0 {name=l15 lab=PB2}
+C {lab_pin.sym} 1240 0 0 0 {name=l15 lab=PB}
 C {lab_pin.sym} 1280 0 0 0 {name=l16 lab=VDD}
-T {pair tail 80 uA, own wide diode for a low saturation voltage at 2.97 V} 1320 -60 0 0 0.2 0.2 {}
+T {pair tail 80 uA} 1320 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1680 0 0 0 {name=MPX0 l=2u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1700 -30 0 0 {name=l17 lab=VDD}
 C {lab_pin.sym} 1700 30 0 0 {name=l18 lab=X}
@@ -67,7 +67,7 @@ C {lab_pin.sym} 860 290 0 0 {name=l34 lab=VSS}
 C {lab_pin.sym} 820 260 0 0 {name=l35 lab=VCL}
 C {lab_pin.sym} 860 260 0 0 {name=l36 lab=VSS}
 T {weak diode sets cascode gate} 900 200 0 0 0.2 0.2 {}
-T {pmos input pair for the bottom of the range, bulk on tail; CH stays on MPIB} 0 430 0 0 0.3 0.3 {}
+T {pmos input pair, bulk on tail, wide for headroom at 2.2 V; CH stays on MPIB} 0 430 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 520 0 0 {name=MPIA l=0.5u w=40u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 490 0 0 {name=l37 lab=TP}
 C {lab_pin.sym} 20 550 0 0 {name=l38 lab=BA}
@@ -95,8 +95,8 @@ C {lab_pin.sym} 1700 550 0 0 {name=l54 lab=VSS}
 C {lab_pin.sym} 1660 520 0 0 {name=l55 lab=X}
 C {lab_pin.sym} 1700 520 0 0 {name=l56 lab=VSS}
 T {X diode, stage output in current mode} 1740 460 0 0 0.2 0.2 {}
-T {track stage: MN1 at 5.4 x MND stops at the X current of the read stage; 4:1 mirror into the hold capacitor} 0 690 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 780 0 0 {name=MN1 l=0.5u w=5.4u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {track stage: MN1 8 x MND, 4:1 mirror into the hold capacitor sets the crossover} 0 690 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 780 0 0 {name=MN1 l=0.5u w=8u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 750 0 0 {name=l57 lab=D}
 C {lab_pin.sym} 20 810 0 0 {name=l58 lab=E1}
 C {lab_pin.sym} -20 780 0 0 {name=l59 lab=X}
@@ -124,22 +124,22 @@ C {lab_pin.sym} 1700 810 0 0 {name=l74 lab=D}
 C {lab_pin.sym} 1660 780 0 0 {name=l75 lab=TRK}
 C {lab_pin.sym} 1700 780 0 0 {name=l76 lab=VDD}
 T {turns hold device off} 1740 720 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2100 780 0 0 {name=CHOLD model=cap_cmim w=18.13e-6 l=18.13e-6 m=4 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2100 780 0 0 {name=CHOLD model=cap_cmim w=36.5e-6 l=36.5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2100 750 0 0 {name=l77 lab=CH}
 C {lab_pin.sym} 2100 810 0 0 {name=l78 lab=VSS}
-T {hold capacitor 2 pF as 4 units} 2160 720 0 0 0.2 0.2 {}
+T {hold capacitor 2 pF} 2160 720 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 1040 0 0 {name=MR l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1010 0 0 {name=l79 lab=CH}
 C {lab_pin.sym} 20 1070 0 0 {name=l80 lab=VSS}
 C {lab_pin.sym} -20 1040 0 0 {name=l81 lab=RESET}
 C {lab_pin.sym} 20 1040 0 0 {name=l82 lab=VSS}
 T {reset} 60 980 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 420 1040 0 0 {name=MPBD l=8u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 420 1040 0 0 {name=MPBD l=2u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 440 1010 0 0 {name=l83 lab=VDD}
 C {lab_pin.sym} 440 1070 0 0 {name=l84 lab=BG}
 C {lab_pin.sym} 400 1040 0 0 {name=l85 lab=PB}
 C {lab_pin.sym} 440 1040 0 0 {name=l86 lab=VDD}
-T {0.6 uA} 480 980 0 0 0.2 0.2 {}
+T {2.5 uA} 480 980 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 840 1040 0 0 {name=MNBD l=1u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 860 1010 0 0 {name=l87 lab=BG}
 C {lab_pin.sym} 860 1070 0 0 {name=l88 lab=VSS}
@@ -147,11 +147,17 @@ C {lab_pin.sym} 820 1040 0 0 {name=l89 lab=BG}
 C {lab_pin.sym} 860 1040 0 0 {name=l90 lab=VSS}
 T {wide diode, weak inversion} 900 980 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1260 1040 0 0 {name=MNBL l=10u w=0.4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1280 1010 0 0 {name=l91 lab=CH}
-C {lab_pin.sym} 1280 1070 0 0 {name=l92 lab=BS}
+C {lab_pin.sym} 1280 1010 0 0 {name=l91 lab=BL}
+C {lab_pin.sym} 1280 1070 0 0 {name=l92 lab=VSS}
 C {lab_pin.sym} 1240 1040 0 0 {name=l93 lab=BG}
 C {lab_pin.sym} 1280 1040 0 0 {name=l94 lab=VSS}
-T {bleed 4 nA removes the reacquisition overshoot, droops 0.2 mV before READ} 1320 980 0 0 0.2 0.2 {}
+T {bleed 16 nA removes the reacquisition overshoot} 1320 980 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1680 1040 0 0 {name=MNBE l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1700 1010 0 0 {name=l95 lab=CH}
+C {lab_pin.sym} 1700 1070 0 0 {name=l96 lab=BL}
+C {lab_pin.sym} 1660 1040 0 0 {name=l97 lab=TRK}
+C {lab_pin.sym} 1700 1040 0 0 {name=l98 lab=VSS}
+T {bleed only in track} 1740 980 0 0 0.2 0.2 {}
 T {read stage: MN2 2 x MND, cascoded against the HOLD swing} 0 1210 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 1300 0 0 {name=MN2 l=0.5u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1270 0 0 {name=l99 lab=K2}
@@ -252,61 +258,25 @@ C {lab_pin.sym} 1280 2050 0 0 {name=l169 lab=RDB}
 C {lab_pin.sym} 1280 2110 0 0 {name=l170 lab=VSS}
 C {lab_pin.sym} 1240 2080 0 0 {name=l171 lab=RD}
 C {lab_pin.sym} 1280 2080 0 0 {name=l172 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1680 1040 0 0 {name=MNBS l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1700 1010 0 0 {name=l187 lab=BS}
-C {lab_pin.sym} 1700 1070 0 0 {name=l188 lab=VSS}
-C {lab_pin.sym} 1660 1040 0 0 {name=l189 lab=TRK}
-C {lab_pin.sym} 1700 1040 0 0 {name=l190 lab=VSS}
-T {bleed only in track; switched at its source, away from CH} 1740 980 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2520 0 0 0 {name=MNPB2 l=2u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2540 -30 0 0 {name=l191 lab=PB2}
-C {lab_pin.sym} 2540 30 0 0 {name=l192 lab=VSS}
-C {lab_pin.sym} 2500 0 0 0 {name=l193 lab=IB}
-C {lab_pin.sym} 2540 0 0 0 {name=l194 lab=VSS}
-T {10 uA} 2580 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2940 0 0 0 {name=MPB2 l=2u w=16u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2960 -30 0 0 {name=l195 lab=VDD}
-C {lab_pin.sym} 2960 30 0 0 {name=l196 lab=PB2}
-C {lab_pin.sym} 2920 0 0 0 {name=l197 lab=PB2}
-C {lab_pin.sym} 2960 0 0 0 {name=l198 lab=VDD}
-T {tail diode, W/L 4 x MPB} 3000 -60 0 0 0.2 0.2 {}
-T {nmos input pair for the top of the range; its currents fold into X and BA} 0 2800 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 2900 0 0 {name=MNTN l=2u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 2870 0 0 {name=l199 lab=TN}
-C {lab_pin.sym} 20 2930 0 0 {name=l200 lab=VSS}
-C {lab_pin.sym} -20 2900 0 0 {name=l201 lab=IB}
-C {lab_pin.sym} 20 2900 0 0 {name=l202 lab=VSS}
-T {tail 20 uA, a third of the pmos pair gm keeps both loops near 50 degrees} 60 2840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 420 2900 0 0 {name=MNIA l=0.5u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 440 2870 0 0 {name=l203 lab=YA}
-C {lab_pin.sym} 440 2930 0 0 {name=l204 lab=TN}
-C {lab_pin.sym} 400 2900 0 0 {name=l205 lab=INP}
-C {lab_pin.sym} 440 2900 0 0 {name=l206 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 840 2900 0 0 {name=MNIB l=0.5u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 860 2870 0 0 {name=l207 lab=YB}
-C {lab_pin.sym} 860 2930 0 0 {name=l208 lab=TN}
-C {lab_pin.sym} 820 2900 0 0 {name=l209 lab=CH}
-C {lab_pin.sym} 860 2900 0 0 {name=l210 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1260 2900 0 0 {name=MPLA l=0.5u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1280 2870 0 0 {name=l211 lab=VDD}
-C {lab_pin.sym} 1280 2930 0 0 {name=l212 lab=YA}
-C {lab_pin.sym} 1240 2900 0 0 {name=l213 lab=YA}
-C {lab_pin.sym} 1280 2900 0 0 {name=l214 lab=VDD}
-T {fold diodes} 1320 2840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1680 2900 0 0 {name=MPMA l=0.5u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1700 2870 0 0 {name=l215 lab=VDD}
-C {lab_pin.sym} 1700 2930 0 0 {name=l216 lab=X}
-C {lab_pin.sym} 1660 2900 0 0 {name=l217 lab=YA}
-C {lab_pin.sym} 1700 2900 0 0 {name=l218 lab=VDD}
-T {into X} 1740 2840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2100 2900 0 0 {name=MPLB l=0.5u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2120 2870 0 0 {name=l219 lab=VDD}
-C {lab_pin.sym} 2120 2930 0 0 {name=l220 lab=YB}
-C {lab_pin.sym} 2080 2900 0 0 {name=l221 lab=YB}
-C {lab_pin.sym} 2120 2900 0 0 {name=l222 lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2520 2900 0 0 {name=MPMB l=0.5u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2540 2870 0 0 {name=l223 lab=VDD}
-C {lab_pin.sym} 2540 2930 0 0 {name=l224 lab=BA}
-C {lab_pin.sym} 2500 2900 0 0 {name=l225 lab=YB}
-C {lab_pin.sym} 2540 2900 0 0 {name=l226 lab=VDD}
-T {into the mirror diode} 2580 2840 0 0 0.2 0.2 {}
+T {estimated wire loads} 0 2250 0 0 0.3 0.3 {}
+C {capa.sym} 0 2340 0 0 {name=CWX m=1 value=10f}
+C {lab_pin.sym} 0 2310 0 0 {name=l173 lab=X}
+C {lab_pin.sym} 0 2370 0 0 {name=l174 lab=VSS}
+C {capa.sym} 420 2340 0 0 {name=CWD m=1 value=10f}
+C {lab_pin.sym} 420 2310 0 0 {name=l175 lab=D}
+C {lab_pin.sym} 420 2370 0 0 {name=l176 lab=VSS}
+C {capa.sym} 840 2340 0 0 {name=CWCH m=1 value=10f}
+C {lab_pin.sym} 840 2310 0 0 {name=l177 lab=CH}
+C {lab_pin.sym} 840 2370 0 0 {name=l178 lab=VSS}
+C {capa.sym} 1260 2340 0 0 {name=CWHOLD m=1 value=10f}
+C {lab_pin.sym} 1260 2310 0 0 {name=l179 lab=HOLD}
+C {lab_pin.sym} 1260 2370 0 0 {name=l180 lab=VSS}
+C {capa.sym} 1680 2340 0 0 {name=CWK2 m=1 value=5f}
+C {lab_pin.sym} 1680 2310 0 0 {name=l181 lab=K2}
+C {lab_pin.sym} 1680 2370 0 0 {name=l182 lab=VSS}
+C {capa.sym} 2100 2340 0 0 {name=CWINP m=1 value=5f}
+C {lab_pin.sym} 2100 2310 0 0 {name=l183 lab=INP}
+C {lab_pin.sym} 2100 2370 0 0 {name=l184 lab=VSS}
+C {capa.sym} 0 2600 0 0 {name=CWBA m=1 value=5f}
+C {lab_pin.sym} 0 2570 0 0 {name=l185 lab=BA}
+C {lab_pin.sym} 0 2630 0 0 {name=l186 lab=VSS}

@@ -50,6 +50,8 @@ Each note gives what went wrong while the channel was built, its cause and the f
 
 **Hold mirror ratio.** A 2:1 mirror to the hold device left the track loop at 38 degrees, because of poles between 100 and 300 MHz. A 4:1 mirror gives 60 degrees at 48 MHz.
 
+The next five notes belong to a second peak detector, with an NMOS pair beside the PMOS pair, which was taken back (see the last of them).
+
 **Bleed droop after a peak.** The 16 nA bleed pulled CH down by 0.7 mV in the 90 ns between a peak and READ, while in a pulse-free event the loop supplied it, so the pedestal sat 0.7 mV above a small pulse. Its switch sat on CH and injected a level-dependent charge at the end of track as well. The bleed is now 4 nA and is switched at the source of its current source (MNBS), away from CH.
 
 **Top of the range at slow.** At 2.97 V and -10 C the PMOS pair's tail left saturation near 2 V on SH, and the 2.1 V peak was held 3 to 4 mV low. The tail got its own wide diode, and an NMOS pair (20 uA tail) whose currents fold into X and the mirror diode now covers the top of the range.
@@ -58,7 +60,7 @@ Each note gives what went wrong while the channel was built, its cause and the f
 
 **Read margin with both pairs.** With a 40 uA NMOS tail both pairs together raised the read loop's crossover to 115 MHz and its margin to 42 degrees at typical. A 20 uA tail with 10 um devices gives 50 to 54 degrees over the corners, at the cost of 1.9 mV at 2.1 V at slow.
 
-**Pedestal at fast.** At fast the loop holds CH 5.9 mV above SH while it supplies the bleed, against about 3 mV above the peak for a pulse, so the pedestal reads 2.9 mV above a small pulse. This is still open.
+**Pedestal at fast.** At fast the loop held CH 5.9 mV above SH while it supplied the bleed, against about 3 mV above the peak for a pulse, so the pedestal read 2.9 mV above a small pulse on the block bench. On the drawn and extracted second peak detector the whole channel at fast held the pedestal 3.6 mV above SH's baseline and small pulses 4.7 mV below their peaks, and the 0.2 mA event read 37.7% low (limit 15%), while the first cut met that row. The channel is back on the first-cut peak detector, and its layout waits for a peak detector that holds the pedestal and a small pulse alike at every corner.
 
 ## Comparator
 
@@ -124,6 +126,6 @@ Each note gives what went wrong while the channel was built, its cause and the f
 
 **Resistors without EXTBlock.** Magic writes rppd without its EXTBlock layer, so LVS saw no resistor. layout/finish_gds.py adds it over each rppd.
 
-**READ settling on the extraction.** The extracted peak detector settled in READ in 90 to 100 ns against 23 to 27 ns on the schematic. Every net in both channels had its metal4 link at the far end of the row, so the amplifier's nets ran the whole 400 um, and BA and X lay on neighbouring tracks with 37 fF between them. The links now stand beside each net's last stub, supplies and bias lines lie between the amplifier's nets, and the pdh's track pitch is 1.6 um. It settles in 34 to 42 ns (`signoff sim signoff/pdh.toml alone`).
+**READ settling on the extraction.** The extracted second peak detector settled in READ in 90 to 100 ns against 23 to 27 ns on the schematic. Every net in both channels had its metal4 link at the far end of the row, so the amplifier's nets ran the whole 400 um, and BA and X lay on neighbouring tracks with 37 fF between them. The links now stand beside each net's last stub, supplies and bias lines lie between the amplifier's nets, and the pdh's track pitch is 1.6 um. It then settled in 34 to 42 ns on its block bench. That peak detector and its layout were taken back (see the peak detector's notes).
 
 **Probes by instance name.** The stability bench cut each loop at a named instance, and the noise and pdh benches probed named devices. An extracted cell renames its devices and splits them into fingers, so those benches found nothing once the shaper was drawn. The loops are now cut at every device of a model whose gate and drain nets match, the noise sources are grouped by what they connect, and the hold device's current is taken from CH's slope.
