@@ -1,6 +1,7 @@
 * SHINE transfer: pedestal, then 0.2 to 20 mA on the self-trigger, and one event over the range
-* ngspice loses its timestep at the sequencer's edges with reltol=1e-4, so the whole channel runs at 1e-3
-.option reltol=1e-3
+* ngspice loses its timestep at the sequencer's edges with reltol=1e-4, so the whole channel runs at 1e-3.
+* At slow the 0.2 mA event's trigger also stopped third-order gear at 6.04 us; second order passes.
+.option reltol=1e-3 maxord=2 gminsteps=100
 .include harness.spice
 .include sensor.spice
 
