@@ -110,9 +110,10 @@ table keeps those findings. Figures name the run that gave them.
        clock edges.
      - Blocks the power row.
      - The sequencer returns its current through its own 1 Ohm ground, as a digital ground pad
-       would. With it the run reaches its end at the sign-off's reltol. The cause inside the
-       standard cells was not found.
-     - power: power_mw and the run's time in the CI log.
+       would. With it the run reached its end with the second peak detector (4.27 mW), but with
+       the first cut's, which is back in the channel, it stops at 3.46 us. The cause inside the
+       standard cells was not found, so this is still open.
+     - power: power_mw, pending until the run reaches its end.
    * - V4
      - At slow with 20 mA into IN the common-gate gate reached VSS and the loop had no gain, so
        pm_input_deg had no figure.

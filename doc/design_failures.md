@@ -112,7 +112,7 @@ The next five notes belong to a second peak detector, with an NMOS pair beside t
 
 **Timestep at the sequencer's edges.** The whole-channel runs stopped with 'timestep too small' at a PDH_RESET edge from the d_cosim bridge at reltol=1e-4, with gear and with trapezoidal integration alike. The whole-channel benches run at reltol=1e-3, which passes, and the bridge edges are 200 ps.
 
-**Timestep in the power run.** The power bench stopped with 'timestep too small' within the first 14 clock cycles. At reltol=1e-3 it stops with the old peak detector as with the new one, and the gate-level FSM alone (the channel replaced by two sources) stops the same way, so the cause lies in the standard cells and their supply, not in the analog blocks. Slower clock edges, a 1 ns maximum step, KLU, trapezoidal integration and abstol=1e-10 each moved the stop by a few cycles. The FSM alone ran through with 1 mOhm in place of its 1 Ohm supply and ground resistors. With the sequencer's current returned through its own 1 Ohm ground, the run at the sign-off's reltol=1e-4 reached its end three times out of three. The exact cause inside the cells is still open.
+**Timestep in the power run.** The power bench stopped with 'timestep too small' within the first 14 clock cycles. At reltol=1e-3 it stops with the old peak detector as with the new one, and the gate-level FSM alone (the channel replaced by two sources) stops the same way, so the cause lies in the standard cells and their supply, not in the analog blocks. Slower clock edges, a 1 ns maximum step, KLU, trapezoidal integration and abstol=1e-10 each moved the stop by a few cycles. The FSM alone ran through with 1 mOhm in place of its 1 Ohm supply and ground resistors. With the sequencer's current returned through its own 1 Ohm ground, the run at the sign-off's reltol=1e-4 reached its end three times out of three. With the first-cut peak detector back in the channel, the run stops again at 3.46 us with 'trouble with node vdd' (clean-clone CI run of this commit), and second-order integration stops at the same time (hand run). The exact cause inside the cells is still open.
 
 **Input loop without a sensor.** With no capacitance on IN the input stage's regulation loop had only about 30 degrees of margin at idle, and the stability bench ran with the sensor's 320 pF only, so it did not show this. The bare-pad snubber of the input stage's section fixed it, and the stability bench now runs the bare pad as well.
 
