@@ -112,6 +112,8 @@ The next five notes belong to a second peak detector, with an NMOS pair beside t
 
 **Timestep at the sequencer's edges.** The whole-channel runs stopped with 'timestep too small' at a PDH_RESET edge from the d_cosim bridge at reltol=1e-4, with gear and with trapezoidal integration alike. The whole-channel benches run at reltol=1e-3, which passes, and the bridge edges are 200 ps.
 
+**Timestep at slow in the 0.2 mA event.** With the first-cut peak detector back, the transfer bench at slow stopped with 'timestep too small' at 6.04 us, as the 0.2 mA event crossed the trigger's threshold, in a hand run and in a clean-clone CI run alike. Second-order gear (maxord=2) and trapezoidal integration each ran through that point in hand runs to 6.6 us, and the transfer bench now integrates at second order, with which the CI run of this commit reached the end at every corner.
+
 **Timestep in the power run.** The power bench stopped with 'timestep too small' within the first 14 clock cycles. At reltol=1e-3 it stops with the old peak detector as with the new one, and the gate-level FSM alone (the channel replaced by two sources) stops the same way, so the cause lies in the standard cells and their supply, not in the analog blocks. Slower clock edges, a 1 ns maximum step, KLU, trapezoidal integration and abstol=1e-10 each moved the stop by a few cycles. The FSM alone ran through with 1 mOhm in place of its 1 Ohm supply and ground resistors. With the sequencer's current returned through its own 1 Ohm ground, the run at the sign-off's reltol=1e-4 reached its end three times out of three. With the first-cut peak detector back in the channel, the run stops again at 3.46 us with 'trouble with node vdd' (clean-clone CI run of this commit), and second-order integration stops at the same time (hand run). The exact cause inside the cells is still open.
 
 **Input loop without a sensor.** With no capacitance on IN the input stage's regulation loop had only about 30 degrees of margin at idle, and the stability bench ran with the sensor's 320 pF only, so it did not show this. The bare-pad snubber of the input stage's section fixed it, and the stability bench now runs the bare pad as well.
@@ -129,3 +131,5 @@ The next five notes belong to a second peak detector, with an NMOS pair beside t
 **READ settling on the extraction.** The extracted second peak detector settled in READ in 90 to 100 ns against 23 to 27 ns on the schematic. Every net in both channels had its metal4 link at the far end of the row, so the amplifier's nets ran the whole 400 um, and BA and X lay on neighbouring tracks with 37 fF between them. The links now stand beside each net's last stub, supplies and bias lines lie between the amplifier's nets, and the pdh's track pitch is 1.6 um. It then settled in 34 to 42 ns on its block bench. That peak detector and its layout were taken back (see the peak detector's notes).
 
 **Probes by instance name.** The stability bench cut each loop at a named instance, and the noise and pdh benches probed named devices. An extracted cell renames its devices and splits them into fingers, so those benches found nothing once the shaper was drawn. The loops are now cut at every device of a model whose gate and drain nets match, the noise sources are grouped by what they connect, and the hold device's current is taken from CH's slope.
+
+**Extraction in a clean build.** The drawn cell's configuration names its merged extraction, and `signoff extract` refused to run on it while that file did not exist yet, so a clean clone could not build it. layout/extract.toml lists the drawn cells for `signoff extract` alone, and the Makefile merges its output.
