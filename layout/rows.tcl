@@ -1,8 +1,5 @@
-# Row placement and channel wiring shared by the drawn cells of SHINE. A cell script places the
-# kit's generated devices in one row, names the nets of the channel below (sources, drains,
-# bulk rings, resistor bottoms, capacitor plates) and above (gates, resistor tops), and lists
-# its capacitors. Each net gets one metal3 track in each channel it needs; stubs reach it in
-# metal2 (metal4 from the capacitors), and a net in both channels is linked in metal4.
+# Row placement and channel wiring shared by the drawn cells: one metal3 track a net in the
+# channel below the device row and in the one above it, linked in metal4 where a net needs both.
 set out [expr {[info exists env(LAYOUT_OUT)] ? $env(LAYOUT_OUT) : "build/layout"}]
 file mkdir $out
 set devices {}

@@ -1,11 +1,8 @@
 """Merges the parallel devices of an extracted cell, for the channel's runs.
 
-Magic extracts every finger and every capacitor unit as a device of its own. The fingers of a
-MOS (same model, nets and length) become one device with the summed width, areas and perimeters
-and ng fingers, as the schematic draws it, so it also draws its mismatch once for its whole area.
-A finger with drain and source swapped is the same device, with its areas swapped too. Other
-devices with the same model, nets and sizes become one instance with m, as the schematic's units
-are. Parasitic capacitors and everything else pass through unchanged.
+Magic extracts every finger as a device. The fingers of a MOS become one device of ng fingers with
+the summed width, areas and perimeters, as the schematic draws it, so its mismatch is drawn once
+for its whole area. Other identical devices in parallel become one instance with m.
 Run: merge_parallel.py EXTRACTED.spice MERGED.spice"""
 import re
 import sys
