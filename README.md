@@ -56,7 +56,7 @@ ToT against peak current in the same run (transfer bench, typical corner, raw To
 |---|---|---|---|---|---|---|---|---|---|
 | ToT (ns) | 89.7 | 102.0 | 151.3 | 210.2 | 384.1 | 679.4 | 976.3 | 1271.7 | 1732.2 |
 
-The slope of the fitted line is 59.0 ns/mA. OVF was set for the 40 mA event and for none of the others, at every corner and sample that ran. Two mismatch samples stop with 'timestep too small' in the input mirror (review finding V8), and three more lie over 3%. Run times in that CI run, with the runs sharing the eight cores: the transfer bench took 578 s at typical (1066 s at slow, 594 s at fast), pile-up 889 s at typical (1503 s at slow) and injection 614 s at typical. The power run stopped after 295 s (see signoff/pending). A clean clone's `.ci/run` took 37 minutes, with 207 CPU-minutes of user time, a little over the 200 that a two-core machine allows.
+The slope of the fitted line is 59.0 ns/mA. OVF was set for the 40 mA event and for none of the others, at every corner and sample that ran. Two mismatch samples stop with 'timestep too small' in the input mirror (review finding V8), and three more lie over 3%. Run times in that CI run, with the runs sharing the eight cores: the transfer bench took 578 s at typical (1066 s at slow, 594 s at fast), pile-up 889 s at typical (1503 s at slow) and injection 614 s at typical. The power run stopped after 295 s (see signoff/pending). A clean clone's `.ci/run` took 37 minutes with 207 CPU-minutes of user time in that run, and 39 minutes with 215 CPU-minutes in a repeat on the final commit, which ended in SIGNOFF OPEN. Both are over the 200 CPU-minutes that a two-core machine allows.
 
 ## Using it
 
