@@ -16,7 +16,7 @@ Xfsm clk rst_n mode1 mode0 ext_trig trig cmp over tot busy ovf pdh_reset pdh_rea
 
 Vclk clk_source 0 pulse(0 {vddd} 0 0.5n 0.5n 4.5n 10n)
 Rclk clk_source clk 50
-* reset held until IN and SH have settled (about 3 us at fast), so the first auto-zero sees the real baseline
-Vrst rst_source 0 pwl(0 0 3u 0 3.001u {vddd})
+* reset held until IN and SH have settled (about 3.7 us at fast), so the first auto-zero sees the real baseline
+Vrst rst_source 0 pwl(0 0 4u 0 4.001u {vddd})
 Rrst rst_source rst_n 50
 .csparam half={vddd/2}

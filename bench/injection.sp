@@ -6,28 +6,28 @@
 * production tester's load: a bare pad and probe, no sensor
 Cpad in 0 4p
 
-* external trigger: pedestal at 4 us, exact steps at 6, 10 and 14 us; test injection from 17 us
-Vmode1 mode1_source 0 pwl(0 0 17u 0 17.001u {vddd})
+* external trigger: pedestal at 5 us, exact steps at 7, 11 and 15 us; test injection from 18 us
+Vmode1 mode1_source 0 pwl(0 0 18u 0 18.001u {vddd})
 Rmode1 mode1_source mode1 50
-Vmode0 mode0_source 0 pwl(0 {vddd} 17u {vddd} 17.001u 0)
+Vmode0 mode0_source 0 pwl(0 {vddd} 18u {vddd} 18.001u 0)
 Rmode0 mode0_source mode0 50
-Vext ext_source 0 pulse(0 {vddd} 4u 1n 1n 50n 2u 1)
-Vext6 ext6 ext_source pulse(0 {vddd} 6u 1n 1n 50n 4u 3)
-Vext18 ext18 ext6 pulse(0 {vddd} 18u 1n 1n 50n 4u 3)
+Vext ext_source 0 pulse(0 {vddd} 5u 1n 1n 50n 2u 1)
+Vext6 ext6 ext_source pulse(0 {vddd} 7u 1n 1n 50n 4u 3)
+Vext18 ext18 ext6 pulse(0 {vddd} 19u 1n 1n 50n 4u 3)
 Rext ext18 ext_trig 50
 
 * tester's VCAL level for each injection, set 1 us ahead
-Vcal vcal_source 0 pwl(0 0 17u 0 17.01u 0.3 21u 0.3 21.01u 1 25u 1 25.01u 3)
+Vcal vcal_source 0 pwl(0 0 18u 0 18.01u 0.3 22u 0.3 22.01u 1 26u 1 26.01u 3)
 Rcal vcal_source vcal 50
 
 * exact path: the same 4 kOhm rppd and an ideal 10 pF, stepped when the FSM would raise INJ
-Vexact exact_source 0 pwl(0 0 6.03u 0 6.031u 0.3 8u 0.3 8.01u 0 10.03u 0 10.031u 1 12u 1 12.01u 0 14.03u 0 14.031u 3 16u 3 16.01u 0)
+Vexact exact_source 0 pwl(0 0 7.03u 0 7.031u 0.3 9u 0.3 9.01u 0 11.03u 0 11.031u 1 13u 1 13.01u 0 15.03u 0 15.031u 3 17u 3 17.01u 0)
 Rexact_source exact_source exact_step 50
 Xrexact exact_step exact_plate vss rppd w=2e-6 l=30.6e-6 m=1 b=0
 Cexact exact_plate in 10p
 
 .save v(tot) v(in)
-.tran 1n 29u 0 2.5n
+.tran 1n 30u 0 2.5n
 .control
 run
 meas tran pedestal trig v(tot) val=half rise=1 targ v(tot) val=half fall=1
@@ -52,7 +52,7 @@ let pedestal_ns = pedestal*1e9
 
 * IN below its baseline after each exact step, before the step falls 2 us later
 let in_overshoot_mv = 0
-foreach start 6.03u 10.03u 14.03u
+foreach start 7.03u 11.03u 15.03u
   let early = $start - 300n
   let late = $start - 20n
   let stop = $start + 1.9u

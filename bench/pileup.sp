@@ -7,16 +7,16 @@
 * pedestal on the external trigger, then the self-trigger
 Vmode1 mode1_source 0 0
 Rmode1 mode1_source mode1 50
-Vmode0 mode0_source 0 pwl(0 {vddd} 5u {vddd} 5.001u 0)
+Vmode0 mode0_source 0 pwl(0 {vddd} 6u {vddd} 6.001u 0)
 Rmode0 mode0_source mode0 50
-Vext ext_source 0 pwl(0 0 4u 0 4.001u {vddd} 4.05u {vddd} 4.051u 0)
+Vext ext_source 0 pwl(0 0 5u 0 5.001u {vddd} 5.05u {vddd} 5.051u 0)
 Rext ext_source ext_trig 50
 Vcal vcal_source 0 0
 Rcal vcal_source vcal 50
 
 * pulses that the first run leaves out start after its end; their times are set from the first run
-.param second_start=40u small_start=9.6u before_start=40u inside_start=40u late_start=40u
-Xfirst in 0 sensor ipk=20m start=6u
+.param second_start=40u small_start=10.6u before_start=40u inside_start=40u late_start=40u
+Xfirst in 0 sensor ipk=20m start=7u
 Xsecond in 0 sensor_pulse ipk=20m start={second_start}
 Xsmall in 0 sensor_pulse ipk=1m start={small_start}
 Xbefore in 0 sensor_pulse ipk=20m start={before_start}
@@ -24,9 +24,9 @@ Xinside in 0 sensor_pulse ipk=20m start={inside_start}
 Xlate in 0 sensor_pulse ipk=1m start={late_start}
 
 .save v(tot) v(trig_az)
-.tran 1n 11u 0 2.5n
+.tran 1n 12u 0 2.5n
 .control
-* lone events: pedestal, 20 mA at 6 us, 1 mA at 9.6 us
+* lone events: pedestal, 20 mA at 7 us, 1 mA at 10.6 us
 run
 meas tran lone_end when v(tot)=half fall=2
 meas tran settle_lone when v(trig_az)=half rise=3
@@ -65,14 +65,14 @@ print pileup_err_pct piled_us
 * 20 mA 100 ns before the SETTLE after the lone 20 mA, then the 1 mA event; then 20 mA inside the
 * SETTLE after that one, which blinds the trigger until the idle refresh, and 1 mA after the refresh
 alterparam second_start = 40u
-alterparam small_start = 9.6u
+alterparam small_start = 10.6u
 alterparam before_start = $before
 alterparam inside_start = $inside
 alterparam late_start = $late
 reset
-tran 1n 22u 0 2.5n
-meas tran small_before trig v(tot) val=half td=9.6u rise=1 targ v(tot) val=half td=9.6u fall=1
-meas tran settle_inside when v(trig_az)=half rise=1 td=9.7u
+tran 1n 23u 0 2.5n
+meas tran small_before trig v(tot) val=half td=10.6u rise=1 targ v(tot) val=half td=10.6u fall=1
+meas tran settle_inside when v(trig_az)=half rise=1 td=10.7u
 meas tran small_inside trig v(tot) val=half td=$latest rise=1 targ v(tot) val=half td=$latest fall=1
 let settle_before_err_pct = 100*abs(small_before - $small)/($small - $pedestal)
 let settle_inside_err_pct = 100*abs(small_inside - $small)/($small - $pedestal)

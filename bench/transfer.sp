@@ -8,33 +8,33 @@
 * tester pins through 50 Ohm
 Vmode1 mode1_source 0 0
 Rmode1 mode1_source mode1 50
-Vmode0 mode0_source 0 pwl(0 {vddd} 5u {vddd} 5.001u 0)
+Vmode0 mode0_source 0 pwl(0 {vddd} 6u {vddd} 6.001u 0)
 Rmode0 mode0_source mode0 50
-Vext ext_source 0 pwl(0 0 4u 0 4.001u {vddd} 4.05u {vddd} 4.051u 0)
+Vext ext_source 0 pwl(0 0 5u 0 5.001u {vddd} 5.05u {vddd} 5.051u 0)
 Rext ext_source ext_trig 50
 Vcal vcal_source 0 0
 Rcal vcal_source vcal 50
 
 * events in rising order, each 2 us or more after the ToT before it
-Xevent1 in 0 sensor ipk=0.2m start=6u
-Xevent2 in 0 sensor_pulse ipk=1m start=8.5u
-Xevent3 in 0 sensor_pulse ipk=2m start=11u
-Xevent4 in 0 sensor_pulse ipk=5m start=13.6u
-Xevent5 in 0 sensor_pulse ipk=10m start=16.4u
-Xevent6 in 0 sensor_pulse ipk=15m start=19.6u
-Xevent7 in 0 sensor_pulse ipk=20m start=23.1u
+Xevent1 in 0 sensor ipk=0.2m start=7u
+Xevent2 in 0 sensor_pulse ipk=1m start=9.5u
+Xevent3 in 0 sensor_pulse ipk=2m start=12u
+Xevent4 in 0 sensor_pulse ipk=5m start=14.6u
+Xevent5 in 0 sensor_pulse ipk=10m start=17.4u
+Xevent6 in 0 sensor_pulse ipk=15m start=20.6u
+Xevent7 in 0 sensor_pulse ipk=20m start=24.1u
 * over the linear range: SH clips, and OVF must be set
-Xevent8 in 0 sensor_pulse ipk=40m start=26.6u
+Xevent8 in 0 sensor_pulse ipk=40m start=27.6u
 
 .save v(tot) v(ramp_run) v(busy) v(ovf) v(trig) v(xchannel.sh) v(xchannel.hold)
-.tran 1n 29.5u 0 2.5n
+.tran 1n 30.5u 0 2.5n
 .control
 run
 wrdata transfer.txt v(tot) v(ramp_run) v(ovf)
 * each stage's share, for the post script
 wrdata stages.txt v(xchannel.sh) v(xchannel.hold) v(ramp_run)
 * TRIG must stay low between the first auto-zero after reset and the pedestal
-meas tran trig_powerup_max max v(trig) from=3.5u to=3.99u
+meas tran trig_powerup_max max v(trig) from=4.5u to=4.99u
 let trig_powerup_fires = trig_powerup_max gt half
 print trig_powerup_fires
 .endc

@@ -45,29 +45,29 @@ T {5x, 100 uA tail} 1730 90 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 380 0 0 {name=MPV l=2u w=8u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 350 0 0 {name=l21 lab=VDD}
 C {lab_pin.sym} -20 380 0 0 {name=l22 lab=PBIAS}
-C {lab_pin.sym} 20 410 0 0 {name=l23 lab=SHIFT}
+C {lab_pin.sym} 20 410 0 0 {name=l23 lab=LIFT}
 C {lab_pin.sym} 20 380 0 0 {name=l24 lab=VDD}
-T {20 uA into SHIFT} 50 330 0 0 0.2 0.2 {}
+T {20 uA into LIFT} 50 330 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 420 380 0 0 {name=MVB l=1u w=40u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 440 350 0 0 {name=l25 lab=SHIFT}
 C {lab_pin.sym} 400 380 0 0 {name=l26 lab=MIRROR_GATE}
 C {lab_pin.sym} 440 410 0 0 {name=l27 lab=VSS}
 C {lab_pin.sym} 440 380 0 0 {name=l28 lab=SHIFT}
 T {follower, SHIFT one Vsg above MIRROR_GATE} 470 330 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 840 380 0 0 {name=RVB w=1e-6 l=50e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 840 350 0 0 {name=l29 lab=SHIFT}
-C {lab_pin.sym} 840 410 0 0 {name=l30 lab=VB}
-T {13 kOhm drop, VB about MIRROR_GATE + 0.5 V} 890 330 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 840 380 0 0 {name=RVB w=1e-6 l=120e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 840 350 0 0 {name=l29 lab=LIFT}
+C {lab_pin.sym} 840 410 0 0 {name=l30 lab=SHIFT}
+T {31 kOhm, LIFT 0.6 V above SHIFT} 890 330 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1260 380 0 0 {name=MB2 l=2u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1280 350 0 0 {name=l31 lab=VB}
 C {lab_pin.sym} 1240 380 0 0 {name=l32 lab=IB}
 C {lab_pin.sym} 1280 410 0 0 {name=l33 lab=VSS}
 C {lab_pin.sym} 1280 380 0 0 {name=l34 lab=VSS}
-T {10 uA through RVB} 1310 330 0 0 0.2 0.2 {}
+T {10 uA through MVF} 1310 330 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1680 380 0 0 {name=CXV model=cap_cmim w=60e-6 l=60e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1680 350 0 0 {name=l35 lab=MIRROR_GATE}
 C {lab_pin.sym} 1680 410 0 0 {name=l36 lab=VB}
-T {5.4 pF, VB follows fast steps of MIRROR_GATE} 1730 330 0 0 0.2 0.2 {}
+T {5.4 pF, couples MIRROR_GATE's steps into VB} 1730 330 0 0 0.2 0.2 {}
 T {regulation amplifier} 0 560 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 700 0 0 {name=MA1 l=0.5u w=400u ng=40 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 670 0 0 {name=l37 lab=TAIL}
@@ -97,10 +97,10 @@ C {sg13g2_pr/rppd.sym} 1680 700 0 0 {name=RZ w=1e-6 l=20e-6 model=rppd body=VSS 
 C {lab_pin.sym} 1680 670 0 0 {name=l53 lab=GATE}
 C {lab_pin.sym} 1680 730 0 0 {name=l54 lab=ZERO}
 T {5 kOhm, sets loop gain above 1 MHz} 1730 650 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 940 0 0 {name=CZ model=cap_cmim w=57e-6 l=57e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 940 0 0 {name=CZ model=cap_cmim w=161e-6 l=161e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 910 0 0 {name=l55 lab=ZERO}
 C {lab_pin.sym} 0 970 0 0 {name=l56 lab=VSS}
-T {4.8 pF, high loop gain at DC; its peaking at 1 mA offsets the shaper's compression at 20 mA} 50 890 0 0 0.2 0.2 {}
+T {38.9 pF, high loop gain at DC; its doublet lies below 1 MHz, where it settles far outside the shaping time at every amplitude} 50 890 0 0 0.2 0.2 {}
 T {fast path, class AB pull-down of GATE} 0 1200 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 1340 0 0 {name=MF l=0.5u w=200u ng=20 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1310 0 0 {name=l57 lab=GATE}
@@ -206,3 +206,24 @@ C {lab_pin.sym} 420 3450 0 0 {name=l118 lab=VSS}
 C {capa.sym} 0 3420 0 0 {name=CWTIA m=1 value=20f}
 C {lab_pin.sym} 0 3390 0 0 {name=l111 lab=TIA}
 C {lab_pin.sym} 0 3450 0 0 {name=l112 lab=VSS}
+T {cascode bias driver} 2100 330 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2100 380 0 0 {name=MVF l=0.5u w=800u ng=40 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2120 350 0 0 {name=l200 lab=VDD}
+C {lab_pin.sym} 2080 380 0 0 {name=l201 lab=LIFT}
+C {lab_pin.sym} 2120 410 0 0 {name=l202 lab=VB}
+C {lab_pin.sym} 2120 380 0 0 {name=l203 lab=VSS}
+T {follower, charges MC1's gate on rising edges} 2150 300 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2520 380 0 0 {name=CB model=cap_cmim w=40e-6 l=40e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 2520 350 0 0 {name=l204 lab=MIRROR_GATE}
+C {lab_pin.sym} 2520 410 0 0 {name=l205 lab=LIFT}
+T {2.4 pF, LIFT follows MIRROR_GATE's edges} 2570 300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2940 380 0 0 {name=MVP l=0.5u w=200u ng=10 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2960 350 0 0 {name=l206 lab=VB}
+C {lab_pin.sym} 2920 380 0 0 {name=l207 lab=MIRROR_GATE}
+C {lab_pin.sym} 2960 410 0 0 {name=l208 lab=VSS}
+C {lab_pin.sym} 2960 380 0 0 {name=l209 lab=VB}
+T {off at rest; pulls VB down as MIRROR_GATE falls} 2990 300 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 420 2780 0 0 {name=CTIA model=cap_cmim w=58e-6 l=58e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 420 2750 0 0 {name=l210 lab=TIA}
+C {lab_pin.sym} 420 2810 0 0 {name=l211 lab=VDD}
+T {5 pF, 5 ns across RT: slows TIA's edge for the shaper's integrator} 470 2730 0 0 0.2 0.2 {}
