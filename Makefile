@@ -51,16 +51,19 @@ netlists: $(NETLISTS)
 # drawn cells: Magic places the kit's generators, then the GDS gets the layers that Magic leaves out
 PYTHON_EXE ?= python3
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-DRAWN := shaper
+DRAWN := shaper input_stage
 .PHONY: layout
 layout: $(addprefix build/layout/,$(addsuffix .gds,$(DRAWN)))
 
 build/layout/%.gds: layout/%.tcl layout/rows.tcl layout/finish_gds.py
-	@mkdir -p $(@D)
+	@mkdir -p $(@D) && rm -f $@
 	LAYOUT_OUT=$(@D) magic -dnull -noconsole -rcfile $(MAGICRC) $< > $(@D)/$*.magic.log 2>&1 < /dev/null
 	@test -s $@ || { tail -20 $(@D)/$*.magic.log; echo "Magic wrote no GDS for $*"; exit 1; }
 	$(PYTHON_EXE) layout/finish_gds.py $@
 	$(PYTHON_EXE) layout/render.py $@ $(@D)/$*.png
+
+# the input stage takes its sizes from the schematic's netlist
+build/layout/input_stage.gds: build/xschem/input_stage.spice
 
 # Magic's extraction of each drawn cell, its fingers merged for the channel's runs
 .PHONY: extracted

@@ -17,6 +17,12 @@ set track_pitch 1.0
 set track_width 0.4
 set stub 0.2
 set via_pad 0.36
+# nets that carry large currents: {net {track stub} ...}, widths in um
+set wide {}
+proc track_width {net} {
+    global wide track_width
+    return [expr {[dict exists $wide $net] ? [lindex [dict get $wide $net] 0] : $track_width}]
+}
 
 proc paint_box {layer x1 y1 x2 y2} {
     box [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
@@ -73,8 +79,18 @@ proc terminal {side net x y from} {
 # a MOS device at the row's cursor: stripes alternate D and S from the left; the gate bar is on top
 set cursor 0.0
 proc mos {name type width length fingers drain source gate bulk} {
+    set nets {}
+    for {set k 0} {$k <= $fingers} {incr k} {
+        lappend nets [expr {$k % 2 ? $source : $drain}]
+    }
+    stripes $name $type $width $length $nets $gate $bulk
+}
+
+# a MOS device whose stripes, from the left, go to the nets listed; one finger fewer than nets
+proc stripes {name type width length nets gate bulk} {
     global devices cursor gap
     set x $cursor
+    set fingers [expr {[llength $nets] - 1}]
     # hv gates need 0.4 um to the ring's implant; vias short of the stripe ends clear the gate bar
     # below 1 um the stripe's metal2 comes too close to the gate bar's, so the gate gets its own via
     set narrow [expr {$width < 1.0}]
@@ -84,16 +100,25 @@ proc mos {name type width length fingers drain source gate bulk} {
     set second [expr {[dict exists $ports S1] ? "S1" : "S"}]
     lassign [dict get $ports $first] x0 y0
     set pitch [expr {[lindex [dict get $ports $second] 0] - $x0}]
+    global wide
+    set ring [expr {[lindex [dict get $devices $name bbox] 0] + ($type eq "nmos" ? 0.42 : 0.77)}]
+    set tied [expr {[lindex $nets 0] eq $bulk && [dict exists $wide $bulk]}]
     for {set k 0} {$k <= $fingers} {incr k} {
         set xk [expr {$x0 + $k * $pitch}]
-        terminal below [expr {$k % 2 ? $source : $drain}] $xk $y0 metal2
+        # the first stripe's stub stays narrow beside the ring's stub
+        terminal below [lindex $nets $k] $xk $y0 [expr {$k == 0 ? "narrow" : "metal2"}]
         # a narrow stripe's metal1 is under the minimum area; widen it away from the gate bar
         if {$narrow} { paint_box metal1 [expr {$xk - 0.15}] [expr {$y0 - 0.35}] [expr {$xk + 0.15}] [expr {$y0 + 0.1}] }
     }
     lassign [dict get $ports G] xg yg
     terminal above $gate $xg $yg [expr {$narrow ? "metal1" : "metal2"}]
-    set ring [expr {[lindex [dict get $devices $name bbox] 0] + ($type eq "nmos" ? 0.42 : 0.77)}]
-    terminal below $bulk $ring $y0 metal1
+    # a wide bulk net on the first stripe: the ring joins that stripe in metal1, as one stub's via row
+    # and the ring's via would stand too close on the same track
+    if {$tied} {
+        paint_box metal1 $ring [expr {$y0 - 0.15}] $x0 [expr {$y0 + 0.15}]
+    } else {
+        terminal below $bulk $ring $y0 metal1
+    }
     set cursor [expr {$right + $gap}]
 }
 
@@ -123,7 +148,7 @@ proc jumpers {list} {
 
 # one metal3 track a net in each channel, the lower one under every device, the upper one over it
 proc channels {below_nets above_nets} {
-    global devices track track_pitch channel_bottom above
+    global devices track track_pitch track_width channel_bottom above
     set above $above_nets
     set row_bottom 1e9
     set row_top -1e9
@@ -132,17 +157,20 @@ proc channels {below_nets above_nets} {
         set row_bottom [expr {min($row_bottom, $y1)}]
         set row_top [expr {max($row_top, $y2)}]
     }
+    # a wide track takes its width plus the narrow tracks' spacing
     set track {}
-    set k 0
+    set used 0.0
     foreach net $below_nets {
-        dict set track below $net [expr {$row_bottom - 1.5 - $k * $track_pitch}]
-        incr k
+        set extra [expr {[track_width $net] - $track_width}]
+        dict set track below $net [expr {$row_bottom - 1.5 - $used - $extra / 2.0}]
+        set used [expr {$used + $track_pitch + $extra}]
     }
-    set channel_bottom [expr {$row_bottom - 1.5 - $k * $track_pitch}]
-    set k 0
+    set channel_bottom [expr {$row_bottom - 1.5 - $used}]
+    set used 0.0
     foreach net $above_nets {
-        dict set track above $net [expr {$row_top + 1.5 + $k * $track_pitch}]
-        incr k
+        set extra [expr {[track_width $net] - $track_width}]
+        dict set track above $net [expr {$row_top + 1.5 + $used + $extra / 2.0}]
+        set used [expr {$used + $track_pitch + $extra}]
     }
 }
 
@@ -181,16 +209,16 @@ proc capacitors {list} {
     }
 }
 
-proc crowded {x taken} {
+proc crowded {x taken {clearance 1.6}} {
     foreach used $taken {
-        if {abs($used - $x) < 1.6} { return 1 }
+        if {abs($used - $x) < $clearance} { return 1 }
     }
     return 0
 }
 
 # stubs to the tracks, metal4 links for nets in both channels, then the tracks themselves
 proc wire {} {
-    global devices terminals track stub via_pad track_width above span
+    global devices terminals track stub via_pad track_width above span wide
     set span {}
     foreach item $terminals {
         lassign $item side net x y from
@@ -203,10 +231,19 @@ proc wire {} {
         }
         set ty [dict get $track $side $net]
         if {$from eq "metal1"} { via_at via1 $x $y 0.29 }
+        dict lappend span $side,$net $x
+        # a wide net's stubs are wider and land on a via row across its track; bulk ties stay narrow
+        if {[dict exists $wide $net] && $from eq "metal2"} {
+            set h [expr {max([lindex [dict get $wide $net] 1], $via_pad) / 2.0}]
+            set reach [expr {[track_width $net] / 2.0 - 0.1}]
+            set far [expr {$ty + ($ty > $y ? $reach : -$reach)}]
+            paint_box metal2 [expr {$x - $h}] [expr {min($y, $far)}] [expr {$x + $h}] [expr {max($y, $far)}]
+            paint_box via2 [expr {$x - $h}] [expr {$ty - $reach}] [expr {$x + $h}] [expr {$ty + $reach}]
+            continue
+        }
         set h [expr {$stub / 2.0}]
         paint_box metal2 [expr {$x - $h}] [expr {min($y, $ty)}] [expr {$x + $h}] [expr {max($y, $ty)}]
         via_at via2 $x $ty $via_pad
-        dict lappend span $side,$net $x
     }
     # each link stands just right of its net's last stub, clear of the capacitor stubs and other links
     set taken {}
@@ -215,22 +252,26 @@ proc wire {} {
     }
     foreach net $above {
         if {![dict exists $span below,$net]} { continue }
-        set link_x [expr {max([tcl::mathfunc::max {*}[dict get $span below,$net]], [tcl::mathfunc::max {*}[dict get $span above,$net]]) + 0.8}]
-        while {[crowded $link_x $taken]} {
+        # a wide net's link is 2 um with a via row across each track
+        set half [expr {[dict exists $wide $net] ? 1.0 : 0.3}]
+        set link_x [expr {max([tcl::mathfunc::max {*}[dict get $span below,$net]], [tcl::mathfunc::max {*}[dict get $span above,$net]]) + 0.5 + $half}]
+        while {[crowded $link_x $taken [expr {1.3 + $half}]]} {
             set link_x [expr {$link_x + 0.8}]
         }
         lappend taken $link_x
         set y1 [dict get $track below $net]
         set y2 [dict get $track above $net]
-        paint_box metal4 [expr {$link_x - 0.3}] $y1 [expr {$link_x + 0.3}] $y2
-        via_at via3 $link_x $y1 0.5
-        via_at via3 $link_x $y2 0.5
+        paint_box metal4 [expr {$link_x - $half}] $y1 [expr {$link_x + $half}] $y2
+        set reach [expr {[dict exists $wide $net] ? [track_width $net] / 2.0 - 0.1 : 0.25}]
+        foreach y [list $y1 $y2] {
+            paint_box via3 [expr {$link_x - $half + 0.05}] [expr {$y - $reach}] [expr {$link_x + $half - 0.05}] [expr {$y + $reach}]
+        }
         dict lappend span below,$net $link_x
         dict lappend span above,$net $link_x
     }
-    set h [expr {$track_width / 2.0}]
     dict for {key xs} $span {
         lassign [split $key ,] side net
+        set h [expr {[track_width $net] / 2.0}]
         set y [dict get $track $side $net]
         paint_box metal3 [expr {[tcl::mathfunc::min {*}$xs] - 0.3}] [expr {$y - $h}] [expr {[tcl::mathfunc::max {*}$xs] + 0.3}] [expr {$y + $h}]
     }
@@ -239,9 +280,9 @@ proc wire {} {
 # port labels at the left end of each port's track, in the schematic's order, then the GDS
 proc finish {port_nets} {
     global span track track_width top out
-    set h [expr {$track_width / 2.0}]
     set index 1
     foreach net $port_nets {
+        set h [expr {[track_width $net] / 2.0}]
         set side [expr {[dict exists $span below,$net] ? "below" : "above"}]
         set y [dict get $track $side $net]
         set x0 [expr {[tcl::mathfunc::min {*}[dict get $span $side,$net]] - 0.3}]

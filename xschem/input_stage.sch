@@ -64,7 +64,7 @@ C {lab_pin.sym} 1240 380 0 0 {name=l32 lab=IB}
 C {lab_pin.sym} 1280 410 0 0 {name=l33 lab=VSS}
 C {lab_pin.sym} 1280 380 0 0 {name=l34 lab=VSS}
 T {10 uA through RVB} 1310 330 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1680 380 0 0 {name=CXV model=cap_cmim w=60e-6 l=60e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1680 380 0 0 {name=CXV model=cap_cmim w=30e-6 l=30e-6 m=4 spiceprefix=X}
 C {lab_pin.sym} 1680 350 0 0 {name=l35 lab=MIRROR_GATE}
 C {lab_pin.sym} 1680 410 0 0 {name=l36 lab=VB}
 T {5.4 pF, VB follows fast steps of MIRROR_GATE} 1730 330 0 0 0.2 0.2 {}
@@ -97,7 +97,7 @@ C {sg13g2_pr/rppd.sym} 1680 700 0 0 {name=RZ w=1e-6 l=20e-6 model=rppd body=VSS 
 C {lab_pin.sym} 1680 670 0 0 {name=l53 lab=GATE}
 C {lab_pin.sym} 1680 730 0 0 {name=l54 lab=ZERO}
 T {5 kOhm, sets loop gain above 1 MHz} 1730 650 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 940 0 0 {name=CZ model=cap_cmim w=57e-6 l=57e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 940 0 0 {name=CZ model=cap_cmim w=28.5e-6 l=28.5e-6 m=4 spiceprefix=X}
 C {lab_pin.sym} 0 910 0 0 {name=l55 lab=ZERO}
 C {lab_pin.sym} 0 970 0 0 {name=l56 lab=VSS}
 T {4.8 pF, high loop gain at DC; its peaking at 1 mA offsets the shaper's compression at 20 mA} 50 890 0 0 0.2 0.2 {}
@@ -108,7 +108,7 @@ C {lab_pin.sym} -20 1340 0 0 {name=l58 lab=BOOST}
 C {lab_pin.sym} 20 1370 0 0 {name=l59 lab=VSS}
 C {lab_pin.sym} 20 1340 0 0 {name=l60 lab=VSS}
 T {pulls GATE down on fast edges} 50 1290 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 420 1340 0 0 {name=CFF model=cap_cmim w=40e-6 l=40e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 420 1340 0 0 {name=CFF model=cap_cmim w=20e-6 l=20e-6 m=4 spiceprefix=X}
 C {lab_pin.sym} 420 1310 0 0 {name=l61 lab=IN}
 C {lab_pin.sym} 420 1370 0 0 {name=l62 lab=BOOST}
 T {2.4 pF, couples IN steps to MF} 470 1290 0 0 0.2 0.2 {}
@@ -150,7 +150,7 @@ C {sg13g2_pr/rppd.sym} 840 1980 0 0 {name=RC w=5e-6 l=4e-6 model=rppd body=VSS s
 C {lab_pin.sym} 840 1950 0 0 {name=l113 lab=IN}
 C {lab_pin.sym} 840 2010 0 0 {name=l114 lab=SNUB}
 T {about 200 Ohm} 890 1930 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1260 1980 0 0 {name=CC model=cap_cmim w=82e-6 l=82e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1260 1980 0 0 {name=CC model=cap_cmim w=27.33e-6 l=27.33e-6 m=9 spiceprefix=X}
 C {lab_pin.sym} 1260 1950 0 0 {name=l115 lab=SNUB}
 C {lab_pin.sym} 1260 2010 0 0 {name=l116 lab=VSS}
 T {10 pF; without the sensor it sets the input pole below the gate pole} 1310 1930 0 0 0.2 0.2 {}
@@ -184,25 +184,3 @@ C {sg13g2_pr/rppd.sym} 0 2780 0 0 {name=RT w=4e-6 l=15e-6 model=rppd body=VSS sp
 C {lab_pin.sym} 0 2750 0 0 {name=l99 lab=VDD}
 C {lab_pin.sym} 0 2810 0 0 {name=l100 lab=TIA}
 T {about 1 kOhm, 1 V drop at 20 mA} 50 2730 0 0 0.2 0.2 {}
-T {estimated wire loads} 0 3040 0 0 0.3 0.3 {}
-C {capa.sym} 0 3180 0 0 {name=CWIN m=1 value=50f}
-C {lab_pin.sym} 0 3150 0 0 {name=l101 lab=IN}
-C {lab_pin.sym} 0 3210 0 0 {name=l102 lab=VSS}
-C {capa.sym} 420 3180 0 0 {name=CWGATE m=1 value=20f}
-C {lab_pin.sym} 420 3150 0 0 {name=l103 lab=GATE}
-C {lab_pin.sym} 420 3210 0 0 {name=l104 lab=VSS}
-C {capa.sym} 840 3180 0 0 {name=CWX m=1 value=50f}
-C {lab_pin.sym} 840 3150 0 0 {name=l105 lab=MIRROR_GATE}
-C {lab_pin.sym} 840 3210 0 0 {name=l106 lab=VSS}
-C {capa.sym} 1260 3180 0 0 {name=CWDRAIN m=1 value=20f}
-C {lab_pin.sym} 1260 3150 0 0 {name=l107 lab=DRAIN_IN}
-C {lab_pin.sym} 1260 3210 0 0 {name=l108 lab=VSS}
-C {capa.sym} 1680 3180 0 0 {name=CWVB m=1 value=10f}
-C {lab_pin.sym} 1680 3150 0 0 {name=l109 lab=VB}
-C {lab_pin.sym} 1680 3210 0 0 {name=l110 lab=VSS}
-C {capa.sym} 420 3420 0 0 {name=CWSNUB m=1 value=20f}
-C {lab_pin.sym} 420 3390 0 0 {name=l117 lab=SNUB}
-C {lab_pin.sym} 420 3450 0 0 {name=l118 lab=VSS}
-C {capa.sym} 0 3420 0 0 {name=CWTIA m=1 value=20f}
-C {lab_pin.sym} 0 3390 0 0 {name=l111 lab=TIA}
-C {lab_pin.sym} 0 3450 0 0 {name=l112 lab=VSS}
