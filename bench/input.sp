@@ -10,23 +10,28 @@ CINS vinref 0 5p
 * Iin is the anode current into IN; no sensor capacitance on IN here
 Iin 0 in dc 0 ac 1
 X1 in tia vinref ib vdd 0 input_stage
+* the mirror's output is RT's current: a replica of RT (same w and l as in the schematic) sees
+* RT's voltage and carries its current, as an extracted cell has no device names to probe
+ERT rt_low 0 tia 0 1
+VRT vdd rt_sense 0
+XRT rt_sense rt_low 0 rppd w=4e-6 l=15e-6 m=1 b=0
 * sensor capacitance, 0 for zin_ohm, 320 pF for zin_sensor_ohm
 Cs in 0 {csens+1e-18}
-.save v(in) v(tia) i(vdd) v(vdd_s) @n.x1.xmc2.nsg13_hv_nmos[ids]
+.save v(in) v(tia) i(vdd) v(vdd_s) i(vrt)
 .control
 set num_threads=1
-* idle supply
+* idle supply, without the replica's current
 op
-let input_power_mw = -i(vdd)*v(vdd_s)*1e3
+let input_power_mw = (-i(vdd) - i(vrt))*v(vdd_s)*1e3
 * zin_ohm: |v(in)/i| at 10 MHz, 1 A ac into IN, at idle, stage alone (no 320 pF)
 ac lin 1 10meg 10meg
 let zin_ohm = mag(v(in))
-* mirror: output current is the drain current of the output cascode MC2;
+* mirror: output current is RT's, from its replica;
 * input current swept 0.2 to 25 mA in 0.2 mA steps; straight line a + b*Iin
 * fitted by least squares over 1 to 25 mA; mirror_dev_pct is the largest
 * |Iout - a - b*Iin| / (a + b*Iin) * 100 over 1 to 25 mA
 dc iin 0.2m 25m 0.2m
-let iout = "@n.x1.xmc2.nsg13_hv_nmos[ids]"
+let iout = i(vrt)
 let ii = "i-sweep"
 let np = length(ii)
 let sel = ii ge 0.99e-3

@@ -39,24 +39,30 @@ proc piece {fingers drain source} {
     return $nets
 }
 
-# 25 mA nets: wide tracks, wide stubs, a via row on each stub
-set wide {IN {4 0.5} SOURCE {4 0.5} MIRROR_GATE {4 0.5} VSS {4 0.4}}
+# 25 mA nets: wide tracks, wide stubs, a via row on each stub; IN reaches RS in the upper channel
+set wide {IN {4 0.5 both} SOURCE {4 0.5} MIRROR_GATE {4 0.5} VSS {4 0.4}}
+# links where a net's first channel ends, so that no track runs the row's length for one far stub
+set link_after first
 
-# bias
+# bias, the gate pull-down's replica and the resistors off the signal path
 device MB0 nmos IB IB VSS VSS
 device MB1 nmos PBIAS IB VSS VSS
 device MB2 nmos VB IB VSS VSS
 device MP0 pmos PBIAS PBIAS VDD VDD
 device MPV pmos SHIFT PBIAS VDD VDD
 device MPF1 pmos BOOST_BIAS PBIAS VDD VDD
-device MPF2 pmos GATE PBIAS VDD VDD
 device MPT pmos TAIL PBIAS VDD VDD
-device MPI pmos IN PBIAS VDD VDD
 device MVB pmos VSS MIRROR_GATE SHIFT SHIFT
-# gate pull-down and its replica
 device MFR nmos BOOST_BIAS BOOST_BIAS VSS VSS
+foreach {name upper lower} {RVB SHIFT VB RFB BOOST_BIAS BOOST RT VDD TIA RC IN SNUB} {
+    resistor X$name [dict get $size $name w] [dict get $size $name l] $upper $lower
+}
+device MPI pmos IN PBIAS VDD VDD
+
+# GATE's devices side by side up to the common gate: its source, pull-down, the amplifier's load
+# mirror and input pair as ABBA, RZ
+device MPF2 pmos GATE PBIAS VDD VDD
 device MF nmos GATE BOOST VSS VSS
-# regulation amplifier: load mirror and input pair as ABBA
 set half [expr {[fingers MA3] / 2}]
 mos XMA3_0 nmos [finger MA3] [length MA3] $half GATE VSS MIRROR VSS
 mos XMA4_0 nmos [finger MA4] [length MA4] $half MIRROR VSS MIRROR VSS
@@ -67,12 +73,11 @@ mos XMA1_0 pmos [finger MA1] [length MA1] $half GATE TAIL SOURCE TAIL
 mos XMA2_0 pmos [finger MA2] [length MA2] $half MIRROR TAIL VINREF TAIL
 mos XMA2_1 pmos [finger MA2] [length MA2] $half MIRROR TAIL VINREF TAIL
 mos XMA1_1 pmos [finger MA1] [length MA1] $half GATE TAIL SOURCE TAIL
+resistor XRZ [dict get $size RZ w] [dict get $size RZ l] GATE ZERO
 
-# resistors, then the 25 mA path: RS, the common gate, the mirror and its cascodes
-foreach {name upper lower} {RVB SHIFT VB RZ GATE ZERO RFB BOOST_BIAS BOOST RT VDD TIA RC IN SNUB RS IN SOURCE} {
-    resistor X$name [dict get $size $name w] [dict get $size $name l] $upper $lower
-}
+# the 25 mA path: the common gate, RS beside its source, the mirror and its cascodes
 device MCG pmos MIRROR_GATE GATE SOURCE SOURCE
+resistor XRS [dict get $size RS w] [dict get $size RS l] IN SOURCE
 
 # cascodes in pieces: each output piece of 2 fingers sits in an even spread through the input ones
 set units [expr {[fingers MC2] / 2}]

@@ -17,12 +17,19 @@ set track_pitch 1.0
 set track_width 0.4
 set stub 0.2
 set via_pad 0.36
-# nets that carry large currents: {net {track stub} ...}, widths in um
+# nets that carry large currents: {net {track stub} ...}, widths in um, in the lower channel, and
+# in the upper one too with a third word "both"
 set wide {}
-proc track_width {net} {
-    global wide track_width
-    return [expr {[dict exists $wide $net] ? [lindex [dict get $wide $net] 0] : $track_width}]
+proc is_wide {side net} {
+    global wide
+    return [expr {[dict exists $wide $net] && ($side eq "below" || [lindex [dict get $wide $net] 2] eq "both")}]
 }
+proc track_width {side net} {
+    global wide track_width
+    return [expr {[is_wide $side $net] ? [lindex [dict get $wide $net] 0] : $track_width}]
+}
+# a link stands right of the last stub of both channels, or of the channel whose stubs end first
+set link_after both
 
 proc paint_box {layer x1 y1 x2 y2} {
     box [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
@@ -100,9 +107,8 @@ proc stripes {name type width length nets gate bulk} {
     set second [expr {[dict exists $ports S1] ? "S1" : "S"}]
     lassign [dict get $ports $first] x0 y0
     set pitch [expr {[lindex [dict get $ports $second] 0] - $x0}]
-    global wide
     set ring [expr {[lindex [dict get $devices $name bbox] 0] + ($type eq "nmos" ? 0.42 : 0.77)}]
-    set tied [expr {[lindex $nets 0] eq $bulk && [dict exists $wide $bulk]}]
+    set tied [expr {[lindex $nets 0] eq $bulk && [is_wide below $bulk]}]
     for {set k 0} {$k <= $fingers} {incr k} {
         set xk [expr {$x0 + $k * $pitch}]
         # the first stripe's stub stays narrow beside the ring's stub
@@ -161,14 +167,14 @@ proc channels {below_nets above_nets} {
     set track {}
     set used 0.0
     foreach net $below_nets {
-        set extra [expr {[track_width $net] - $track_width}]
+        set extra [expr {[track_width below $net] - $track_width}]
         dict set track below $net [expr {$row_bottom - 1.5 - $used - $extra / 2.0}]
         set used [expr {$used + $track_pitch + $extra}]
     }
     set channel_bottom [expr {$row_bottom - 1.5 - $used}]
     set used 0.0
     foreach net $above_nets {
-        set extra [expr {[track_width $net] - $track_width}]
+        set extra [expr {[track_width above $net] - $track_width}]
         dict set track above $net [expr {$row_top + 1.5 + $used + $extra / 2.0}]
         set used [expr {$used + $track_pitch + $extra}]
     }
@@ -218,7 +224,7 @@ proc crowded {x taken {clearance 1.6}} {
 
 # stubs to the tracks, metal4 links for nets in both channels, then the tracks themselves
 proc wire {} {
-    global devices terminals track stub via_pad track_width above span wide
+    global devices terminals track stub via_pad track_width above span wide link_after
     set span {}
     foreach item $terminals {
         lassign $item side net x y from
@@ -233,9 +239,9 @@ proc wire {} {
         if {$from eq "metal1"} { via_at via1 $x $y 0.29 }
         dict lappend span $side,$net $x
         # a wide net's stubs are wider and land on a via row across its track; bulk ties stay narrow
-        if {[dict exists $wide $net] && $from eq "metal2"} {
+        if {[is_wide $side $net] && $from eq "metal2"} {
             set h [expr {max([lindex [dict get $wide $net] 1], $via_pad) / 2.0}]
-            set reach [expr {[track_width $net] / 2.0 - 0.1}]
+            set reach [expr {[track_width $side $net] / 2.0 - 0.1}]
             set far [expr {$ty + ($ty > $y ? $reach : -$reach)}]
             paint_box metal2 [expr {$x - $h}] [expr {min($y, $far)}] [expr {$x + $h}] [expr {max($y, $far)}]
             paint_box via2 [expr {$x - $h}] [expr {$ty - $reach}] [expr {$x + $h}] [expr {$ty + $reach}]
@@ -252,9 +258,11 @@ proc wire {} {
     }
     foreach net $above {
         if {![dict exists $span below,$net]} { continue }
-        # a wide net's link is 2 um with a via row across each track
-        set half [expr {[dict exists $wide $net] ? 1.0 : 0.3}]
-        set link_x [expr {max([tcl::mathfunc::max {*}[dict get $span below,$net]], [tcl::mathfunc::max {*}[dict get $span above,$net]]) + 0.5 + $half}]
+        # a net wide in both channels has a 2 um link with a via row across each track
+        set both [expr {[is_wide below $net] && [is_wide above $net]}]
+        set half [expr {$both ? 1.0 : 0.3}]
+        set ends [list [tcl::mathfunc::max {*}[dict get $span below,$net]] [tcl::mathfunc::max {*}[dict get $span above,$net]]]
+        set link_x [expr {($link_after eq "both" ? max([lindex $ends 0], [lindex $ends 1]) : min([lindex $ends 0], [lindex $ends 1])) + 0.5 + $half}]
         while {[crowded $link_x $taken [expr {1.3 + $half}]]} {
             set link_x [expr {$link_x + 0.8}]
         }
@@ -262,7 +270,7 @@ proc wire {} {
         set y1 [dict get $track below $net]
         set y2 [dict get $track above $net]
         paint_box metal4 [expr {$link_x - $half}] $y1 [expr {$link_x + $half}] $y2
-        set reach [expr {[dict exists $wide $net] ? [track_width $net] / 2.0 - 0.1 : 0.25}]
+        set reach [expr {$both ? [track_width below $net] / 2.0 - 0.1 : 0.25}]
         foreach y [list $y1 $y2] {
             paint_box via3 [expr {$link_x - $half + 0.05}] [expr {$y - $reach}] [expr {$link_x + $half - 0.05}] [expr {$y + $reach}]
         }
@@ -271,7 +279,7 @@ proc wire {} {
     }
     dict for {key xs} $span {
         lassign [split $key ,] side net
-        set h [expr {[track_width $net] / 2.0}]
+        set h [expr {[track_width $side $net] / 2.0}]
         set y [dict get $track $side $net]
         paint_box metal3 [expr {[tcl::mathfunc::min {*}$xs] - 0.3}] [expr {$y - $h}] [expr {[tcl::mathfunc::max {*}$xs] + 0.3}] [expr {$y + $h}]
     }
@@ -282,8 +290,8 @@ proc finish {port_nets} {
     global span track track_width top out
     set index 1
     foreach net $port_nets {
-        set h [expr {[track_width $net] / 2.0}]
         set side [expr {[dict exists $span below,$net] ? "below" : "above"}]
+        set h [expr {[track_width $side $net] / 2.0}]
         set y [dict get $track $side $net]
         set x0 [expr {[tcl::mathfunc::min {*}[dict get $span $side,$net]] - 0.3}]
         box [format %.3fum $x0] [format %.3fum [expr {$y - $h}]] [format %.3fum [expr {$x0 + 0.4}]] [format %.3fum [expr {$y + $h}]]
