@@ -133,3 +133,15 @@ The next five notes belong to a second peak detector, with an NMOS pair beside t
 **Probes by instance name.** The stability bench cut each loop at a named instance, and the noise and pdh benches probed named devices. An extracted cell renames its devices and splits them into fingers, so those benches found nothing once the shaper was drawn. The loops are now cut at every device of a model whose gate and drain nets match, the noise sources are grouped by what they connect, and the hold device's current is taken from CH's slope.
 
 **Extraction in a clean build.** The drawn cell's configuration names its merged extraction, and `signoff extract` refused to run on it while that file did not exist yet, so a clean clone could not build it. layout/extract.toml lists the drawn cells for `signoff extract` alone, and the Makefile merges its output.
+
+**Stale GDS after a stopped script.** While the input stage was first drawn, one dummy's gate had no track in the upper channel, and Magic stopped the script with an error before writing the GDS. make then took the GDS of the previous run, and LVS judged an old layout. The rule now removes the GDS before Magic runs.
+
+**Dummy fingers inside a shared-gate device.** Dummy fingers with drain and source on a cascode piece's own net but their gate on VB are not shorted devices for LVS, which found 14 NMOS against 11 in the schematic. The dummies are now two devices at the ends of the mirror's row with every terminal on VSS, and LVS drops them.
+
+**MIM size limit.** The kit's cap_cmim generator draws at most 30 um a side, so CXV, CZ, CFF and CC (squares of 60, 57, 40 and 82 um) could not be drawn as one device each. The schematic now gives each as an array of equal units with the same area: 4 of 30 um, 4 of 28.5 um, 4 of 20 um and 9 of 27.33 um.
+
+**Wide stubs beside the guard ring's stub.** A 0.5 um stub on a device's first stripe stood 0.16 um from the ring's bulk stub, and KLayout's deck found 16 metal2 spacing errors (M2.b, M2.e). The first stripe's stub stays narrow. Where the ring and the first stripe share a wide net, the ring joins the stripe in metal1 and has no stub of its own.
+
+**Mirror probed by name.** bench/input.sp read the mirror's output from MC2's drain current, and an extracted cell has no device of that name. Both input benches now take RT's current from a replica rppd that sees RT's voltage. On the schematic at typical it gives a mirror deviation of 0.046%, against 0.051% from MC2's drain current.
+
+**Tracks that ran the row's length.** With each link beside the net's last stub in either channel, VB's lower track ran 1.8 mm to a link at the right end of the row, for stubs that all lie at its left end. In the input stage each link stands where the net's first channel ends. VB's wiring fell from 1.97 to 1.79 pF, and the cell's from 6.4 to 6.0 pF.
