@@ -15,19 +15,19 @@ Rext ext_source ext_trig 50
 Vcal vcal_source 0 0
 Rcal vcal_source vcal 50
 
-* events in rising order, each 2 us or more after the ToT before it
+* events in rising order, each 1 us or more after the ToT before it ends, as in the pile-up bench
 Xevent1 in 0 sensor ipk=0.2m start=7u
-Xevent2 in 0 sensor_pulse ipk=1m start=9.5u
-Xevent3 in 0 sensor_pulse ipk=2m start=12u
-Xevent4 in 0 sensor_pulse ipk=5m start=14.6u
-Xevent5 in 0 sensor_pulse ipk=10m start=17.4u
-Xevent6 in 0 sensor_pulse ipk=15m start=20.6u
-Xevent7 in 0 sensor_pulse ipk=20m start=24.1u
+Xevent2 in 0 sensor_pulse ipk=1m start=8.2u
+Xevent3 in 0 sensor_pulse ipk=2m start=9.4u
+Xevent4 in 0 sensor_pulse ipk=5m start=10.7u
+Xevent5 in 0 sensor_pulse ipk=10m start=12.3u
+Xevent6 in 0 sensor_pulse ipk=15m start=14.4u
+Xevent7 in 0 sensor_pulse ipk=20m start=16.9u
 * over the linear range: SH clips, and OVF must be set
-Xevent8 in 0 sensor_pulse ipk=40m start=27.6u
+Xevent8 in 0 sensor_pulse ipk=40m start=19.7u
 
 .save v(tot) v(ramp_run) v(busy) v(ovf) v(trig) v(xchannel.sh) v(xchannel.hold)
-.tran 1n 30.5u 0 2.5n
+.tran 1n 22.6u 0 2.5n
 .control
 run
 wrdata transfer.txt v(tot) v(ramp_run) v(ovf)

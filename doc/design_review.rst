@@ -89,10 +89,12 @@ table keeps those findings. Figures name the run that gave them.
        above the line at typical.
      - Blocks the linearity rows.
      - The regulation amplifier senses the common-gate source below RS, so RS's drop no longer
-       takes the gate drive, and RS damps the 320 pF. The integrator capacitor CZ is 4.8 pF, so
-       the loop's peaking at low current offsets the shaper's own compression at 20 mA. The
-       stage's own transfer still moves by about 3.5% with an ideal current copy behind it, so
-       the line is met by that balance, not by a flat stage.
+       takes the gate drive, and RS damps the 320 pF. With the cascode bias of V8 mended, the
+       charge that TIA delivers is the same within 0.1% at every amplitude, and the bow came from
+       the pulse's shape. CZ at 38.9 pF moves the loop's doublet below 1 MHz, so the charge parked
+       on the sensor comes back far outside the shaping time, and 5 pF across RT slows TIA's edge,
+       so the integrator's summing node stays in its input pair's linear range at 20 mA. The
+       shaper bench's bow is 0.15% at typical, 0.23% at slow and 0.52% at fast.
      - transfer: lin_dev_pct at typical, slow and fast, and over 8 mismatch samples, with SH's
        swing per mA, sh_bow_pct and HOLD's error at each amplitude printed. shaper: bow_pct over
        five amplitudes in one run.
@@ -141,16 +143,17 @@ table keeps those findings. Figures name the run that gave them.
      - Each auto-zero kicked VBL and, through the shared ladder, VREF.
      - Halves the threshold after an auto-zero.
      - The coupling node is charged by the trigger's own first stage, so VBL, VTH and VREF drive
-       only gates. RST_N is released at 3 us, after SH has settled.
+       only gates. RST_N is released at 4 us, after SH has settled.
      - trigger: the kick on VBL, VTH and VREF at an auto-zero. transfer: trig_powerup_fires.
    * - V8
      - A mismatch sample stopped with 'timestep too small' at the input mirror's gate.
      - A stopped sample fails its row.
-     - The cause was found but not mended. On a 10 or 20 mA edge the input cascode needs about
-       12 pC more gate charge, CXV delivers a quarter of it, VB falls, DRAIN_IN collapses and
-       the mirror leaves saturation for the length of the edge. A 43 pF CXV keeps DRAIN_IN above
-       0.33 V, but the collapse had been adding about 2% of charge at 10 to 20 mA, and without
-       it the bow went to 3 to 5%. That change was taken back.
+     - On a 10 or 20 mA edge the input cascode needs about 12 pC more gate charge, which VB could
+       not deliver through 13 kOhm, so both mirror drains collapsed to 70 mV and the mirror ran in
+       deep triode, where a few mV between the drains move its ratio by several percent. VB is now
+       an NMOS follower's source, its gate taking MIRROR_GATE's edges through CB, and a PMOS with
+       its gate on MIRROR_GATE pulls VB back down as the pulse falls. Seed 1, which stopped at
+       11.50 us, runs to its end.
      - linearity_mismatch and low_end_mismatch, where a stopped sample fails.
    * - V9
      - A pulse just before or inside SETTLE left a stored threshold of about 100 mV.

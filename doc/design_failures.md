@@ -22,9 +22,11 @@ Each note gives what went wrong while the channel was built, its cause and the f
 
 **Input loop without a sensor.** With only a bare pad on IN, the input pole sat next to the gate pole and the loop had 26 degrees at idle. A 10 pF cap_cmim through about 200 Ohm on IN keeps the input pole below the gate pole without a sensor, and it is small beside the sensor's 320 pF. The worst margin over both loads and all corners is now 49 degrees, with the bare pad at 20 mA at fast.
 
-**Cascode bias lagging on large edges.** A mismatch sample of the transfer bench stopped with 'timestep too small' at MIRROR_GATE during the 10 mA event, and the transfer deck at typical with seed 8 reproduces the stop with the first-cut input stage at 16.41 us. On a 10 mA edge MIRROR_GATE rose by 0.54 V, but VB fell by 0.15 V, because the input cascode MC1 (4000 um by 2 um) needs about 12 pC more gate charge at 20 mA than at idle and CXV (5.4 pF) delivers a quarter of it. So DRAIN_IN collapses to about 0.1 V, MM1 goes into triode and the mirror ratio breaks for the length of the edge, also without mismatch (DRAIN_IN falls to 0.07 V at 20 mA in the shaper bench). A 43 pF CXV keeps DRAIN_IN above 0.33 V, but it was taken out again (see the next note), so this is still open.
+**Cascode bias lagging on large edges.** A mismatch sample of the transfer bench stopped with 'timestep too small' at MIRROR_GATE during the 10 mA event, and the transfer deck at typical with seed 1 reproduces the stop at 11.50 us. VB was driven through 13 kOhm and CXV (5.4 pF), while the input cascode MC1 (4000 um by 2 um) needs about 12 pC more gate charge at 20 mA than at idle. So VB fell by 0.15 V on a 10 mA edge while MIRROR_GATE rose by 1 V, DRAIN_IN and DRAIN_OUT collapsed to 70 mV, and both mirror devices ran in deep triode for the length of the pulse. There a few mV between the two drains move the ratio by several percent, which is how mismatch broke the linearity. VB is now the source of an NMOS follower (MVF, 800 um) whose gate LIFT sits 31 kOhm above a PMOS follower of MIRROR_GATE and takes MIRROR_GATE's edges through CB (2.4 pF). A PMOS (MVP) with its gate on MIRROR_GATE is off at rest and pulls VB back down as MIRROR_GATE falls. On a 20 mA edge the drains now dip to 0.18 V for about 3 ns and are back above 0.4 V within 10 ns (shaper bench at typical), and seed 1 runs to its end.
 
-**Gain bow from the input loop's speed.** SH's swing per mA bowed by 2.8% over 1 to 20 mA. With an ideal current copy in place of the input stage the shaper alone falls by 1.1% at 20 mA, and the input stage's own transfer moved by 3.5%, because the loop's speed follows the common-gate device's transconductance (4 mS at idle, 36 mS at 20 mA) and the gate pull-down MF turns on exponentially with the step on IN. CZ at 4.8 pF gives peaking at 1 to 2 mA that offsets this, and the bow is 0.45% at typical, 0.24% at slow and 2.8% at fast. Part of that flatness is the collapsing cascode above, which adds about 2% of charge at 10 and 20 mA. With a 43 pF CXV the bow rose to 3 to 5%; a 19 pF CZ and 5 pF across RT brought it to 1.0% and the transfer bench to 0.46% at typical and 0.78% at fast, but the input then overshot by 10 mV at power-up, the peak detector held it into the pedestal (low_err_pct 47% at fast), and the slow transfer run did not finish within 30 minutes.
+**Gain bow from the input loop's speed.** With the cascode bias mended, SH's swing per mA fell from 86.2 mV at 1 mA to 78.0 mV at 20 mA (bow_pct 6.2 at typical), while the charge that TIA delivers within 400 ns was the same within 0.1% at every amplitude. The shape of the pulse changed: at 1 mA the input loop is slow, the 4.8 pF CZ's doublet near 6.6 MHz returned the charge parked on the sensor within 20 to 60 ns, and the shaper weighs charge there more than at the start. At 20 mA the integrator's summing node swung 221 mV on the 1 ns edge, past the input pair's linear range, which cost 1.2%. CZ at 38.9 pF moves the doublet below 1 MHz, where it settles far outside the shaping time, and 5 pF across RT slows TIA's edge to about 5 ns. The bow is 0.15% at typical, 0.23% at slow and 0.52% at fast on the shaper bench, and the peaking time rose from 47 to 52 ns at typical.
+
+**Start-up with the slow doublet.** While IN charges after power-up, the amplifier drives GATE up to about 2.5 V and CZ follows. When IN reaches VINREF, GATE has to come down through CZ with the amplifier's 100 uA, so IN overshot by 80 mV at fast and SH settled over about 0.8 us. The pedestal that the first auto-zero after reset stored sat 8 mV high at fast, and low_err_pct read 27%. The whole-channel benches now release RST_N at 4 us instead of 3 us. The pedestal's held error at fast is then back to the 5.7 mV of the earlier input stage, and low_err_pct reads 11.5% (transfer at fast, schematic). The 2.3 mV between the pedestal's held error and a 0.2 mA pulse's at fast belongs to the peak detector.
 
 ## Peak detector
 
@@ -106,7 +108,7 @@ The next five notes belong to a second peak detector, with an NMOS pair beside t
 
 **TRIG at the end of the auto-zero.** At fast the channel triggered itself every 640 ns after its first event (20 idle triggers). During the auto-zero the second stage compares O1, which equals the coupling node, with VBL, and the first stage's systematic offset put O1 4 mV below VBL, so TRIG was high in SETTLE and fell about 12 ns after it. The synchronisers carried that high into ARMED, where it looked like a rising edge. The FSM now takes a self-trigger only from the sixth ARMED cycle on.
 
-**SH baseline after power-up.** At fast the SH baseline rose from 0.49 V to 0.56 V between 2.2 and 3 us, after the first auto-zero at 2.2 us, so TRIG stayed high until the pedestal's RESET. The whole-channel benches hold RST_N low until 3 us, and the transfer bench prints whether TRIG fires between the first auto-zero and the pedestal.
+**SH baseline after power-up.** At fast the SH baseline rose from 0.49 V to 0.56 V between 2.2 and 3 us, after the first auto-zero at 2.2 us, so TRIG stayed high until the pedestal's RESET. The whole-channel benches hold RST_N low until 3 us (4 us since the start-up note of the input stage), and the transfer bench prints whether TRIG fires between the first auto-zero and the pedestal.
 
 **Over-range without a flag.** Above about 33 mA SH clips near the rail, and the ToT came out shorter with no flag, because the 250-cycle timeout is longer than any clipped ToT. The trigger cell now also compares HOLD with VREF, the top of the linear range, and the FSM sets OVF when that comparator is high at the last cycle of READ, where HOLD has settled.
 
