@@ -35,3 +35,5 @@ The run below was made on the circuits of commit 9376c7b (the input stage with i
 ## What failed
 
 No block stopped working, and every row held at the five crossings. The peak detector's held error spreads over SH's level by more than its 1 mV budget at four of them, most at slow_hot (3.56 mV), as it does at the locked corners (5.11 mV at slow, 1.29 mV at typical and 2.19 mV at fast, the same bench on the same commit); the whole channel's linearity row takes that spread in. The first run, on the first cut, had found the input loop without gain at slow_hot (review finding V4); that stage now gives 59.2 degrees there.
+
+To see what that spread does to the rows, the whole channel's transfer bench ran once at slow_hot, where the spread is largest, on commit 792962f (`signoff sim bench/crossed.toml transfer --corner slow_hot --samples 0`): ToT at 20 mA 1.351 us, linearity 1.52% and low-end error 5.64%, all inside their limits.
