@@ -167,13 +167,13 @@ C {lab_pin.sym} 400 2380 0 0 {name=l88 lab=MIRROR_GATE}
 C {lab_pin.sym} 440 2410 0 0 {name=l89 lab=VSS}
 C {lab_pin.sym} 440 2380 0 0 {name=l90 lab=VSS}
 T {unit} 470 2330 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 840 2380 0 0 {name=MC1 l=2u w=4000u ng=400 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 840 2380 0 0 {name=MC1 l=2u w=4000u ng=160 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 860 2350 0 0 {name=l91 lab=MIRROR_GATE}
 C {lab_pin.sym} 820 2380 0 0 {name=l92 lab=VB}
 C {lab_pin.sym} 860 2410 0 0 {name=l93 lab=DRAIN_IN}
 C {lab_pin.sym} 860 2380 0 0 {name=l94 lab=VSS}
-T {cascode, 20 units, L 2u against DIBL} 890 2330 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1260 2380 0 0 {name=MC2 l=2u w=200u ng=20 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {cascode, 20 units, L 2u against DIBL; 25 um fingers keep the row short} 890 2330 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1260 2380 0 0 {name=MC2 l=2u w=200u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1280 2350 0 0 {name=l95 lab=TIA}
 C {lab_pin.sym} 1240 2380 0 0 {name=l96 lab=VB}
 C {lab_pin.sym} 1280 2410 0 0 {name=l97 lab=DRAIN_OUT}
