@@ -83,7 +83,8 @@ while k < 6
   else
     let level[k] = pk
   end
-  let outside = (time ge t0)*(time le t0 + 100n)*(abs(v(hold) - fk) gt 0.5m)
+  * the window runs past READ's 100 ns, so a HOLD still moving at its end reads over 100 ns
+  let outside = (time ge t0)*(time le t0 + 200n)*(abs(v(hold) - fk) gt 0.5m)
   let sk = vecmax(time*outside) - t0
   if sk > settle
     let settle = sk

@@ -146,12 +146,14 @@ proc channels {below_nets above_nets} {
     }
 }
 
-# capacitors in a row below the lower channel: {name unit nx ny top-plate bottom-plate ...}
-proc capacitors {list} {
+# capacitors in a row below the lower channel: {name unit nx ny top-plate bottom-plate ...};
+# at {name x ...} moves a capacitor's left edge under the devices on its nets
+proc capacitors {list {at {}}} {
     global devices channel_bottom row_y
     set cap_top [expr {$channel_bottom - 6.0}]
     set x 0.0
     foreach {name width nx ny top bottom} $list {
+        if {[dict exists $at $name]} { set x [expr {max($x, [dict get $at $name])}] }
         set size [expr {($width + 1.6) * $ny}]
         set row_y [expr {$cap_top - $size}]
         set x [expr {[place $name cap_cmim $x [list w $width l $width nx $nx ny $ny]] + 6.0}]
@@ -229,10 +231,16 @@ proc wire {} {
         dict lappend span above,$net $link_x
     }
     set h [expr {$track_width / 2.0}]
+    set p [expr {$via_pad / 2.0}]
     dict for {key xs} $span {
         lassign [split $key ,] side net
         set y [dict get $track $side $net]
         paint_box metal3 [expr {[tcl::mathfunc::min {*}$xs] - 0.3}] [expr {$y - $h}] [expr {[tcl::mathfunc::max {*}$xs] + 0.3}] [expr {$y + $h}]
+        # two stubs of one net closer than a metal2 space leave a notch between their pads: fill it
+        set xs [lsort -real $xs]
+        foreach a [lrange $xs 0 end-1] b [lrange $xs 1 end] {
+            if {$b - $a > 0.0 && $b - $a < $via_pad + 0.21} { paint_box metal2 $a [expr {$y - $p}] $b [expr {$y + $p}] }
+        }
     }
 }
 

@@ -124,10 +124,10 @@ C {lab_pin.sym} 1700 810 0 0 {name=l74 lab=D}
 C {lab_pin.sym} 1660 780 0 0 {name=l75 lab=TRK}
 C {lab_pin.sym} 1700 780 0 0 {name=l76 lab=VDD}
 T {turns hold device off} 1740 720 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2100 780 0 0 {name=CHOLD model=cap_cmim w=36.5e-6 l=36.5e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2100 780 0 0 {name=CHOLD model=cap_cmim w=18.13e-6 l=18.13e-6 m=4 spiceprefix=X}
 C {lab_pin.sym} 2100 750 0 0 {name=l77 lab=CH}
 C {lab_pin.sym} 2100 810 0 0 {name=l78 lab=VSS}
-T {hold capacitor 2 pF} 2160 720 0 0 0.2 0.2 {}
+T {hold capacitor 2 pF, four units: the generator draws at most 30 um} 2160 720 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 1040 0 0 {name=MR l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1010 0 0 {name=l79 lab=CH}
 C {lab_pin.sym} 20 1070 0 0 {name=l80 lab=VSS}
@@ -258,25 +258,3 @@ C {lab_pin.sym} 1280 2050 0 0 {name=l169 lab=RDB}
 C {lab_pin.sym} 1280 2110 0 0 {name=l170 lab=VSS}
 C {lab_pin.sym} 1240 2080 0 0 {name=l171 lab=RD}
 C {lab_pin.sym} 1280 2080 0 0 {name=l172 lab=VSS}
-T {estimated wire loads} 0 2250 0 0 0.3 0.3 {}
-C {capa.sym} 0 2340 0 0 {name=CWX m=1 value=10f}
-C {lab_pin.sym} 0 2310 0 0 {name=l173 lab=X}
-C {lab_pin.sym} 0 2370 0 0 {name=l174 lab=VSS}
-C {capa.sym} 420 2340 0 0 {name=CWD m=1 value=10f}
-C {lab_pin.sym} 420 2310 0 0 {name=l175 lab=D}
-C {lab_pin.sym} 420 2370 0 0 {name=l176 lab=VSS}
-C {capa.sym} 840 2340 0 0 {name=CWCH m=1 value=10f}
-C {lab_pin.sym} 840 2310 0 0 {name=l177 lab=CH}
-C {lab_pin.sym} 840 2370 0 0 {name=l178 lab=VSS}
-C {capa.sym} 1260 2340 0 0 {name=CWHOLD m=1 value=10f}
-C {lab_pin.sym} 1260 2310 0 0 {name=l179 lab=HOLD}
-C {lab_pin.sym} 1260 2370 0 0 {name=l180 lab=VSS}
-C {capa.sym} 1680 2340 0 0 {name=CWK2 m=1 value=5f}
-C {lab_pin.sym} 1680 2310 0 0 {name=l181 lab=K2}
-C {lab_pin.sym} 1680 2370 0 0 {name=l182 lab=VSS}
-C {capa.sym} 2100 2340 0 0 {name=CWINP m=1 value=5f}
-C {lab_pin.sym} 2100 2310 0 0 {name=l183 lab=INP}
-C {lab_pin.sym} 2100 2370 0 0 {name=l184 lab=VSS}
-C {capa.sym} 0 2600 0 0 {name=CWBA m=1 value=5f}
-C {lab_pin.sym} 0 2570 0 0 {name=l185 lab=BA}
-C {lab_pin.sym} 0 2630 0 0 {name=l186 lab=VSS}

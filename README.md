@@ -14,11 +14,15 @@ SHINE is the energy channel of a SiPM readout ASIC for time-of-flight PET with m
 
 The input stage holds IN at VINREF with a regulated common-gate PMOS and copies a twentieth of the anode current into a 1 kOhm resistor. The shaper cancels the crystal's 40 ns decay with a pole-zero network and integrates, so SH peaks about 47 ns after the pulse starts. The peak detector holds the peak, and after a fixed delay the sequencer starts a 1.38 V/us ramp from VRS. TOT rises with the ramp and falls when the comparator sees the ramp cross the held peak. A pulse-free event on the external trigger reads the baseline through the same path and gives the pedestal.
 
-The trigger compares SH with a threshold 8 mV above its own baseline. Its auto-zero closes the first stage in unity gain while the reference input sees VBL, so the comparator's offset is stored on the coupling capacitor, and the reference then moves to VTH. A second comparator in the trigger cell watches HOLD against VREF, the top of SH's linear range, and the sequencer sets OVF when HOLD lies above it at the end of READ. The shaper is drawn in Magic from the kit's device generators (layout/), and every channel bench simulates it extracted.
+The trigger compares SH with a threshold 8 mV above its own baseline. Its auto-zero closes the first stage in unity gain while the reference input sees VBL, so the comparator's offset is stored on the coupling capacitor, and the reference then moves to VTH. A second comparator in the trigger cell watches HOLD against VREF, the top of SH's linear range, and the sequencer sets OVF when HOLD lies above it at the end of READ. The shaper and the peak detector are drawn in Magic from the kit's device generators (layout/), and every channel bench simulates them extracted.
 
 ![Shaper layout](doc/shaper_layout.png)
 
 The shaper's layout (`make layout`, drawn by layout/render.py from build/layout/shaper.gds). The transistors and resistors stand in one row with the input pair and the PMOS mirror in ABBA order, the capacitors lie below with their bottom plates on TIA and SH, and metal3 tracks in the channels above and below the row carry the nets.
+
+![Peak detector layout](doc/pdh_layout.png)
+
+The peak detector's layout (`make layout`, from build/layout/pdh.gds). The input pair stands in ABBA order with shorted dummies at its ends, the NMOS mirror in ABBA and the 4:1 hold mirror as A B A. The mirror, MN2, MND and MN1 sit between the pair and the track stage, so X stays short. The hold capacitor (four units) and the output capacitor lie below with their bottom plates on VSS.
 
 ## Results
 
@@ -67,7 +71,7 @@ Two commands, from a clone:
 | `make sim CORNER=typ` | Builds the netlists and the FSM library, runs the whole channel over the amplitude sweep and prints ToT against peak current |
 | `make check` | Builds everything, runs the tests and `signoff run` on each configuration in signoff/ (this is what CI runs) |
 
-Further targets: `make corners` and `make mismatch` repeat the sweep at slow and fast and over 8 mismatch samples, and `make testmode CORNER=slow` runs the tester sequence on the tester's bare pad and prints gain, pedestal, IN's overshoot and a verdict against the limits of doc/testmode.md. `make layout` draws the shaper into build/layout, and `make pex` extracts it, signs it off alone, prints its extracted device count against the schematic's and runs the transfer at typical on the extraction. `make blocks CORNER=typ` runs the block benches of bench/blocks.toml, and `make crossed` runs them at the crossed corners of bench/crossed.toml.
+Further targets: `make corners` and `make mismatch` repeat the sweep at slow and fast and over 8 mismatch samples, and `make testmode CORNER=slow` runs the tester sequence on the tester's bare pad and prints gain, pedestal, IN's overshoot and a verdict against the limits of doc/testmode.md. `make layout` draws the shaper and the peak detector into build/layout, and `make pex` extracts each, signs it off alone, prints its extracted device count against the schematic's and runs the transfer at typical on the extraction. `make blocks CORNER=typ` runs the block benches of bench/blocks.toml, and `make crossed` runs them at the crossed corners of bench/crossed.toml.
 
 The project needs these tools on the machine: signoff (the project's sign-off tool), ngspice 45 with d_cosim, xschem, Magic, Verilator, Yosys with read_slang, Python 3 with numpy and pytest (requirements.txt), a Python with the klayout module (PYTHON_EXE), and the IHP SG13G2 kit under PDK_ROOT (default /opt/pdk). `signoff run` ends in one verdict line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
