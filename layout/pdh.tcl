@@ -35,10 +35,11 @@ mos XMPSR pmos 4 0.45 1 HOLD INP RDB VDD
 # tail, then the input pair in ABBA on its own wells at TP, with shorted dummies at both ends
 mos XMPT pmos 8 2 4 TP VDD PB VDD
 mos XMPIDL pmos 5 0.5 2 TP TP TP TP
-mos XMPIAA pmos 5 0.5 4 BA TP INP TP
-mos XMPIBA pmos 5 0.5 4 X TP CH TP
-mos XMPIBB pmos 5 0.5 4 X TP CH TP
-mos XMPIAB pmos 5 0.5 4 BA TP INP TP
+# TP on the outer stripes: X and BA get two of the five stripes, with less junction
+mos XMPIAA pmos 5 0.5 4 TP BA INP TP
+mos XMPIBA pmos 5 0.5 4 TP X CH TP
+mos XMPIBB pmos 5 0.5 4 TP X CH TP
+mos XMPIAB pmos 5 0.5 4 TP BA INP TP
 mos XMPIDR pmos 5 0.5 2 TP TP TP TP
 
 # X from the pair to MN1 is as short as the row allows: its capacitance slows the track loop

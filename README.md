@@ -22,7 +22,7 @@ The shaper's layout (`make layout`, drawn by layout/render.py from build/layout/
 
 ![Peak detector layout](doc/pdh_layout.png)
 
-The peak detector's layout (`make layout`, from build/layout/pdh.gds). The input pair stands in ABBA order with shorted dummies at its ends, the NMOS mirror in ABBA and the 4:1 hold mirror as A B A. The mirror, MN2, MND and MN1 sit between the pair and the track stage, so X stays short. The hold capacitor (four units) and the output capacitor lie below with their bottom plates on VSS.
+The peak detector's layout (`make layout`, from build/layout/pdh.gds). The input pair stands in ABBA order with shorted dummies at its ends and its sources on the outer stripes, the NMOS mirror in ABBA and the 4:1 hold mirror as A B A. The mirror, MN2, MND and MN1 sit between the pair and the track stage, so X stays short, and the bleed source MNBL sits beside its switch, so BL is short too. The hold capacitor (four units) and the output capacitor lie below with their bottom plates on VSS.
 
 ## Results
 

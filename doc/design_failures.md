@@ -138,6 +138,6 @@ The next five notes belong to a second peak detector, with an NMOS pair beside t
 
 **Via pads of one net side by side.** KLayout's deck found M2.b at the pdh's dummies, whose guard-ring stub and first stripe stub both end on TP's track, with their 0.36 um metal2 pads 0.15 um apart. layout/rows.tcl now fills the gap between two pads of one net that lie closer than a metal2 space.
 
-**Reacquisition overshoot of the drawn first-cut peak detector.** In the first placement of the first-cut peak detector, X ran 95 um in each channel, and its wiring came to 51 fF against the schematic's 10 fF estimate. The X pole slowed, and after RESET CH overshot its track level by 4.9 mV against 0.3 mV on the schematic (SH held at 0.515 V, fast corner). Without X's wiring capacitance the extraction overshot by 0.3 mV, and without that of D, BA and TP, or CH, it still overshot by 2.6 to 4.7 mV. In the transfer bench the pedestal's trigger comes 0.7 us after SETTLE ends, so the pedestal was read while the bleed was still taking the overshoot away. It sat 3.9 mV above the 0.2 mA event, against 2.5 mV on the schematic, and low_err_pct at fast rose from 3.1% to 12.2%. The NMOS mirror, MPX0, MN2, MND and MN1 now stand between the pair and the track stage, the read stage has moved to the row's right end, and X takes the track nearest the row in both channels. That brought X's wiring to 32 fF, the overshoot to 2.6 mV and low_err_pct at fast to 4.1%. It still costs the track loop about 6 degrees at fast (48.7 against 54.6 degrees on the schematic).
+**Reacquisition overshoot of the drawn first-cut peak detector.** In the first placement of the first-cut peak detector, X ran 95 um in each channel, and its wiring came to 51 fF against the schematic's 10 fF estimate. The X pole slowed, and after RESET CH overshot its track level by 4.9 mV against 0.3 mV on the schematic (SH held at 0.515 V, fast corner). Without X's wiring capacitance the extraction overshot by 0.3 mV, and without that of D, BA and TP, or CH, it still overshot by 2.6 to 4.7 mV. In the transfer bench the pedestal's trigger comes 0.7 us after SETTLE ends, so the pedestal was read while the bleed was still taking the overshoot away. It sat 3.9 mV above the 0.2 mA event, against 2.5 mV on the schematic, and low_err_pct at fast rose from 3.1% to 12.2%. The NMOS mirror, MPX0, MN2, MND and MN1 now stand between the pair and the track stage, the read stage has moved to the row's right end, X takes the track nearest the row in both channels, and the pair's outer stripes are its sources on TP, so X and BA each have two of every five stripes. That brought X's wiring to 27 fF, the overshoot to 1.7 mV and low_err_pct at fast to 3.0%. The track loop's margin at fast is 49.7 degrees against 54.6 degrees on the schematic.
 
 **Droop from the bleed node.** In the second placement MNBL stood with the bias devices at the row's left end and MNBE beside CH at the right, so BL ran the whole row with 22 fF. In READ the 16 nA bleed source discharges BL from CH's level to VSS over about a microsecond, and BL's 1.3 fF to CH carried CH down with it. The block bench read 0.37 to 0.56 mV/us of droop over the corners against 0.02 mV/us on the schematic. A hand run at typical with SH held at 1 V showed CH falling by 0.20 mV/us in READ, and by 0.0002 mV/us with that one capacitor taken out. MNBL now stands beside MNBE, and BL takes the track next to X's, clear of it, so BL has 3.6 fF with 0.5 fF to CH. The same hand run reads 0.012 mV/us, and the block bench reads 0.14 mV/us over its six levels at every corner.
