@@ -175,9 +175,12 @@ table keeps those findings. Figures name the run that gave them.
      - Magic extracts every finger, so an extracted core could slow the slow transfer past its
        30 minutes.
      - Blocks the rows on the extracted core by time-out.
-     - The shaper is drawn. Every channel bench simulates Magic's extraction of it with each
-       device's fingers merged into one device of ng fingers (tools/merge_parallel.py, signoff's
-       extracted key), which matches the schematic and keeps all of Magic's capacitance. The
-       input stage, with most of the fingers, and the peak detector are not drawn yet.
+     - The input stage, the shaper and the peak detector are drawn. Every channel bench
+       simulates Magic's extraction of them with each device's fingers merged into one device of
+       ng fingers (tools/merge_parallel.py, signoff's extracted key), which matches the schematic
+       and keeps all of Magic's capacitance: 693, 109 and 80 extracted devices become 36, 19 and
+       45, against 35, 15 and 44 in the schematics (the extra ones are dummy transistors and the
+       shaper's resistors drawn as series segments).
+       The input stage's cascodes have 25 um fingers, 168 instead of 420.
      - `make pex`, which prints each drawn cell's device count against the schematic's, and
        the transfer's time in the CI log.
