@@ -83,10 +83,14 @@ C {lab_pin.sym} 2100 550 0 0 {name=l44 lab=VSS}
 T {4 pF} 2160 460 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 780 0 0 {name=MNR l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 750 0 0 {name=l45 lab=RAMP}
-C {lab_pin.sym} 20 810 0 0 {name=l46 lab=VRS}
+C {lab_pin.sym} 20 810 0 0 {name=l46 lab=RESTORE}
 C {lab_pin.sym} -20 780 0 0 {name=l47 lab=RUNB}
 C {lab_pin.sym} 20 780 0 0 {name=l48 lab=VSS}
 T {holds RAMP on VRS} 60 720 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 420 780 0 0 {name=RR w=1e-6 l=77.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 420 750 0 0 {name=l80 lab=RESTORE}
+C {lab_pin.sym} 420 810 0 0 {name=l81 lab=VRS}
+T {20 kOhm: the ramp's 4 pF returns to VRS over 80 ns, not as a 6.7 pC kick into the VRS buffer} 470 720 0 0 0.2 0.2 {}
 T {control} 0 950 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 1040 0 0 {name=MPI1 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1010 0 0 {name=l49 lab=VDD}

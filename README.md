@@ -12,7 +12,7 @@ SHINE is the energy channel of a SiPM readout ASIC for time-of-flight PET with m
                                                                    CLK RST_N MODE EXT_TRIG -> TOT BUSY OVF
 ```
 
-The input stage holds IN at VINREF with a regulated common-gate PMOS and copies a twentieth of the anode current into a 1 kOhm resistor. The shaper cancels the crystal's 40 ns decay with a pole-zero network and integrates, so SH peaks about 47 ns after the pulse starts. The peak detector holds the peak, and after a fixed delay the sequencer starts a 1.38 V/us ramp from VRS. TOT rises with the ramp and falls when the comparator sees the ramp cross the held peak. A pulse-free event on the external trigger reads the baseline through the same path and gives the pedestal.
+The input stage holds IN at VINREF with a regulated common-gate PMOS and copies a twentieth of the anode current into a 1 kOhm resistor. Its mirror's cascode bias follows the mirror's gate through an NMOS follower, so both mirror devices stay saturated on a 20 mA edge. The shaper cancels the crystal's 40 ns decay with a pole-zero network and integrates, so SH peaks about 52 ns after the pulse starts. The peak detector holds the peak, and after a fixed delay the sequencer starts a 1.38 V/us ramp from VRS. TOT rises with the ramp and falls when the comparator sees the ramp cross the held peak. A pulse-free event on the external trigger reads the baseline through the same path and gives the pedestal.
 
 The trigger compares SH with a threshold 8 mV above its own baseline. Its auto-zero closes the first stage in unity gain while the reference input sees VBL, so the comparator's offset is stored on the coupling capacitor, and the reference then moves to VTH. A second comparator in the trigger cell watches HOLD against VREF, the top of SH's linear range, and the sequencer sets OVF when HOLD lies above it at the end of READ. The shaper, the input stage and the peak detector are drawn in Magic from the kit's device generators (layout/), and every channel bench simulates them extracted.
 
@@ -22,7 +22,7 @@ The shaper's layout (`make layout`, drawn by layout/render.py from build/layout/
 
 ![Input stage layout](doc/input_stage_layout.png)
 
-The input stage's layout (build/layout/input_stage.gds, 1.87 mm by 0.21 mm), drawn with the same row and channels and with its sizes read from the schematic's netlist. From the left: bias, the resistors off the signal path, GATE's devices (the amplifier's load mirror and input pair as ABBA), the common-gate device and RS, then the 20:1 mirror in one diffusion with MM2's fingers spread evenly through MM1's, between the two halves of the cascodes, whose 2-finger MC2 pieces stand evenly among the MC1 pieces, and a dummy device on VSS at each end. IN, SOURCE, MIRROR_GATE and VSS, which carry up to 25 mA, have 4 um tracks, wider stubs and a row of vias on each stub. The capacitors lie below as arrays of 30 um units at most.
+The input stage's layout (build/layout/input_stage.gds, 1.27 mm by 0.37 mm with its capacitors), drawn with the same row and channels and with its sizes read from the schematic's netlist. From the left: bias, the resistors off the signal path, GATE's devices (the amplifier's load mirror and input pair as ABBA), the common-gate device and RS, then the 20:1 mirror in one diffusion with MM2's fingers spread evenly through MM1's, between the two halves of the cascodes, whose 2-finger MC2 pieces stand evenly among the MC1 pieces, and a dummy device on VSS at each end. IN, SOURCE, MIRROR_GATE and VSS, which carry up to 25 mA, have 4 um tracks, wider stubs and a row of vias on each stub. The capacitors lie below as arrays of 30 um units at most.
 
 ![Peak detector layout](doc/pdh_layout.png)
 

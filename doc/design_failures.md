@@ -118,6 +118,8 @@ The next five notes belong to a second peak detector, with an NMOS pair beside t
 
 **Timestep in the power run.** The power bench stopped with 'timestep too small' within the first 14 clock cycles. At reltol=1e-3 it stops with the old peak detector as with the new one, and the gate-level FSM alone (the channel replaced by two sources) stops the same way, so the cause lies in the standard cells and their supply, not in the analog blocks. Slower clock edges, a 1 ns maximum step, KLU, trapezoidal integration and abstol=1e-10 each moved the stop by a few cycles. The FSM alone ran through with 1 mOhm in place of its 1 Ohm supply and ground resistors. With the sequencer's current returned through its own 1 Ohm ground, the run at the sign-off's reltol=1e-4 reached its end three times out of three. With the first-cut peak detector back in the channel, the run stops again at 3.46 us with 'trouble with node vdd' (clean-clone CI run of this commit), and second-order integration stops at the same time (hand run). The exact cause inside the cells is still open.
 
+**Ramp reset into VRS.** Two of the 8 mismatch samples of the transfer bench at typical (seeds 3 and 4) stopped with 'timestep too small' at 18.41 us and 21.68 us, each just after the 20 mA or the 40 mA event's ToT, and more NR iterations per timepoint (itl4=100) did not help. Saved around the stop, the run showed the ramp's reset switch dumping the 4 pF ramp capacitor from 2.07 V into VRS, which jumped from 0.40 to 1.23 V, while the comparator swung back and the peak detector left READ. The ramp now returns to VRS through 20 kOhm (RR), which takes 80 ns, and both seeds run to their end with linearity 1.11 and 1.99%.
+
 **Input loop without a sensor.** With no capacitance on IN the input stage's regulation loop had only about 30 degrees of margin at idle, and the stability bench ran with the sensor's 320 pF only, so it did not show this. The bare-pad snubber of the input stage's section fixed it, and the stability bench now runs the bare pad as well.
 
 ## Layout
