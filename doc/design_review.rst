@@ -111,11 +111,12 @@ table keeps those findings. Figures name the run that gave them.
      - The power bench stopped with 'timestep too small' at the gate-level sequencer's first
        clock edges.
      - Blocks the power row.
-     - The sequencer returns its current through its own 1 Ohm ground, as a digital ground pad
-       would. With it the run reached its end with the second peak detector (4.27 mW), but with
-       the first cut's, which is back in the channel, it stops at 3.46 us. The cause inside the
-       standard cells was not found, so this is still open.
-     - power: power_mw, pending until the run reaches its end.
+     - The stop is a NaN: a rejected Newton attempt at a clock edge diverges in the gate-level
+       flip-flops, PSP103's junction model returns NaN there, and ngspice starts every retry from
+       that iterate. No setting of the bench cures it. With the clock's edges listed in 50 ps
+       steps the run reaches its end (4.63 mW at typical, hand run of the merged channel), which
+       is this trajectory's luck, not a cure; the cure lies in ngspice or the model's build.
+     - power: power_mw at typical.
    * - V4
      - At slow with 20 mA into IN the common-gate gate reached VSS and the loop had no gain, so
        pm_input_deg had no figure.

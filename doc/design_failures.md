@@ -118,6 +118,16 @@ The next five notes belong to a second peak detector, with an NMOS pair beside t
 
 **Timestep in the power run.** The power bench stopped with 'timestep too small' and 'trouble with node vdd' at 3.46 us, the first clock edge after RST_N rises. Earlier attempts (slower clock edges, a 1 ns maximum step, KLU, trapezoidal and second-order integration, abstol=1e-10, 1 mOhm supply resistors, the sequencer's own 1 Ohm ground) each moved the stop by a few cycles, and with the first-cut peak detector back every one stopped again. The stop is a NaN, not a short timestep. With `set ngdebug` ngspice reports "node vdd is nan", and vdd is only the lowest-numbered node that the NaN reaches. The first attempt after the accepted point at 3.46 us takes 0.34 ns of the clock's rising edge, and its Newton iteration diverges in the flip-flops of the gate-level sequencer: at the third iterate CLKPOS of the count, quiet and CMP synchroniser flip-flops swings to 3.2 V, at the fourth their NET1 to -3.9 V, and the swing grows with each iterate, to megavolts by the time the NaN appears. PSP103 has no junction limiting, and at such a bias the SRH term of its JUNCAP2 junction model takes the square root of 1 - two_psistar/(vbi - vjsrh) (so its operands say), which rounding leaves at -2.7e-9, and the model returns NaN (in xfsm.x_281_.xp3, the clock inverter of a state flip-flop, and in xfsm.x_259_.xn4 in a run with the clock 2 us earlier). ngspice then retries with steps of 42 ps down to 6e-21 s, but the OSDI devices start each retry from the last Newton iterate, which is NaN in 5809 of its entries, so no step size recovers. The probes were a trap for the first invalid floating-point operation preloaded into ngspice, which names the OSDI instance, and a wrapper of the model's evaluation that writes the solution vector of each iterate. None of these changed the outcome: itl4 of 4 or 50, rshunt=1e12, a clock without breakpoints (tanh edges), clock edges drawn in ten 50 ps steps (the same clock 3.3 ns later stopped at 3.47 us, and written as a repeating pwl at 3.47 us), the Liberty wire loads of the kit on the sequencer's nets, and the sequencer on a supply of its own. The cure lies outside the bench: ngspice restarting a rejected step from the last accepted solution also for OSDI devices, or a PSP103 build whose JUNCAP2 square root is guarded. The same restart may lie behind the other 'timestep too small' stops of the whole-channel runs. The power bench now lists its clock's 50 ps steps cycle by cycle, and with that list the run reached the end (4.45 mW), which is luck of this trajectory rather than a cure.
 
+**Linearity over the mismatch samples.** The row linearity_mismatch (8 samples at typical, at most 3%) is still open after three recorded attempts, each a hand run of the transfer bench with `--samples 8`:
+
+| Attempt | What was changed | What it gave |
+|---|---|---|
+| 1 | Cascode bias driver, CZ and CTIA in the input stage (V8, V1); input stage drawn | All 8 samples ran, 0.20 to 2.25%; low end 2.59 to 6.21% |
+| 2 | Peak detector drawn, input cascodes in 25 um fingers | Samples 3 and 4 stopped with 'timestep too small' at the ramp's reset; the other six 0.57 to 1.80% |
+| 3 | Ramp returns to VRS through 20 kOhm | All 8 ran; seven 0.50 to 2.56%, sample 2 3.35% |
+
+In attempt 3 sample 2's SH swing and held error at every amplitude equal those of attempt 2 within 0.01 mV, but its ToT moved by -2.4 ns at low amplitude and +3.0 ns at high amplitude. The new resistor comes before the comparator in the netlist, and the mismatch draws appear to follow netlist order, so that sample's comparator and trigger are most likely other draws than before. The comparator's delay over 0.4, 1.3 and 2.3 V spreads by 3.2 to 10.5 ns over 8 samples (comparator block bench, typical, with a mismatch row of a design configuration), against its 1 ns budget. Four times the input pairs' area, with twice the area of the fold mirrors and loads, brought that to 1.3 to 5.8 ns and slowed the delay from about 7 ns to 11 to 15 ns; it was not taken. The comparator needs a topology whose offset does not change between its NMOS and PMOS input pairs, for example both inputs shifted by matched followers into one pair's range.
+
 **Ramp reset into VRS.** Two of the 8 mismatch samples of the transfer bench at typical (seeds 3 and 4) stopped with 'timestep too small' at 18.41 us and 21.68 us, each just after the 20 mA or the 40 mA event's ToT, and more NR iterations per timepoint (itl4=100) did not help. Saved around the stop, the run showed the ramp's reset switch dumping the 4 pF ramp capacitor from 2.07 V into VRS, which jumped from 0.40 to 1.23 V, while the comparator swung back and the peak detector left READ. The ramp now returns to VRS through 20 kOhm (RR), which takes 80 ns, and both seeds run to their end with linearity 1.11 and 1.99%.
 
 **Input loop without a sensor.** With no capacitance on IN the input stage's regulation loop had only about 30 degrees of margin at idle, and the stability bench ran with the sensor's 320 pF only, so it did not show this. The bare-pad snubber of the input stage's section fixed it, and the stability bench now runs the bare pad as well.
