@@ -30,24 +30,24 @@ The peak detector's layout (`make layout`, from build/layout/pdh.gds). The input
 
 ## Results
 
-The table is the one that `signoff run signoff/shine.toml` wrote (build/signoff/shine/spec/table.md) in a clean-clone CI run of this commit's circuits, at the typical, slow and fast corners and over 8 mismatch samples at typical. The shaper is simulated from its layout, extracted by Magic with each device's fingers merged. Every other block is simulated from its schematic with estimated wire loads, which is why signoff calls the rows "met on the schematic". "Not measured" means that the run gave no figure, and signoff/pending says why. That run ended in SIGNOFF FAIL only because the power row and the low-end mismatch row were not yet on the pending list. They are now, with the reasons that the run showed. The shaper's own sign-off (signoff/shaper.toml: DRC, LVS, extraction, its row on the shaper alone and its planted layout fault) ended in SIGNOFF PASS.
+The table is the one that `signoff run signoff/shine.toml` wrote (build/signoff/shine/spec/table.md) in a clean-clone CI run of this commit's circuits, at the typical, slow and fast corners and over 8 mismatch samples at typical. The input stage, the shaper and the peak detector are simulated from their layouts, extracted by Magic with each device's fingers merged. The bias, ramp, comparator, trigger, injector and level shifters are simulated from their schematics, which is why signoff calls most rows "met on the schematic". "Not measured" means that the run gave no figure, and signoff/pending says why. That run ended in SIGNOFF OPEN: every row that failed is on the pending list. The three drawn cells' own sign-offs (signoff/input_stage.toml, signoff/shaper.toml and signoff/pdh.toml: DRC, LVS, extraction and a row on the cell alone, and the shaper's planted layout fault) each ended in SIGNOFF PASS.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Main function at typical: raw ToT at 20 mA | at least 1, at most 1.4 | 1.2717 | us | typ | 1.2717 | 1.2717 | met on the schematic |
-| Main function at every corner: raw ToT at 20 mA | at least 0.9, at most 1.5 | 1.3844 | us | slow | 1.1567 | 1.3844 | met on the schematic |
-| Deviation from the best-fit line, 1 to 20 mA, of reading | at most 3 | 2.0468 | % | typ | 0.78387 | 2.0468 | met on the schematic |
-| Deviation from the best-fit line, 1 to 20 mA, of reading, with mismatch | at most 3 |  | % |  |  |  | not measured |
-| ToT at 0.2 mA against 0.2 mA times the line's slope | at most 15 | 4.5084 | % | slow | 3.1202 | 4.5084 | met on the schematic |
-| ToT at 0.2 mA against 0.2 mA times the line's slope, with mismatch | at most 15 |  | % |  |  |  | not measured |
-| Shaper peaking time, pulse start to peak at 5 mA | at least 35, at most 65 | 42.924 | ns | fast | 42.924 | 50.243 | met on the schematic |
-| Second 20 mA event 1 us after the first ToT ends, against a lone one | at most 2 | 0.098561 | % | typ | 0.085368 | 0.098561 | met on the schematic |
-| Shaper output rms noise from .noise, of the 0.2 mA peak | at most 2 | 1.2782 | % | fast | 1.0756 | 1.2782 | met on the schematic |
-| ToT of 3, 10 and 30 pC through the cap_cmim against an exact capacitor, worst | at most 15 | 7.8664 | % | fast | 2.0867 | 7.8664 | met on the schematic |
-| Power from both supplies, armed with the clock running | at most 5 |  | mW |  |  |  | not measured |
-| Phase margin of the input stage's regulation loop | at least 45 | 49.02 | deg | fast | 49.02 | 58.46 | met on the schematic |
-| Phase margin of the shaper's integrator | at least 45 | 57.62 | deg | fast | 57.62 | 66.55 | met on the schematic |
-| Phase margin of the peak detector's amplifier, worse of its two phases | at least 45 | 54.63 | deg | fast | 54.63 | 64.91 | met on the schematic |
+| Main function at typical: raw ToT at 20 mA | at least 1, at most 1.4 | 1.2045 | us | typ | 1.2045 | 1.2045 | met on the schematic |
+| Main function at every corner: raw ToT at 20 mA | at least 0.9, at most 1.5 | 1.3295 | us | slow | 1.0765 | 1.3295 | met on the schematic |
+| Deviation from the best-fit line, 1 to 20 mA, of reading | at most 3 | 2.0628 | % | fast | 0.84744 | 2.0628 | met on the schematic |
+| Deviation from the best-fit line, 1 to 20 mA, of reading, with mismatch | at most 3 | 3.3473 | % | typ sample 2 | 0.50026 | 3.3473 | missed on the schematic |
+| ToT at 0.2 mA against 0.2 mA times the line's slope | at most 15 | 12.152 | % | fast | 1.2659 | 12.152 | met on the schematic |
+| ToT at 0.2 mA against 0.2 mA times the line's slope, with mismatch | at most 15 | 5.0548 | % | typ sample 5 | 2.1138 | 5.0548 | met on the schematic |
+| Shaper peaking time, pulse start to peak at 5 mA | at least 35, at most 65 | 56.14 | ns | slow | 48.388 | 56.14 | met |
+| Second 20 mA event 1 us after the first ToT ends, against a lone one | at most 2 | 0.083591 | % | fast | 0.040064 | 0.083591 | met on the schematic |
+| Shaper output rms noise from .noise, of the 0.2 mA peak | at most 2 | 1.5139 | % | fast | 1.1915 | 1.5139 | met |
+| ToT of 3, 10 and 30 pC through the cap_cmim against an exact capacitor, worst | at most 15 | 8.005 | % | fast | 1.959 | 8.005 | met on the schematic |
+| Power from both supplies, armed with the clock running | at most 5 | 4.629 | mW | typ | 4.629 | 4.629 | met on the schematic |
+| Phase margin of the input stage's regulation loop | at least 45 | 52.94 | deg | fast | 52.94 | 55.5 | met on the schematic |
+| Phase margin of the shaper's integrator | at least 45 | 59.98 | deg | fast | 59.98 | 69.73 | met on the schematic |
+| Phase margin of the peak detector's amplifier, worse of its two phases | at least 45 | 49.72 | deg | fast | 49.72 | 61.31 | met on the schematic |
 | Phase margin of the VRS reference buffer | at least 45 | 69.01 | deg | fast | 69.01 | 73.38 | met on the schematic |
 | Model against the transistors' ToT curve, of reading | at most 2 |  | % |  |  |  | not measured |
 | Failed checks of the self-checking logic bench | at most 0 |  |  |  |  |  | not measured |
@@ -56,15 +56,15 @@ The table is the one that `signoff run signoff/shine.toml` wrote (build/signoff/
 | Worst hold slack of the routed logic, slow and fast Liberty, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Violations left by the router | at most 0 |  |  |  |  |  | not measured |
 | Linearity from 0.5 to 20 mA, on the model | at most 1.5 |  | % |  |  |  | not measured (stretch) |
-| Input impedance at 10 MHz | at most 50 | 44.971 | ohm | fast | 36.824 | 44.971 | met on the schematic (stretch) |
+| Input impedance at 10 MHz | at most 50 | 44.261 | ohm | fast | 35.402 | 44.261 | met (stretch) |
 
 ToT against peak current in the same run (transfer bench, typical corner, raw ToT from TOT's rising to falling edge):
 
 | Peak current (mA) | 0 (pedestal) | 0.2 | 1 | 2 | 5 | 10 | 15 | 20 | 40 (over range) |
 |---|---|---|---|---|---|---|---|---|---|
-| ToT (ns) | 89.7 | 102.0 | 151.3 | 210.2 | 384.1 | 679.4 | 976.3 | 1271.7 | 1732.2 |
+| ToT (ns) | 88.8 | 99.5 | 144.5 | 199.8 | 366.2 | 643.9 | 924.0 | 1204.5 | 1735.6 |
 
-The slope of the fitted line is 59.0 ns/mA. OVF was set for the 40 mA event and for none of the others, at every corner and sample that ran. Two mismatch samples stop with 'timestep too small' in the input mirror (review finding V8), and three more lie over 3%. Run times in that CI run, with the runs sharing the eight cores: the transfer bench took 578 s at typical (1066 s at slow, 594 s at fast), pile-up 889 s at typical (1503 s at slow) and injection 614 s at typical. The power run stopped after 295 s (see signoff/pending). A clean clone's `.ci/run` took 37 minutes with 207 CPU-minutes of user time in that run, and 39 minutes with 215 CPU-minutes in a repeat on the final commit, which ended in SIGNOFF OPEN. Both are over the 200 CPU-minutes that a two-core machine allows.
+The slope of the fitted line is 55.8 ns/mA. OVF was set for the 40 mA event and for none of the others, at every corner and sample. All 8 mismatch samples ran to their end; seven lie within 3% (0.50 to 2.56%) and sample 2 reads 3.35%, which is on the pending list with its likely cause, the comparator's delay under mismatch (doc/design_failures.md). The power figure comes from a run that reaches its end with the clock's edges listed in 50 ps steps; the cause of the earlier stops, a NaN in the transistor model's junction at a rejected Newton attempt, is not cured (doc/design_failures.md, Timestep in the power run). Run times in that CI run, with the runs sharing the eight cores: the transfer bench took 330 s at typical (699 s at slow, 334 s at fast), pile-up 757 s at typical (1499 s at slow), injection 475 s at typical (931 s at slow) and power 1112 s. A clean clone's `.ci/run` took 34 minutes with 179 CPU-minutes of user time.
 
 ## Using it
 
@@ -92,4 +92,4 @@ The project needs these tools on the machine: signoff (the project's sign-off to
 | tools/ | Gate-level netlist to SPICE, and the merge of an extraction's parallel fingers |
 | signoff/ | The sign-off configurations (the channel, and each drawn cell alone), the locked limits and the pending list |
 | tests/ | Tests of the measurement scripts, with their cases, and the planted faults |
-| doc/ | Design review tables, design failures, test mode limits, crossed corners, the shaper's layout |
+| doc/ | Design review tables, design failures, test mode limits, crossed corners, pictures of the three drawn cells |

@@ -124,7 +124,7 @@ The next five notes belong to a second peak detector, with an NMOS pair beside t
 |---|---|---|
 | 1 | Cascode bias driver, CZ and CTIA in the input stage (V8, V1); input stage drawn | All 8 samples ran, 0.20 to 2.25%; low end 2.59 to 6.21% |
 | 2 | Peak detector drawn, input cascodes in 25 um fingers | Samples 3 and 4 stopped with 'timestep too small' at the ramp's reset; the other six 0.57 to 1.80% |
-| 3 | Ramp returns to VRS through 20 kOhm | All 8 ran; seven 0.50 to 2.56%, sample 2 3.35% |
+| 3 | Ramp returns to VRS through 20 kOhm | All 8 ran; seven 0.50 to 2.56%, sample 2 3.35% (the clean-clone CI run of the same circuits gave the same figures) |
 
 In attempt 3 sample 2's SH swing and held error at every amplitude equal those of attempt 2 within 0.01 mV, but its ToT moved by -2.4 ns at low amplitude and +3.0 ns at high amplitude. The new resistor comes before the comparator in the netlist, and the mismatch draws appear to follow netlist order, so that sample's comparator and trigger are most likely other draws than before. The comparator's delay over 0.4, 1.3 and 2.3 V spreads by 3.2 to 10.5 ns over 8 samples (comparator block bench, typical, with a mismatch row of a design configuration), against its 1 ns budget. Four times the input pairs' area, with twice the area of the fold mirrors and loads, brought that to 1.3 to 5.8 ns and slowed the delay from about 7 ns to 11 to 15 ns; it was not taken. The comparator needs a topology whose offset does not change between its NMOS and PMOS input pairs, for example both inputs shifted by matched followers into one pair's range.
 
