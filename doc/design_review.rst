@@ -94,7 +94,8 @@ table keeps those findings. Figures name the run that gave them.
        the pulse's shape. CZ at 38.9 pF moves the loop's doublet below 1 MHz, so the charge parked
        on the sensor comes back far outside the shaping time, and 5 pF across RT slows TIA's edge,
        so the integrator's summing node stays in its input pair's linear range at 20 mA. The
-       shaper bench's bow is 0.15% at typical, 0.23% at slow and 0.52% at fast.
+       shaper bench's bow is 0.23% at typical, 0.27% at slow and 0.58% at fast (clean-clone CI
+       run of the final circuits).
      - transfer: lin_dev_pct at typical, slow and fast, and over 8 mismatch samples, with SH's
        swing per mA, sh_bow_pct and HOLD's error at each amplitude printed. shaper: bow_pct over
        five amplitudes in one run.

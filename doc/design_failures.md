@@ -22,9 +22,9 @@ Each note gives what went wrong while the channel was built, its cause and the f
 
 **Input loop without a sensor.** With only a bare pad on IN, the input pole sat next to the gate pole and the loop had 26 degrees at idle. A 10 pF cap_cmim through about 200 Ohm on IN keeps the input pole below the gate pole without a sensor, and it is small beside the sensor's 320 pF. The worst margin over both loads and all corners is now 49 degrees, with the bare pad at 20 mA at fast.
 
-**Cascode bias lagging on large edges.** A mismatch sample of the transfer bench stopped with 'timestep too small' at MIRROR_GATE during the 10 mA event, and the transfer deck at typical with seed 1 reproduces the stop at 11.50 us. VB was driven through 13 kOhm and CXV (5.4 pF), while the input cascode MC1 (4000 um by 2 um) needs about 12 pC more gate charge at 20 mA than at idle. So VB fell by 0.15 V on a 10 mA edge while MIRROR_GATE rose by 1 V, DRAIN_IN and DRAIN_OUT collapsed to 70 mV, and both mirror devices ran in deep triode for the length of the pulse. There a few mV between the two drains move the ratio by several percent, which is how mismatch broke the linearity. VB is now the source of an NMOS follower (MVF, 800 um) whose gate LIFT sits 31 kOhm above a PMOS follower of MIRROR_GATE and takes MIRROR_GATE's edges through CB (2.4 pF). A PMOS (MVP) with its gate on MIRROR_GATE is off at rest and pulls VB back down as MIRROR_GATE falls. On a 20 mA edge the drains now dip to 0.18 V for about 3 ns and are back above 0.4 V within 10 ns (shaper bench at typical), and seed 1 runs to its end.
+**Cascode bias lagging on large edges.** A mismatch sample of the transfer bench stopped with 'timestep too small' at MIRROR_GATE during the 10 mA event, and the transfer deck at typical with seed 1 reproduces the stop at 11.50 us. VB was driven through 13 kOhm and CXV (5.4 pF), while the input cascode MC1 (4000 um by 2 um) needs about 12 pC more gate charge at 20 mA than at idle. So VB fell by 0.15 V on a 10 mA edge while MIRROR_GATE rose by 1 V, DRAIN_IN and DRAIN_OUT collapsed to 70 mV, and both mirror devices ran in deep triode for the length of the pulse. There a few mV between the two drains move the ratio by several percent, which is how mismatch broke the linearity. VB is now the source of an NMOS follower (MVF, 800 um) whose gate LIFT sits 31 kOhm above a PMOS follower of MIRROR_GATE and takes MIRROR_GATE's edges through CB (2.4 pF). A PMOS (MVP) with its gate on MIRROR_GATE is off at rest and pulls VB back down as MIRROR_GATE falls. On a 20 mA edge the drains now dip to 0.18 V for about 3 ns and are back above 0.4 V within 10 ns (hand run at typical of a copy of the shaper bench that saves the mirror's nodes), and seed 1 runs to its end (hand run of the transfer bench with two samples).
 
-**Gain bow from the input loop's speed.** With the cascode bias mended, SH's swing per mA fell from 86.2 mV at 1 mA to 78.0 mV at 20 mA (bow_pct 6.2 at typical), while the charge that TIA delivers within 400 ns was the same within 0.1% at every amplitude. The shape of the pulse changed: at 1 mA the input loop is slow, the 4.8 pF CZ's doublet near 6.6 MHz returned the charge parked on the sensor within 20 to 60 ns, and the shaper weighs charge there more than at the start. At 20 mA the integrator's summing node swung 221 mV on the 1 ns edge, past the input pair's linear range, which cost 1.2%. CZ at 38.9 pF moves the doublet below 1 MHz, where it settles far outside the shaping time, and 5 pF across RT slows TIA's edge to about 5 ns. The bow is 0.15% at typical, 0.23% at slow and 0.52% at fast on the shaper bench, and the peaking time rose from 47 to 52 ns at typical.
+**Gain bow from the input loop's speed.** With the cascode bias held ideal (a voltage source 0.61 V above MIRROR_GATE, in a hand run of a copy of the shaper bench at typical), SH's swing per mA fell from 86.2 mV at 1 mA to 78.0 mV at 20 mA (bow_pct 6.2), while the charge that TIA delivers within 400 ns was the same within 0.1% at every amplitude. The shape of the pulse changed: at 1 mA the input loop is slow, the 4.8 pF CZ's doublet near 6.6 MHz returned the charge parked on the sensor within 20 to 60 ns, and the shaper weighs charge there more than at the start. Fed with an ideal copy of the sensor's pulse (a hand run of the shaper alone at typical), the integrator's summing node swung 221 mV on the 20 mA pulse's 1 ns edge, past the input pair's linear range, which cost 1.2%. CZ at 38.9 pF moves the doublet below 1 MHz, where it settles far outside the shaping time, and 5 pF across RT slows TIA's edge to about 5 ns. On the shaper bench of the clean-clone CI run of the final circuits the bow is 0.23% at typical, 0.27% at slow and 0.58% at fast, and the peaking time is 51.9 ns at typical (47 ns before).
 
 **Start-up with the slow doublet.** While IN charges after power-up, the amplifier drives GATE up to about 2.5 V and CZ follows. When IN reaches VINREF, GATE has to come down through CZ with the amplifier's 100 uA, so IN overshot by 80 mV at fast and SH settled over about 0.8 us. The pedestal that the first auto-zero after reset stored sat 8 mV high at fast, and low_err_pct read 27%. The whole-channel benches now release RST_N at 4 us instead of 3 us. The pedestal's held error at fast is then back to the 5.7 mV of the earlier input stage, and low_err_pct reads 11.5% (transfer at fast, schematic). The 2.3 mV between the pedestal's held error and a 0.2 mA pulse's at fast belongs to the peak detector.
 
@@ -117,6 +117,8 @@ The next five notes belong to a second peak detector, with an NMOS pair beside t
 **Timestep at slow in the 0.2 mA event.** With the first-cut peak detector back, the transfer bench at slow stopped with 'timestep too small' at 6.04 us, as the 0.2 mA event crossed the trigger's threshold, in a hand run and in a clean-clone CI run alike. Second-order gear (maxord=2) and trapezoidal integration each ran through that point in hand runs to 6.6 us, and the transfer bench now integrates at second order, with which the CI run of this commit reached the end at every corner.
 
 **Timestep in the power run.** The power bench stopped with 'timestep too small' and 'trouble with node vdd' at 3.46 us, the first clock edge after RST_N rises. Earlier attempts (slower clock edges, a 1 ns maximum step, KLU, trapezoidal and second-order integration, abstol=1e-10, 1 mOhm supply resistors, the sequencer's own 1 Ohm ground) each moved the stop by a few cycles, and with the first-cut peak detector back every one stopped again. The stop is a NaN, not a short timestep. With `set ngdebug` ngspice reports "node vdd is nan", and vdd is only the lowest-numbered node that the NaN reaches. The first attempt after the accepted point at 3.46 us takes 0.34 ns of the clock's rising edge, and its Newton iteration diverges in the flip-flops of the gate-level sequencer: at the third iterate CLKPOS of the count, quiet and CMP synchroniser flip-flops swings to 3.2 V, at the fourth their NET1 to -3.9 V, and the swing grows with each iterate, to megavolts by the time the NaN appears. PSP103 has no junction limiting, and at such a bias the SRH term of its JUNCAP2 junction model takes the square root of 1 - two_psistar/(vbi - vjsrh) (so its operands say), which rounding leaves at -2.7e-9, and the model returns NaN (in xfsm.x_281_.xp3, the clock inverter of a state flip-flop, and in xfsm.x_259_.xn4 in a run with the clock 2 us earlier). ngspice then retries with steps of 42 ps down to 6e-21 s, but the OSDI devices start each retry from the last Newton iterate, which is NaN in 5809 of its entries, so no step size recovers. The probes were a trap for the first invalid floating-point operation preloaded into ngspice, which names the OSDI instance, and a wrapper of the model's evaluation that writes the solution vector of each iterate. None of these changed the outcome: itl4 of 4 or 50, rshunt=1e12, a clock without breakpoints (tanh edges), clock edges drawn in ten 50 ps steps (the same clock 3.3 ns later stopped at 3.47 us, and written as a repeating pwl at 3.47 us), the Liberty wire loads of the kit on the sequencer's nets, and the sequencer on a supply of its own. The cure lies outside the bench: ngspice restarting a rejected step from the last accepted solution also for OSDI devices, or a PSP103 build whose JUNCAP2 square root is guarded. The same restart may lie behind the other 'timestep too small' stops of the whole-channel runs. The power bench now lists its clock's 50 ps steps cycle by cycle, and with that list the run reached the end (4.45 mW), which is luck of this trajectory rather than a cure.
+
+**A stop at fast with the cascodes in 25 um fingers.** With the input cascodes redrawn in 25 um fingers and the peak detector still a schematic, the transfer bench at fast stopped with 'timestep too small' at 8.23 us, 30 ns into the 1 mA event, with no node named (hand run). The same circuits with the drawn peak detector ran to their end at fast (hand run, and the clean-clone CI run). The cause was not found; it may be the restart from a NaN iterate that the power run's note describes.
 
 **Linearity over the mismatch samples.** The row linearity_mismatch (8 samples at typical, at most 3%) is still open after three recorded attempts, each a hand run of the transfer bench with `--samples 8`:
 
