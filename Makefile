@@ -12,7 +12,7 @@ CONFIG := signoff/shine.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 STDCELL_SPICE := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
-.PHONY: all netlists test check signoff sim corners mismatch testmode blocks crossed
+.PHONY: all netlists test check signoff sim corners mismatch testmode blocks crossed datasheet
 all: netlists cosim synth layout extracted
 
 test:
@@ -45,6 +45,14 @@ crossed: all
 testmode: all
 	signoff sim $(CONFIG) injection --corner $(CORNER) | tee build/testmode.$(CORNER).log
 	python3 bench/testmode.py build/testmode.$(CORNER).log
+
+# the datasheet from the last sign-off run and the model's records; a clone without a run signs off first
+datasheet: build/signoff/shine/spec/values.csv build/model/transfer.csv
+	python3 tools/datasheet.py
+
+build/signoff/shine/spec/values.csv:
+	$(MAKE) all
+	signoff run $(CONFIG)
 
 netlists: $(NETLISTS)
 

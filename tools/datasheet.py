@@ -1,0 +1,271 @@
+"""Writes doc/datasheet.md and its plots from a sign-off run and the model's records."""
+import argparse
+import csv
+import json
+import re
+import sys
+import tomllib
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "bench"))
+from tot import deviation_pct, line_fit  # noqa: E402
+
+CORNERS = ("typ", "slow", "fast")
+FIT_LOW_MA, FIT_HIGH_MA = 1.0, 20.0
+
+# the netlists that each bench's figure comes from, in the sign-off's words and ours
+SOURCES = {
+    "configured": "extracted",
+    "schematic": "extracted core, other blocks schematic",
+    "extracted": "extracted",
+}
+COMMAND_SOURCES = {"model": "model", "logic": "RTL", "flow": "routed logic"}
+
+
+class DatasheetError(Exception):
+    pass
+
+
+def read_rows(limits_path):
+    """The specification's rows, in their order: name, figure, limits, unit, words, stretch."""
+    with open(limits_path, "rb") as handle:
+        limits = tomllib.load(handle)
+    rows = limits.get("spec", [])
+    if not rows:
+        raise DatasheetError(f"{limits_path} has no [[spec]] rows")
+    return rows
+
+
+def read_values(values_path):
+    """values.csv of a sign-off run: {row: [(where, value, unit, netlist)]}."""
+    path = Path(values_path)
+    if not path.is_file():
+        raise DatasheetError(f"no sign-off values at {path}; run 'make signoff' first")
+    values = {}
+    with open(path, newline="") as handle:
+        reader = csv.DictReader(handle)
+        if reader.fieldnames != ["row", "where", "value", "unit", "netlist"]:
+            raise DatasheetError(f"{path} does not have the columns of a sign-off's values.csv")
+        for record in reader:
+            try:
+                value = float(record["value"])
+            except ValueError as error:
+                raise DatasheetError(f"{path}: {record['row']} at {record['where']} is not a number") from error
+            values.setdefault(record["row"], []).append((record["where"], value, record["unit"], record["netlist"]))
+    if not values:
+        raise DatasheetError(f"{path} holds no value")
+    return values
+
+
+def read_verdict(report_path):
+    path = Path(report_path)
+    if not path.is_file():
+        raise DatasheetError(f"no sign-off report at {path}")
+    verdict = json.loads(path.read_text()).get("verdict")
+    if verdict not in ("PASS", "OPEN", "FAIL"):
+        raise DatasheetError(f"{path} has no verdict")
+    return verdict
+
+
+def read_figures(log_path):
+    """'name = number' lines of a bench's log."""
+    path = Path(log_path)
+    if not path.is_file():
+        raise DatasheetError(f"no bench log at {path}")
+    figures = {}
+    for line in path.read_text().splitlines():
+        match = re.fullmatch(r"\s*(\w+)\s*=\s*(\S+)\s*", line)
+        if match:
+            try:
+                figures[match[1]] = float(match[2])
+            except ValueError as error:
+                raise DatasheetError(f"{path}: {match[1]} is not a number") from error
+    return figures
+
+
+def tot_curve(figures):
+    """ToT against peak current from the transfer bench's figures: currents in mA and ToT in ns."""
+    points = sorted((int(name[4:9]) / 1000, value) for name, value in figures.items()
+                    if re.fullmatch(r"tot_\d{5}ua_ns", name))
+    if "pedestal_ns" not in figures or len(points) < 3:
+        raise DatasheetError("the transfer figures lack the pedestal or three ToT points")
+    current, tot = (np.array(column) for column in zip(*points))
+    return figures["pedestal_ns"], current, tot
+
+
+def line_deviation(current, net_tot, low=FIT_LOW_MA, high=FIT_HIGH_MA):
+    """Fit the pedestal-subtracted ToT from low to high mA, then every point's signed deviation in %."""
+    current, net_tot = np.asarray(current, float), np.asarray(net_tot, float)
+    fitted = (current >= low - 1e-9) & (current <= high + 1e-9)
+    slope, intercept = line_fit(current[fitted], net_tot[fitted])
+    signed = np.sign(net_tot - (slope * current + intercept))
+    return slope, intercept, signed * deviation_pct(current, net_tot, slope, intercept)
+
+
+def read_model_curve(path):
+    """The model's transfer record: current_ma, tot_ns (pedestal included)."""
+    path = Path(path)
+    if not path.is_file():
+        raise DatasheetError(f"no model record at {path}; run 'make model' first")
+    data = np.genfromtxt(path, delimiter=",", names=True)
+    if data.dtype.names is None or not {"current_ma", "tot_ns"} <= set(data.dtype.names):
+        raise DatasheetError(f"{path} lacks the columns current_ma and tot_ns")
+    if np.any(~np.isfinite(data["current_ma"])) or np.any(~np.isfinite(data["tot_ns"])):
+        raise DatasheetError(f"{path} has a value that is not a number")
+    return data["current_ma"], data["tot_ns"]
+
+
+def read_model_pulses(path):
+    """The model's SH pulses: time_ns, then one column of SH above its baseline (V) for each current."""
+    path = Path(path)
+    if not path.is_file():
+        raise DatasheetError(f"no model record at {path}; run 'make model' first")
+    data = np.genfromtxt(path, delimiter=",", names=True)
+    names = data.dtype.names or ()
+    columns = [name for name in names if re.fullmatch(r"sh_\w+ma", name)]
+    if "time_ns" not in names or not columns:
+        raise DatasheetError(f"{path} lacks time_ns or an sh_*ma column")
+    return data["time_ns"], {name[3:-2].replace("p", "."): data[name] for name in columns}
+
+
+def number(value):
+    return f"{value:.4g}"
+
+
+def limit_words(row):
+    words = []
+    if "min" in row:
+        words.append(f"at least {number(row['min'])}")
+    if "max" in row:
+        words.append(f"at most {number(row['max'])}")
+    return ", ".join(words)
+
+
+def source_of(row, records):
+    bench = row["figure"].split(".")[0]
+    if bench in COMMAND_SOURCES:
+        return COMMAND_SOURCES[bench]
+    netlists = {netlist for _, _, _, netlist in records}
+    return ", ".join(SOURCES.get(netlist, netlist) for netlist in sorted(netlists))
+
+
+def corner_cell(row, records, corner):
+    """The row's value at a corner; over mismatch samples the worst against the row's limit."""
+    found = [value for where, value, _, _ in records if where == corner or where.startswith(f"{corner} sample")]
+    if not found:
+        return ""
+    samples = sum(where.startswith(f"{corner} sample") for where, _, _, _ in records)
+    worst = min(found) if "min" in row and "max" not in row else max(found)
+    text = number(worst)
+    return f"{text} (worst of {samples} samples)" if samples else text
+
+
+def electrical_table(rows, values):
+    lines = ["| Parameter | Limit | Typical | Slow | Fast | Unit | Source |", "|---|---|---|---|---|---|---|"]
+    for row in rows:
+        records = values.get(row["name"], [])
+        about = row.get("about", row["name"]) + (" (stretch)" if row.get("stretch") else "")
+        cells = [corner_cell(row, records, corner) for corner in CORNERS]
+        if not any(cells):
+            cells = ["not measured", "", ""]
+        source = source_of(row, records) if records else ""
+        lines.append(f"| {about} | {limit_words(row)} | {' | '.join(cells)} | {row.get('unit', '')} | {source} |")
+    return "\n".join(lines)
+
+
+def transfer_table(curves):
+    currents = sorted({c for _, current, _ in curves.values() for c in current})
+    header = "| Corner | Pedestal | " + " | ".join(f"{c:g} mA" for c in currents) + " |"
+    lines = [header, "|" + "---|" * (len(currents) + 2)]
+    for corner, (pedestal, current, tot) in curves.items():
+        by_current = dict(zip(current, tot))
+        cells = [f"{by_current[c]:.1f}" if c in by_current else "" for c in currents]
+        lines.append(f"| {corner} | {pedestal:.1f} | " + " | ".join(cells) + " |")
+    return "\n".join(lines)
+
+
+def plot_transfer(curves, model, path):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    figure, (upper, lower) = plt.subplots(2, 1, figsize=(6, 5.5), sharex=True, height_ratios=(2, 1))
+    for corner, (pedestal, current, tot) in curves.items():
+        net = tot - pedestal
+        inside = (current >= FIT_LOW_MA - 1e-9) & (current <= FIT_HIGH_MA + 1e-9)
+        _, _, deviation = line_deviation(current[inside], net[inside])
+        upper.plot(current, tot, "o", label=f"transistors, {corner}")
+        lower.plot(current[inside], deviation, "o-", label=corner)
+    if model is not None:
+        model_current, model_tot = model
+        upper.plot(model_current, model_tot, "-", color="black", linewidth=1, label="model, typ")
+    upper.set_ylabel("ToT (ns)")
+    upper.legend(fontsize=8)
+    upper.grid(alpha=0.3)
+    lower.axhspan(-3, 3, color="green", alpha=0.08)
+    lower.set_xlabel("Peak current (mA)")
+    lower.set_ylabel("From line (% of reading)")
+    lower.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(path, dpi=90)
+    plt.close(figure)
+
+
+def plot_pulses(time_ns, pulses, path):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    figure, axes = plt.subplots(figsize=(6, 3.2))
+    for current, sh in pulses.items():
+        axes.plot(time_ns, sh * 1e3, label=f"{current} mA")
+    axes.set_xlabel("Time from pulse start (ns)")
+    axes.set_ylabel("SH above baseline (mV)")
+    axes.legend(fontsize=8)
+    axes.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(path, dpi=90)
+    plt.close(figure)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--run", default="build/signoff/shine", help="the sign-off run's folder")
+    parser.add_argument("--limits", default="signoff/shine.limits.toml")
+    parser.add_argument("--model", default="build/model", help="the model's records")
+    parser.add_argument("--template", default="tools/datasheet.md.in")
+    parser.add_argument("--out", default="doc/datasheet.md")
+    parser.add_argument("--run-name", default="the last 'signoff run signoff/shine.toml' in build/signoff/shine",
+                        help="the run's name in the datasheet, for example the CI run of a commit")
+    args = parser.parse_args(argv)
+
+    run = Path(args.run)
+    rows = read_rows(args.limits)
+    values = read_values(run / "spec" / "values.csv")
+    curves = {corner: tot_curve(read_figures(run / "spec" / "transfer" / corner / "post.log")) for corner in CORNERS}
+    model = read_model_curve(Path(args.model) / "transfer.csv")
+    pulse_time, pulses = read_model_pulses(Path(args.model) / "pulses.csv")
+
+    out = Path(args.out)
+    plot_transfer(curves, model, out.with_name("datasheet_transfer.png"))
+    plot_pulses(pulse_time, pulses, out.with_name("datasheet_pulses.png"))
+    slope = {corner: line_deviation(current, tot - pedestal)[0] for corner, (pedestal, current, tot) in curves.items()}
+    text = Path(args.template).read_text().format(
+        run=args.run_name,
+        verdict=read_verdict(run / "report.json"),
+        electrical=electrical_table(rows, values),
+        transfer=transfer_table(curves),
+        slope=", ".join(f"{slope[corner]:.1f} ns/mA at {corner}" for corner in CORNERS),
+    )
+    out.write_text(text)
+    print(f"wrote {out}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except DatasheetError as error:
+        sys.exit(f"datasheet: {error}")
