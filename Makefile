@@ -13,7 +13,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 STDCELL_SPICE := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 .PHONY: all netlists test check signoff sim corners mismatch testmode blocks crossed
-all: netlists cosim synth layout extracted
+all: netlists cosim synth layout extracted logic
 
 test:
 	python3 -m pytest -q tests
@@ -109,3 +109,16 @@ build/synth/shine_fsm.v: rtl/shine_fsm.sv synth/fsm.tcl
 
 build/synth/shine_fsm.spice: build/synth/shine_fsm.v tools/netlist_spice.py
 	python3 tools/netlist_spice.py $< $(STDCELL_SPICE) $@
+
+# self-checking testbench of the FSM around a model of the channel, and the reset test, in Icarus
+.PHONY: logic
+LOGIC_BENCH := tb/channel_model.sv tb/shine_tb.sv
+logic: build/logic/shine_tb.vvp build/logic/reset_test.vvp
+
+build/logic/shine_tb.vvp: $(LOGIC_BENCH) rtl/shine_fsm.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -s shine_tb -o $@ $^ 2> $(@D)/shine_tb.build.log || { cat $(@D)/shine_tb.build.log; exit 1; }
+
+build/logic/reset_test.vvp: tb/reset_test.sv rtl/shine_fsm.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -s reset_test -o $@ $^ 2> $(@D)/reset_test.build.log || { cat $(@D)/reset_test.build.log; exit 1; }

@@ -53,7 +53,8 @@ that covers it. Where a finding is not covered yet, the reason is given.
      - The pdh amplifier slews from a rail in READ, so CMP is still low at the first RAMP cycle.
      - Blocks linearity and the low end.
      - READ lasts 10 cycles, and the FSM takes CMP low only from the third RAMP cycle on.
-     - pdh block bench (bench/blocks.toml): pdh_settle_ns from either rail, and transfer.
+     - pdh block bench (bench/blocks.toml): pdh_settle_ns from either rail, and transfer. The
+       logic bench starts CMP 9, 15 and 25 ns into RAMP, and holds it low from the third cycle.
    * - R7
      - The resets dump about 10 pC into soft ladder taps that VBL and VTH share.
      - Blocks pile-up.
@@ -65,8 +66,8 @@ that covers it. Where a finding is not covered yet, the reason is given.
      - Injection row and tester pedestal depend on the order of the sequence.
      - MODE passes two flip-flops. Every decision on MODE is taken as the event leaves ARMED,
        and RESET's length comes from a flag set with INJ.
-     - injection. The logic bench case that changes MODE during RESET is not built yet
-       (signoff/pending).
+     - injection, and the logic bench, which moves MODE in every phase of an injection and of
+       an external event.
 
 Review of the first cut
 =======================
@@ -165,14 +166,15 @@ table keeps those findings. Figures name the run that gave them.
        ARMED cycle. A pulse whose peak falls wholly inside SETTLE can still blind the trigger
        until the next refresh.
      - pileup: settle_before_err_pct and settle_inside_err_pct, each a 1 mA event after the
-       pulse against a lone one.
+       pulse against a lone one. The logic bench holds TRIG high through RESET and SETTLE.
    * - V10
      - Above about 33 mA SH clips and the ToT shortens with no flag.
      - A clipped event reads as a valid one.
      - A comparator in the trigger cell compares HOLD with VREF, the top of SH's linear range,
        and the FSM latches it into OVF at the last READ cycle. Events between about 24 and
        29 mA, by corner, are not flagged.
-     - transfer: overrange_ovf for a 40 mA event and inrange_ovf for the others.
+     - transfer: overrange_ovf for a 40 mA event and inrange_ovf for the others. The logic
+       bench checks OVF over each phase of a 40 mA event and of the timeout.
    * - V11
      - Magic extracts every finger, so an extracted core could slow the slow transfer past its
        30 minutes.

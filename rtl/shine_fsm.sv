@@ -33,6 +33,7 @@ module shine_fsm (
   localparam int SETTLE_CYCLES = 10;
   localparam int IDLE_CYCLES = 1000;
   localparam int CMP_FIRST_CYCLE = 2;
+  localparam int SYNC_STAGES = 2;
 
   localparam logic [1:0] MODE_SELF = 2'd0;
   localparam logic [1:0] MODE_EXTERNAL = 2'd1;
@@ -140,9 +141,10 @@ module shine_fsm (
           count_next = '0;
           ovf_next   = ovf | over_sync[1];
         end
-      // HOLD and the comparator need two cycles after the ramp starts, so CMP counts from the third
+      // HOLD and the comparator need two cycles after the ramp starts, so CMP counts from the
+      // third. The synchroniser is two cycles late, so count here is two ahead of CMP's sample.
       RAMP:
-        if (count >= 10'(CMP_FIRST_CYCLE) && !cmp_sync[1]) begin
+        if (count >= 10'(CMP_FIRST_CYCLE + SYNC_STAGES) && !cmp_sync[1]) begin
           next       = RESET;
           count_next = '0;
           inj_next   = 1'b0;

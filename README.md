@@ -75,9 +75,9 @@ Two commands, from a clone:
 | `make sim CORNER=typ` | Builds the netlists and the FSM library, runs the whole channel over the amplitude sweep and prints ToT against peak current |
 | `make check` | Builds everything, runs the tests and `signoff run` on each configuration in signoff/ (this is what CI runs) |
 
-Further targets: `make corners` and `make mismatch` repeat the sweep at slow and fast and over 8 mismatch samples, and `make testmode CORNER=slow` runs the tester sequence on the tester's bare pad and prints gain, pedestal, IN's overshoot and a verdict against the limits of doc/testmode.md. `make layout` draws the shaper, the input stage and the peak detector into build/layout, and `make pex` extracts each, signs it off alone, prints its extracted device count against the schematic's and runs the transfer at typical on the extraction. `make blocks CORNER=typ` runs the block benches of bench/blocks.toml, and `make crossed` runs them at the crossed corners of bench/crossed.toml.
+Further targets: `make corners` and `make mismatch` repeat the sweep at slow and fast and over 8 mismatch samples, and `make testmode CORNER=slow` runs the tester sequence on the tester's bare pad and prints gain, pedestal, IN's overshoot and a verdict against the limits of doc/testmode.md. `make layout` draws the shaper, the input stage and the peak detector into build/layout, and `make pex` extracts each, signs it off alone, prints its extracted device count against the schematic's and runs the transfer at typical on the extraction. `make blocks CORNER=typ` runs the block benches of bench/blocks.toml, and `make crossed` runs them at the crossed corners of bench/crossed.toml. `make logic` builds the FSM's self-checking testbench and its reset test in Icarus, and `python3 bench/logic.py` runs both and prints their figures (doc/logic.md).
 
-The project needs these tools on the machine: signoff (the project's sign-off tool), ngspice 45 with d_cosim, xschem, Magic, Verilator, Yosys with read_slang, Python 3 with numpy and pytest (requirements.txt), a Python with the klayout module (PYTHON_EXE), and the IHP SG13G2 kit under PDK_ROOT (default /opt/pdk). `signoff run` ends in one verdict line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+The project needs these tools on the machine: signoff (the project's sign-off tool), ngspice 45 with d_cosim, xschem, Magic, Verilator, Icarus Verilog (iverilog and vvp), Yosys with read_slang, Python 3 with numpy and pytest (requirements.txt), a Python with the klayout module (PYTHON_EXE), and the IHP SG13G2 kit under PDK_ROOT (default /opt/pdk). `signoff run` ends in one verdict line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 ## Layout of the repository
 
@@ -87,6 +87,7 @@ The project needs these tools on the machine: signoff (the project's sign-off to
 | spice/ | The channel (`shine_channel`) and the FSM in d_cosim with its bridges |
 | rtl/ | The FSM in SystemVerilog and its d_cosim wrapper |
 | synth/ | Yosys script that maps the FSM to sg13g2_stdcell for the power bench |
+| tb/ | The FSM's SystemVerilog testbench, its behavioural model of the channel, and the reset test |
 | bench/ | ngspice benches and their measurement scripts |
 | layout/ | Magic Tcl of the drawn cells, their shared row placement and channel wiring, and the GDS finishing and picture scripts |
 | tools/ | Gate-level netlist to SPICE, and the merge of an extraction's parallel fingers |
