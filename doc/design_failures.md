@@ -134,6 +134,10 @@ In attempt 3 sample 2's SH swing and held error at every amplitude equal those o
 
 **Input loop without a sensor.** With no capacitance on IN the input stage's regulation loop had only about 30 degrees of margin at idle, and the stability bench ran with the sensor's 320 pF only, so it did not show this. The bare-pad snubber of the input stage's section fixed it, and the stability bench now runs the bare pad as well.
 
+## Sequencer
+
+**CMP counted a cycle early.** The RAMP exit tested the synchronised CMP from the count of 2, but the synchroniser is two cycles late, so the first sample that counted was CMP at the end of RAMP's first cycle, and a comparator still low 10 ns into the ramp ended it, which is the case of R6. The logic bench caught it with CMP rising 15 and 25 ns into RAMP. The exit now waits for the third cycle plus the synchroniser's two stages.
+
 ## Layout
 
 **Guard ring too close to hv gates.** The kit's MOS generator places its guard ring for the thin-oxide rules, so KLayout's deck found the ring's implant 0.04 um from the hv gates' poly ends (pSD.j1 asks for 0.40 um). The cells set `set_y_to_guard 1.2`. That left a ThickGateOx strip 0.84 um wide between the device and its ring (TGO.f asks for 0.86 um), so layout/finish_gds.py covers each hv device's ThickGateOx without holes.

@@ -69,3 +69,7 @@ The bench found one disagreement with the architecture. RAMP ended on the synchr
 ## Limits of the bench
 
 RST_N clears the flag that selects the long RESET, so RST_N during an injection is followed by the 20-cycle RESET, and the model reports an auto-zero within the input's recovery. The bench accepts this, because a reset that remembered the injection would hold every power-up RESET for 100 cycles. After such a reset the next event should wait as long as the long RESET, 1 us. A pulse whose peak falls inside SETTLE can still blind the trigger until the next refresh (design failures, A pulse inside SETTLE), and the bench does not run that case. The model is behavioural, so timing comes from the FSM alone; the analog timing is judged by the channel's benches.
+
+## Tool trap
+
+In Icarus 13, `$isunknown` returned 1 for a concatenation of known bits. The testbench and the reset test test a vector with reduction XOR (`(^vector) === 1'bx`) or bit by bit instead.
