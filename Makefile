@@ -99,6 +99,11 @@ build/cosim/shine_cosim.so: rtl/shine_cosim.v rtl/shine_fsm.sv
 	cd $(@D) && ngspice vlnggen $(abspath rtl/shine_cosim.v) $(abspath rtl/shine_fsm.sv) > vlnggen.log 2>&1
 	@test -f $@ || { cat $(@D)/vlnggen.log; echo "vlnggen built no library"; exit 1; }
 
+# the FSM through the stock ORFS flow, with its slack at slow and fast and the router's violations
+.PHONY: flow
+flow:
+	python3 flow/run_flow.py
+
 # gate-level FSM on the kit's standard cells, for the power bench
 .PHONY: synth
 synth: build/synth/shine_fsm.spice
