@@ -96,13 +96,14 @@ def read(path):
 
 def main():
     flow_home = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow"))
-    liberty = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib"
+    pdk_root = os.environ.get("PDK_ROOT", "/opt/pdk")
+    liberty = Path(pdk_root) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib"
     results = WORK / "results" / RUN
 
     # a fresh run, so that no figure comes from an earlier one
     shutil.rmtree(WORK, ignore_errors=True)
     WORK.mkdir(parents=True)
-    env = dict(os.environ, TMPDIR="/tmp", NUM_CORES=str(THREADS))
+    env = dict(os.environ, TMPDIR="/tmp", NUM_CORES=str(THREADS), PDK_ROOT=pdk_root)
 
     start = time.monotonic()
     run(["make", "-C", str(flow_home), f"DESIGN_CONFIG={CONFIG}", f"WORK_HOME={WORK}",
