@@ -37,9 +37,9 @@ Rext ext_source ext_trig 50
 Vcal vcal_source 0 0
 Rcal vcal_source vcal 50
 
-* reltol=1e-3 as in the other whole-channel benches: at 1e-4 the run took 16 minutes on one
-* thread, at 1e-3 12 minutes, and the power moved by 0.07%.
-.option reltol=1e-3
+* The options of the transfer bench. At reltol=1e-4 the run took 16 minutes on one thread, and
+* with these 12.5 minutes, for a power 0.01% lower. reltol=1e-3 alone stopped at 0.48 us.
+.option reltol=1e-3 maxord=2 gminsteps=100
 .save v(vdd_source) v(vddd_source) i(vdd) i(vddd) v(busy)
 .tran 1n 4u 0 5n
 * armed from about 3.76 us on
