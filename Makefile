@@ -46,6 +46,12 @@ testmode: all
 	signoff sim $(CONFIG) injection --corner $(CORNER) | tee build/testmode.$(CORNER).log
 	python3 bench/testmode.py build/testmode.$(CORNER).log
 
+# the Python model against the transistors at one corner, then the model's long records
+.PHONY: model
+model: all
+	signoff sim $(CONFIG) model --corner $(CORNER) --samples 0 -j 1 --out build/model/runs
+	python3 model/shine_model.py build/model/runs/spec/model/$(CORNER)/model_parameters.json build/model
+
 netlists: $(NETLISTS)
 
 # drawn cells: Magic places the kit's generators, then the GDS gets the layers that Magic leaves out

@@ -75,9 +75,9 @@ Two commands, from a clone:
 | `make sim CORNER=typ` | Builds the netlists and the FSM library, runs the whole channel over the amplitude sweep and prints ToT against peak current |
 | `make check` | Builds everything, runs the tests and `signoff run` on each configuration in signoff/ (this is what CI runs) |
 
-Further targets: `make corners` and `make mismatch` repeat the sweep at slow and fast and over 8 mismatch samples, and `make testmode CORNER=slow` runs the tester sequence on the tester's bare pad and prints gain, pedestal, IN's overshoot and a verdict against the limits of doc/testmode.md. `make layout` draws the shaper, the input stage and the peak detector into build/layout, and `make pex` extracts each, signs it off alone, prints its extracted device count against the schematic's and runs the transfer at typical on the extraction. `make blocks CORNER=typ` runs the block benches of bench/blocks.toml, and `make crossed` runs them at the crossed corners of bench/crossed.toml.
+Further targets: `make corners` and `make mismatch` repeat the sweep at slow and fast and over 8 mismatch samples, and `make testmode CORNER=slow` runs the tester sequence on the tester's bare pad and prints gain, pedestal, IN's overshoot and a verdict against the limits of doc/testmode.md. `make layout` draws the shaper, the input stage and the peak detector into build/layout, and `make pex` extracts each, signs it off alone, prints its extracted device count against the schematic's and runs the transfer at typical on the extraction. `make model CORNER=typ` fits the Python model of the channel from block runs, prints its ToT beside the transistors' and writes its long records into build/model (doc/model.md). `make blocks CORNER=typ` runs the block benches of bench/blocks.toml, and `make crossed` runs them at the crossed corners of bench/crossed.toml.
 
-The project needs these tools on the machine: signoff (the project's sign-off tool), ngspice 45 with d_cosim, xschem, Magic, Verilator, Yosys with read_slang, Python 3 with numpy and pytest (requirements.txt), a Python with the klayout module (PYTHON_EXE), and the IHP SG13G2 kit under PDK_ROOT (default /opt/pdk). `signoff run` ends in one verdict line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+The project needs these tools on the machine: signoff (the project's sign-off tool), ngspice 45 with d_cosim, xschem, Magic, Verilator, Yosys with read_slang, Python 3 with numpy, scipy and pytest (requirements.txt), a Python with the klayout module (PYTHON_EXE), and the IHP SG13G2 kit under PDK_ROOT (default /opt/pdk). `signoff run` ends in one verdict line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 ## Layout of the repository
 
@@ -88,8 +88,9 @@ The project needs these tools on the machine: signoff (the project's sign-off to
 | rtl/ | The FSM in SystemVerilog and its d_cosim wrapper |
 | synth/ | Yosys script that maps the FSM to sg13g2_stdcell for the power bench |
 | bench/ | ngspice benches and their measurement scripts |
+| model/ | The channel's Python model, whose parameters the model bench fits from block runs |
 | layout/ | Magic Tcl of the drawn cells, their shared row placement and channel wiring, and the GDS finishing and picture scripts |
 | tools/ | Gate-level netlist to SPICE, and the merge of an extraction's parallel fingers |
 | signoff/ | The sign-off configurations (the channel, and each drawn cell alone), the locked limits and the pending list |
 | tests/ | Tests of the measurement scripts, with their cases, and the planted faults |
-| doc/ | Design review tables, design failures, test mode limits, crossed corners, pictures of the three drawn cells |
+| doc/ | Design review tables, design failures, test mode limits, crossed corners, the model, pictures of the three drawn cells |

@@ -169,3 +169,17 @@ In attempt 3 sample 2's SH swing and held error at every amplitude equal those o
 **Reacquisition overshoot of the drawn first-cut peak detector.** In the first placement of the first-cut peak detector, X ran 95 um in each channel, and its wiring came to 51 fF against the schematic's 10 fF estimate. The X pole slowed, and after RESET CH overshot its track level by 4.9 mV against 0.3 mV on the schematic (SH held at 0.515 V, fast corner). Without X's wiring capacitance the extraction overshot by 0.3 mV, and without that of D, BA and TP, or CH, it still overshot by 2.6 to 4.7 mV. In the transfer bench the pedestal's trigger comes 0.7 us after SETTLE ends, so the pedestal was read while the bleed was still taking the overshoot away. It sat 3.9 mV above the 0.2 mA event, against 2.5 mV on the schematic, and low_err_pct at fast rose from 3.1% to 12.2%. The NMOS mirror, MPX0, MN2, MND and MN1 now stand between the pair and the track stage, the read stage has moved to the row's right end, X takes the track nearest the row in both channels, and the pair's outer stripes are its sources on TP, so X and BA each have two of every five stripes. That brought X's wiring to 27 fF, the overshoot to 1.7 mV and low_err_pct at fast to 3.0%. The track loop's margin at fast is 49.7 degrees against 54.6 degrees on the schematic.
 
 **Droop from the bleed node.** In the second placement MNBL stood with the bias devices at the row's left end and MNBE beside CH at the right, so BL ran the whole row with 22 fF. In READ the 16 nA bleed source discharges BL from CH's level to VSS over about a microsecond, and BL's 1.3 fF to CH carried CH down with it. The block bench read 0.37 to 0.56 mV/us of droop over the corners against 0.02 mV/us on the schematic. A hand run at typical with SH held at 1 V showed CH falling by 0.20 mV/us in READ, and by 0.0002 mV/us with that one capacitor taken out. MNBL now stands beside MNBE, and BL takes the track next to X's, clear of it, so BL has 3.6 fF with 0.5 fF to CH. The same hand run reads 0.012 mV/us, and the block bench reads 0.14 mV/us over its six levels at every corner.
+
+## Model
+
+These notes come from hand runs of bench/model.py at the typical corner while the model was built, and from the model bench's `signoff sim` run at typical.
+
+**Block runs on an ideal ground.** The first front-end run had VSS on ground, as the block benches have it, and its SH swing came out 2.2% below the whole channel's (76.6 against 78.4 mV/mA at 1 mA, 1523 against 1556 mV at 20 mA), so the model read 1.7% low at 1 mA. The harness puts VSS behind 1 Ohm while the sensor returns to ground, so the signal current flows through that resistor, and with it the same front-end run gives 78.4 mV/mA. Every model deck now takes its supplies and decoupling as the harness does. Note that the shaper, noise and pdh block benches still run on an ideal ground, so their SH figures sit about 2% below the channel's.
+
+**Ramp as a cubic.** A cubic in time fitted from 20 mV above VRS to 3.12 V missed the ramp by up to 4.6 mV, which is 3.3 ns against a reading of 55 ns at 1 mA. The model keeps the ramp's own voltage in 2 ns steps and reports the best line's slope and nonlinearity beside it.
+
+**Held error from fitted pulses.** The first peak-detector run was the detector alone, fed with CR-RC^n pulses of the fitted shape through 1 kOhm on an ideal ground. It gave a held error of +3.5 mV at 1.5 V, where the channel held -3.7 mV at 20 mA. The held error is now taken in the front-end run, where the detector sees the shaper's own SH with the FSM's READ timing on the harness's supplies, and it gives -4.1 mV at 1.5 V. Both changes came in one step, so their shares are not known.
+
+**Held error beyond VREF.** A quadratic fitted over every pulse ran far off in the linear range, because the peak detector holds at most about 2.77 V (30 mA held 71 mV under its peak, 35 mA 378 mV). The fit now takes only the peaks up to VREF, and the model clips HOLD at the highest value held.
+
+**Steps across the sensor's corners.** The sensor's pulse bends at its start and 1 ns later, and ngspice takes no breakpoint there. At reltol=1e-3 with 2.5 ns steps a front-end run's swing at 1 mA came out 1.4% low against a run in 0.05 ns steps, and breakpoints at the corners with a step of at most 1 ns brought it within 0.1%. The model's front-end and channel decks place a breakpoint every 1 ns for 150 ns after each pulse's start. In the whole channel the effect is small: the model bench's channel run, with those breakpoints, and the transfer bench's clean-clone CI run, without them, give SH swings of 78.41 and 78.36 mV/mA at 1 mA and 77.82 and 77.79 mV/mA at 20 mA.
