@@ -132,8 +132,9 @@ def pwl(points):
 
 def breakpoints(starts, span=150e-9, step=1e-9):
     """A source with a corner every step for span from each start, which no device sees. The
-    sensor's pulse has kinks at its start and 1 ns later that ngspice does not know; steps
-    across them lose several percent of a pulse's charge at 2.5 ns, 0.2% at 1 ns."""
+    sensor's pulse bends at its start and 1 ns later, where ngspice takes no breakpoint, and a
+    front-end run in 2.5 ns steps read 1.4% low at 1 mA. In the whole channel the clock's edges
+    keep the steps short, and breakpoints at the two corners are enough."""
     points, level = [(0, 0)], 0
     for start in starts:
         for t in np.arange(start, start + span, step):
@@ -423,7 +424,7 @@ def channel_deck(runner):
         f"Vext ext_source 0 {pwl([(0, 0), (PEDESTAL_TRIGGER, 0), (PEDESTAL_TRIGGER + 1e-9, '{vddd}'), (PEDESTAL_TRIGGER + 50e-9, '{vddd}'), (PEDESTAL_TRIGGER + 51e-9, 0)])}\nRext ext_source ext_trig 50",
         "Vcal vcal_source 0 0\nRcal vcal_source vcal 50",
         *events,
-        breakpoints([start for start, _ in CHANNEL_EVENTS]),
+        breakpoints([start for start, _ in CHANNEL_EVENTS], span=2e-9),
         ".save v(tot) v(ramp_run) v(xchannel.sh) v(xchannel.hold)",
         f".tran 1n {CHANNEL_STOP:.12g} 0 2.5n",
         ".control", "run", "wrdata channel.txt v(tot) v(ramp_run) v(xchannel.sh) v(xchannel.hold)", ".endc",

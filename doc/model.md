@@ -27,7 +27,7 @@ Above VREF (2.74 V at typical, 32 mA) the peak detector runs out of range, and t
 
 ## Block runs
 
-Every deck includes the corner's models and the cells' netlists, as signoff gives them, and takes its supplies as bench/harness.spice does, at DC. VSS lies behind 1 Ohm and the sensor returns to ground, so the signal current flows through that resistor. That raises SH's swing by about 2% against an ideal VSS, which is why the decks do not use the block benches' ideal grounds.
+Every deck includes the corner's models and the cells' netlists, as signoff gives them. All but the noise run take their supplies as bench/harness.spice does, at DC, while the noise run keeps the noise bench's own fixture so that it matches the noise row. VSS lies behind 1 Ohm and the sensor returns to ground, so the signal current flows through that resistor. That raises SH's swing by about 2% against an ideal VSS, which is why the decks do not use the block benches' ideal grounds.
 
 | Run | Circuit | What it gives |
 |---|---|---|
@@ -37,7 +37,7 @@ Every deck includes the corner's models and the cells' netlists, as signoff give
 | noise | The noise bench's fixture (bench/noise.sp) and its .noise integration from 1 kHz to 1 GHz | SH's rms noise |
 | channel | The whole channel with the FSM in d_cosim, as bench/transfer.sp runs it: the pedestal on EXT_TRIG, then 1, 2, 5, 10 and 20 mA on the self-trigger | The transistors' ToT |
 
-The channel run starts first and the block runs go beside it one after the other, so that at most two ngspice run at once. The sensor's pulse has corners at its start and 1 ns later that ngspice does not see. At the channel's reltol=1e-3 with 2.5 ns steps, a front-end run's swing at 1 mA came out 1.4% below a run in 0.05 ns steps, and with a step of at most 1 ns and breakpoints at the corners it came within 0.1%. The front-end and channel decks therefore place a breakpoint every 1 ns for 150 ns from each pulse's start.
+The channel run starts first and the block runs go beside it one after the other, so that at most two ngspice run at once. The sensor's pulse has corners at its start and 1 ns later that ngspice does not see. At the channel's reltol=1e-3 with 2.5 ns steps, a front-end run's swing at 1 mA came out 1.4% below a run in 0.05 ns steps, and with a step of at most 1 ns and breakpoints at the corners it came within 0.1%. The front-end deck therefore places a breakpoint every 1 ns for 150 ns from each pulse's start. In the whole channel the clock's edges keep the steps short, and a breakpoint at each of the two corners is enough: with the 1 ns grid the readings moved by 0.03 to 0.06%, and without any breakpoint by -0.08 to -0.13% (hand runs of the channel deck at typical).
 
 ## Parameters
 
@@ -72,13 +72,13 @@ The same run. The reading is ToT less the pedestal's ToT, and the difference is 
 | Peak current (mA) | Model ToT (ns) | Transistors' ToT (ns) | Model reading (ns) | Transistors' reading (ns) | Difference (%) |
 |---|---|---|---|---|---|
 | 0 (pedestal) | 87.74 | 88.79 | | | |
-| 1 | 143.53 | 144.51 | 55.79 | 55.72 | +0.13 |
-| 2 | 199.52 | 199.95 | 111.78 | 111.16 | +0.56 |
-| 5 | 367.21 | 366.44 | 279.47 | 277.65 | +0.65 |
-| 10 | 645.83 | 644.07 | 558.09 | 555.28 | +0.51 |
-| 20 | 1202.17 | 1204.74 | 1114.43 | 1115.95 | -0.14 |
+| 1 | 143.53 | 144.55 | 55.79 | 55.76 | +0.07 |
+| 2 | 199.52 | 200.04 | 111.78 | 111.25 | +0.48 |
+| 5 | 367.21 | 366.60 | 279.47 | 277.81 | +0.60 |
+| 10 | 645.83 | 644.44 | 558.09 | 555.65 | +0.44 |
+| 20 | 1202.17 | 1205.40 | 1114.43 | 1116.61 | -0.19 |
 
-model_err_pct, the worst difference from 1 to 20 mA, is 0.65% at 5 mA (limit 2%). model_lin_pct, the largest deviation of the model's reading from its best line over 0.5 to 20 mA in 0.5 mA steps, is 2.78% at 0.5 mA, against the stretch limit of 1.5%. The line's intercept of 0.7 ns comes from the front end's bow and the held error's slope of about -3 mV/V. With either made ideal in the model the figure falls to 0.53% or 1.01%, and the ramp's compression works against them. The model's pedestal is 1.05 ns short of the transistors', which the reading does not see. The whole bench took 218 s at typical with other runs sharing the machine.
+model_err_pct, the worst difference from 1 to 20 mA, is 0.60% at 5 mA (limit 2%). model_lin_pct, the largest deviation of the model's reading from its best line over 0.5 to 20 mA in 0.5 mA steps, is 2.78% at 0.5 mA, against the stretch limit of 1.5%. The line's intercept of 0.7 ns comes from the front end's bow and the held error's slope of about -3 mV/V. With either made ideal in the model the figure falls to 0.53% or 1.01%, and the ramp's compression works against them. The model's pedestal is 1.05 ns short of the transistors', which the reading does not see. The whole bench took 195 s at typical, with other runs sharing the machine. The channel run takes most of it, and the block runs finish in about 110 s beside it.
 
 ## Records
 
