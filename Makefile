@@ -52,9 +52,10 @@ model: all
 	signoff sim $(CONFIG) model --corner $(CORNER) --samples 0 -j 1 --out build/model/runs
 	python3 model/shine_model.py build/model/runs/spec/model/$(CORNER)/model_parameters.json build/model
 
-# the datasheet from the last sign-off run and the model's records; a clone without a run signs off first
-datasheet: build/signoff/shine/spec/values.csv build/model/transfer.csv
-	python3 tools/datasheet.py
+# the datasheet from the last sign-off run and the model that its model bench fitted; a clone
+# without a run signs off first. RUN_NAME names the run in the datasheet.
+datasheet: build/signoff/shine/spec/values.csv
+	python3 tools/datasheet.py $(if $(RUN_NAME),--run-name "$(RUN_NAME)")
 
 build/signoff/shine/spec/values.csv:
 	$(MAKE) all

@@ -1,3 +1,4 @@
+import json
 import sys
 from pathlib import Path
 
@@ -6,6 +7,9 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).parents[1] / "tools"))
 import datasheet  # noqa: E402
+
+sys.path.insert(0, str(Path(__file__).parent))
+import test_model  # noqa: E402
 
 HEADER = "row,where,value,unit,netlist\n"
 
@@ -77,15 +81,24 @@ def test_tot_curve_without_pedestal_fails(tmp_path):
         datasheet.read_figures(write(tmp_path / "bad.log", "pedestal_ns = nan_here\n"))
 
 
-def test_model_records(tmp_path):
-    curve = write(tmp_path / "transfer.csv", "current_ma,tot_ns\n1,144\n20,1204\n")
-    current, tot = datasheet.read_model_curve(curve)
-    assert list(current) == [1, 20] and list(tot) == [144, 1204]
+def test_model_from_parameters(tmp_path):
+    path = tmp_path / "parameters.json"
+    known = test_model.parameters()
+    known["ramp"].update(vrs=0.4, slope=1.4e6, delay=0.0, nonlin_pct=0.0, high=2.5)
+    path.write_text(json.dumps(known))
+    channel = datasheet.read_model(path)
+    parameters, comparison, spread = datasheet.model_tables(channel)
+    assert parameters.startswith("- corner")
+    assert comparison.startswith("| Peak current (mA) |")
+    assert spread.count("\n") == 4
+    # 80 mV/mA over a 1.4 V/us ramp: 57.1 ns of reading for each mA
+    assert "| 1 | 57.1 |" in spread
+
+
+def test_model_missing_or_garbled(tmp_path):
     with pytest.raises(datasheet.DatasheetError):
-        datasheet.read_model_curve(write(tmp_path / "other.csv", "current,tot\n1,144\n"))
+        datasheet.read_model(tmp_path / "none.json")
     with pytest.raises(datasheet.DatasheetError):
-        datasheet.read_model_curve(write(tmp_path / "text.csv", "current_ma,tot_ns\n1,many\n"))
-    pulses = write(tmp_path / "pulses.csv", "time_ns,sh_1ma,sh_0p2ma\n0,0,0\n50,0.08,0.016\n")
-    time, shapes = datasheet.read_model_pulses(pulses)
-    assert list(time) == [0, 50] and set(shapes) == {"1", "0.2"}
-    assert shapes["1"][1] == pytest.approx(0.08)
+        datasheet.read_model(write(tmp_path / "text.json", "{front_end: 1"))
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.read_model(write(tmp_path / "short.json", json.dumps({"front_end": {}})))

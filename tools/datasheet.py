@@ -1,4 +1,4 @@
-"""Writes doc/datasheet.md and its plots from a sign-off run and the model's records."""
+"""Writes doc/datasheet.md and its plots from a sign-off run and the model that its model bench fitted."""
 import argparse
 import csv
 import json
@@ -11,7 +11,9 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "bench"))
+sys.path.insert(0, str(ROOT / "model"))
 from tot import deviation_pct, line_fit  # noqa: E402
+import shine_model  # noqa: E402
 
 CORNERS = ("typ", "slow", "fast")
 FIT_LOW_MA, FIT_HIGH_MA = 1.0, 20.0
@@ -105,30 +107,27 @@ def line_deviation(current, net_tot, low=FIT_LOW_MA, high=FIT_HIGH_MA):
     return slope, intercept, signed * deviation_pct(current, net_tot, slope, intercept)
 
 
-def read_model_curve(path):
-    """The model's transfer record: current_ma, tot_ns (pedestal included)."""
-    path = Path(path)
+def read_model(parameters_path):
+    """The model with the parameters that a model bench fitted."""
+    path = Path(parameters_path)
     if not path.is_file():
-        raise DatasheetError(f"no model record at {path}; run 'make model' first")
-    data = np.genfromtxt(path, delimiter=",", names=True)
-    if data.dtype.names is None or not {"current_ma", "tot_ns"} <= set(data.dtype.names):
-        raise DatasheetError(f"{path} lacks the columns current_ma and tot_ns")
-    if np.any(~np.isfinite(data["current_ma"])) or np.any(~np.isfinite(data["tot_ns"])):
-        raise DatasheetError(f"{path} has a value that is not a number")
-    return data["current_ma"], data["tot_ns"]
+        raise DatasheetError(f"no model parameters at {path}")
+    try:
+        return shine_model.Channel(json.loads(path.read_text()))
+    except (ValueError, shine_model.ModelError) as error:
+        raise DatasheetError(f"{path}: {error}") from error
 
 
-def read_model_pulses(path):
-    """The model's SH pulses: time_ns, then one column of SH above its baseline (V) for each current."""
-    path = Path(path)
-    if not path.is_file():
-        raise DatasheetError(f"no model record at {path}; run 'make model' first")
-    data = np.genfromtxt(path, delimiter=",", names=True)
-    names = data.dtype.names or ()
-    columns = [name for name in names if re.fullmatch(r"sh_\w+ma", name)]
-    if "time_ns" not in names or not columns:
-        raise DatasheetError(f"{path} lacks time_ns or an sh_*ma column")
-    return data["time_ns"], {name[3:-2].replace("p", "."): data[name] for name in columns}
+def model_tables(channel):
+    """The model's fitted parameters as a list, its ToT beside the transistors', and the noise's spread."""
+    report = shine_model.report(channel.p).split("\n")
+    blank = report.index("")
+    parameters = "\n".join(f"- {line}" for line in report[:blank])
+    comparison = "\n".join(report[blank + 1:])
+    spread = ["| Peak current (mA) | Reading (ns) | ToT spread from noise (ns rms) |", "|---|---|---|"]
+    for current in (0.2e-3, 1e-3, 20e-3):
+        spread.append(f"| {current * 1e3:g} | {channel.reading(current) * 1e9:.1f} | {channel.noise_spread(current) * 1e9:.3f} |")
+    return parameters, comparison, "\n".join(spread)
 
 
 def number(value):
@@ -235,7 +234,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--run", default="build/signoff/shine", help="the sign-off run's folder")
     parser.add_argument("--limits", default="signoff/shine.limits.toml")
-    parser.add_argument("--model", default="build/model", help="the model's records")
+    parser.add_argument("--parameters", default=None,
+                        help="the model's parameters; by default those of the run's model bench at typical")
     parser.add_argument("--template", default="tools/datasheet.md.in")
     parser.add_argument("--out", default="doc/datasheet.md")
     parser.add_argument("--run-name", default="the last 'signoff run signoff/shine.toml' in build/signoff/shine",
@@ -246,16 +246,23 @@ def main(argv=None):
     rows = read_rows(args.limits)
     values = read_values(run / "spec" / "values.csv")
     curves = {corner: tot_curve(read_figures(run / "spec" / "transfer" / corner / "post.log")) for corner in CORNERS}
-    model = read_model_curve(Path(args.model) / "transfer.csv")
-    pulse_time, pulses = read_model_pulses(Path(args.model) / "pulses.csv")
+    channel = read_model(args.parameters or run / "spec" / "model" / "typ" / "model_parameters.json")
+    model_current = np.linspace(0.1e-3, 35e-3, 100)
+    model = (model_current * 1e3, np.array([channel.tot(current) for current in model_current]) * 1e9)
+    pulse_time = np.linspace(0, 200e-9, 401)
+    pulses = {f"{current * 1e3:g}": channel.sh(current, pulse_time) - channel.front["baseline"] for current in (1e-3, 5e-3, 20e-3)}
+    model_parameters, model_comparison, model_spread = model_tables(channel)
 
     out = Path(args.out)
     plot_transfer(curves, model, out.with_name("datasheet_transfer.png"))
-    plot_pulses(pulse_time, pulses, out.with_name("datasheet_pulses.png"))
+    plot_pulses(pulse_time * 1e9, pulses, out.with_name("datasheet_pulses.png"))
     slope = {corner: line_deviation(current, tot - pedestal)[0] for corner, (pedestal, current, tot) in curves.items()}
     text = Path(args.template).read_text().format(
         run=args.run_name,
         verdict=read_verdict(run / "report.json"),
+        model_parameters=model_parameters,
+        model_comparison=model_comparison,
+        model_spread=model_spread,
         electrical=electrical_table(rows, values),
         transfer=transfer_table(curves),
         slope=", ".join(f"{slope[corner]:.1f} ns/mA at {corner}" for corner in CORNERS),
