@@ -116,7 +116,7 @@ The next five notes belong to a second peak detector, with an NMOS pair beside t
 
 **Timestep at slow in the 0.2 mA event.** With the first-cut peak detector back, the transfer bench at slow stopped with 'timestep too small' at 6.04 us, as the 0.2 mA event crossed the trigger's threshold, in a hand run and in a clean-clone CI run alike. Second-order gear (maxord=2) and trapezoidal integration each ran through that point in hand runs to 6.6 us, and the transfer bench now integrates at second order, with which the CI run of this commit reached the end at every corner.
 
-**Timestep in the power run.** The power bench stopped with 'timestep too small' and 'trouble with node vdd' at 3.46 us, the first clock edge after RST_N rises. Earlier attempts (slower clock edges, a 1 ns maximum step, KLU, trapezoidal and second-order integration, abstol=1e-10, 1 mOhm supply resistors, the sequencer's own 1 Ohm ground) each moved the stop by a few cycles, and with the first-cut peak detector back every one stopped again. The stop is a NaN, not a short timestep. With `set ngdebug` ngspice reports "node vdd is nan", and vdd is only the lowest-numbered node that the NaN reaches. The first attempt after the accepted point at 3.46 us takes 0.34 ns of the clock's rising edge, and its Newton iteration diverges in the flip-flops of the gate-level sequencer: at the third iterate CLKPOS of the count, quiet and CMP synchroniser flip-flops swings to 3.2 V, at the fourth their NET1 to -3.9 V, and the swing grows with each iterate, to megavolts by the time the NaN appears. PSP103 has no junction limiting, and at such a bias the SRH term of its JUNCAP2 junction model takes the square root of 1 - two_psistar/(vbi - vjsrh) (so its operands say), which rounding leaves at -2.7e-9, and the model returns NaN (in xfsm.x_281_.xp3, the clock inverter of a state flip-flop, and in xfsm.x_259_.xn4 in a run with the clock 2 us earlier). ngspice then retries with steps of 42 ps down to 6e-21 s, but the OSDI devices start each retry from the last Newton iterate, which is NaN in 5809 of its entries, so no step size recovers. The probes were a trap for the first invalid floating-point operation preloaded into ngspice, which names the OSDI instance, and a wrapper of the model's evaluation that writes the solution vector of each iterate. None of these changed the outcome: itl4 of 4 or 50, rshunt=1e12, a clock without breakpoints (tanh edges), clock edges drawn in ten 50 ps steps (the same clock 3.3 ns later stopped at 3.47 us, and written as a repeating pwl at 3.47 us), the Liberty wire loads of the kit on the sequencer's nets, and the sequencer on a supply of its own. The cure lies outside the bench: ngspice restarting a rejected step from the last accepted solution also for OSDI devices, or a PSP103 build whose JUNCAP2 square root is guarded. The same restart may lie behind the other 'timestep too small' stops of the whole-channel runs. The power bench now lists its clock's 50 ps steps cycle by cycle, and with that list the run reached the end (4.45 mW), which is luck of this trajectory rather than a cure.
+**Timestep in the power run.** The power bench stopped with 'timestep too small' and 'trouble with node vdd' at 3.46 us, the first clock edge after RST_N rises. Earlier attempts (slower clock edges, a 1 ns maximum step, KLU, trapezoidal and second-order integration, abstol=1e-10, 1 mOhm supply resistors, the sequencer's own 1 Ohm ground) each moved the stop by a few cycles, and with the first-cut peak detector back every one stopped again. The stop is a NaN, not a short timestep. With `set ngdebug` ngspice reports "node vdd is nan", and vdd is only the lowest-numbered node that the NaN reaches. The first attempt after the accepted point at 3.46 us takes 0.34 ns of the clock's rising edge, and its Newton iteration diverges in the flip-flops of the gate-level sequencer: at the third iterate CLKPOS of the count, quiet and CMP synchroniser flip-flops swings to 3.2 V, at the fourth their NET1 to -3.9 V, and the swing grows with each iterate, to megavolts by the time the NaN appears. PSP103 has no junction limiting, and at such a bias the SRH term of its JUNCAP2 junction model takes the square root of 1 - two_psistar/(vbi - vjsrh) (so its operands say), which rounding leaves at -2.7e-9, and the model returns NaN (in xfsm.x_281_.xp3, the clock inverter of a state flip-flop, and in xfsm.x_259_.xn4 in a run with the clock 2 us earlier). ngspice then retries with steps of 42 ps down to 6e-21 s, but the OSDI devices start each retry from the last Newton iterate, which is NaN in 5809 of its entries, so no step size recovers. The probes were a trap for the first invalid floating-point operation preloaded into ngspice, which names the OSDI instance, and a wrapper of the model's evaluation that writes the solution vector of each iterate. None of these changed the outcome: itl4 of 4 or 50, rshunt=1e12, a clock without breakpoints (tanh edges), clock edges drawn in ten 50 ps steps (the same clock 3.3 ns later stopped at 3.47 us, and written as a repeating pwl at 3.47 us), the Liberty wire loads of the kit on the sequencer's nets, and the sequencer on a supply of its own. The cure lies outside the bench: ngspice restarting a rejected step from the last accepted solution also for OSDI devices, or a PSP103 build whose JUNCAP2 square root is guarded. The same restart may lie behind the other 'timestep too small' stops of the whole-channel runs. The power bench now lists its clock's 50 ps steps cycle by cycle, and with that list the run reached the end (4.45 mW), which is luck of this trajectory rather than a cure. The run took 16 to 17 minutes on one thread at reltol=1e-4 (hand runs of the bench at typical), over its 15-minute budget. With the transfer bench's options (reltol=1e-3, second-order gear, gminsteps=100) it took 12.5 minutes and read 0.03% less power. With reltol=1e-3 alone and the sequencer's netlist after the change of the CMP guard, it stopped at 0.48 us, during the supply ramp, so these options, too, rest on the trajectory.
 
 **A stop at fast with the cascodes in 25 um fingers.** With the input cascodes redrawn in 25 um fingers and the peak detector still a schematic, the transfer bench at fast stopped with 'timestep too small' at 8.23 us, 30 ns into the 1 mA event, with no node named (hand run). The same circuits with the drawn peak detector ran to their end at fast (hand run, and the clean-clone CI run). The cause was not found; it may be the restart from a NaN iterate that the power run's note describes.
 
