@@ -126,6 +126,12 @@ def complete(path, columns, stop):
     return time, signals
 
 
+def transient(name, nodes, stop, step, maxstep):
+    """A transient that saves these nodes and writes them to NAME.txt."""
+    saved = " ".join(f"v({node})" for node in nodes.split())
+    return [f".save {saved}", f".tran {step} {stop:.12g} 0 {maxstep}", ".control", "run", f"wrdata {name}.txt {saved}", ".endc"]
+
+
 def pwl(points):
     return "pwl(" + " ".join(f"{t:.12g} {v}" for t, v in points) + ")"
 
@@ -213,9 +219,7 @@ def frontend_deck(runner, fsm):
         f"Vreset reset vss {square(reset, '{vdd}')}",
         *pulses_text,
         breakpoints(starts),
-        ".save v(sh) v(hold) v(vth) v(vbl) v(vref)",
-        f".tran 0.2n {stop:.12g} 0 2n",
-        ".control", "run", "wrdata frontend.txt v(sh) v(hold) v(vth) v(vbl) v(vref)", ".endc",
+        *transient("frontend", "sh hold vth vbl vref", stop, "0.2n", "2n"),
     ])
     runner.deck("frontend", "front end and peak detector: SH against charge, its shape, and the held value", body)
     return events, stop
@@ -299,9 +303,7 @@ def ramp_deck(runner, fsm):
         "Xramp ramp vrs run_hv ib_ramp vdd vss ramp",
         "* comparator input and the wire",
         "CL ramp vss 50f\nCwire_ramp ramp vss 30f",
-        ".save v(ramp) v(ramp_run) v(vrs)",
-        f".tran 0.2n {start + length + 100e-9:.12g} 0 2n",
-        ".control", "run", "wrdata ramp.txt v(ramp) v(ramp_run) v(vrs)", ".endc",
+        *transient("ramp", "ramp ramp_run vrs", start + length + 100e-9, "0.2n", "2n"),
     ])
     runner.deck("ramp", "ramp: voltage against time from RAMP_RUN's edge", body)
     return start, start + length + 100e-9
@@ -352,9 +354,7 @@ def comparator_deck(runner, slope, vrs):
         "Xcomparator inp inn out ib_cmp vdd vddd vss comparator",
         "* adc_bridge load",
         "CL out vss 10f",
-        ".save v(inp) v(inn) v(out)",
-        f".tran 0.2n {t:.12g} 0 0.5n",
-        ".control", "run", "wrdata comparator.txt v(inp) v(inn) v(out)", ".endc",
+        *transient("comparator", "inp inn out", t, "0.2n", "0.5n"),
     ])
     runner.deck("comparator", "comparator: delay against the level at which the ramp crosses", body)
     return crossings, t
@@ -425,9 +425,7 @@ def channel_deck(runner):
         "Vcal vcal_source 0 0\nRcal vcal_source vcal 50",
         *events,
         breakpoints([start for start, _ in CHANNEL_EVENTS], span=2e-9),
-        ".save v(tot) v(ramp_run) v(xchannel.sh) v(xchannel.hold)",
-        f".tran 1n {CHANNEL_STOP:.12g} 0 2.5n",
-        ".control", "run", "wrdata channel.txt v(tot) v(ramp_run) v(xchannel.sh) v(xchannel.hold)", ".endc",
+        *transient("channel", "tot ramp_run xchannel.sh xchannel.hold", CHANNEL_STOP, "1n", "2.5n"),
     ])
     runner.deck("channel", "whole channel: pedestal and 1 to 20 mA", body)
 
