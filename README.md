@@ -75,7 +75,7 @@ Two commands, from a clone:
 | `make sim CORNER=typ` | Builds the netlists and the FSM library, runs the whole channel over the amplitude sweep and prints ToT against peak current |
 | `make check` | Builds everything, runs the tests and `signoff run` on each configuration in signoff/ (this is what CI runs) |
 
-Further targets: `make corners` and `make mismatch` repeat the sweep at slow and fast and over 8 mismatch samples, and `make testmode CORNER=slow` runs the tester sequence on the tester's bare pad and prints gain, pedestal, IN's overshoot and a verdict against the limits of doc/testmode.md. `make layout` draws the shaper, the input stage and the peak detector into build/layout, and `make pex` extracts each, signs it off alone, prints its extracted device count against the schematic's and runs the transfer at typical on the extraction. `make model CORNER=typ` fits the Python model of the channel from block runs, prints its ToT beside the transistors' and writes its long records into build/model (doc/model.md). `make blocks CORNER=typ` runs the block benches of bench/blocks.toml, and `make crossed` runs them at the crossed corners of bench/crossed.toml. `make logic` builds the FSM's self-checking testbench and its reset test in Icarus, and `python3 bench/logic.py` runs both and prints their figures (doc/logic.md). `make flow` takes the FSM through the stock OpenROAD flow on ihp-sg13g2 and prints its worst setup and hold slack at the slow and fast corners with a 5% derate and the router's violations (doc/flow.md).
+Further targets: `make corners` and `make mismatch` repeat the sweep at slow and fast and over 8 mismatch samples, and `make testmode CORNER=slow` runs the tester sequence on the tester's bare pad and prints gain, pedestal, IN's overshoot and a verdict against the limits of doc/testmode.md. `make layout` draws the shaper, the input stage and the peak detector into build/layout, and `make pex` extracts each, signs it off alone, prints its extracted device count against the schematic's and runs the transfer at typical on the extraction. `make model CORNER=typ` fits the Python model of the channel from block runs, prints its ToT beside the transistors' and writes its long records into build/model (doc/model.md). `make blocks CORNER=typ` runs the block benches of bench/blocks.toml, and `make crossed` runs them at the crossed corners of bench/crossed.toml. `make logic` builds the FSM's self-checking testbench and its reset test in Icarus, and `python3 bench/logic.py` runs both and prints their figures (doc/logic.md). `make flow` takes the FSM through the stock OpenROAD flow on ihp-sg13g2 and prints its worst setup and hold slack at the slow and fast corners with a 5% derate and the router's violations (doc/flow.md). `make datasheet` writes doc/datasheet.md and its plots from the last sign-off run in build/signoff/shine and the model that its model bench fitted, and runs the sign-off first where there is none.
 
 The project needs these tools on the machine: signoff (the project's sign-off tool), ngspice 45 with d_cosim, xschem, Magic, Verilator, Icarus Verilog (iverilog and vvp), Yosys with read_slang, OpenROAD with OpenROAD-flow-scripts under FLOW_HOME (default /opt/orfs/flow), Python 3 with numpy, scipy, matplotlib and pytest (requirements.txt), a Python with the klayout module (PYTHON_EXE), and the IHP SG13G2 kit under PDK_ROOT (default /opt/pdk). `signoff run` ends in one verdict line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
@@ -92,7 +92,7 @@ The project needs these tools on the machine: signoff (the project's sign-off to
 | bench/ | ngspice benches and their measurement scripts |
 | model/ | The channel's Python model, whose parameters the model bench fits from block runs |
 | layout/ | Magic Tcl of the drawn cells, their shared row placement and channel wiring, and the GDS finishing and picture scripts |
-| tools/ | Gate-level netlist to SPICE, and the merge of an extraction's parallel fingers |
+| tools/ | Gate-level netlist to SPICE, the merge of an extraction's parallel fingers, and the datasheet's generator and template |
 | signoff/ | The sign-off configurations (the channel, and each drawn cell alone), the locked limits and the pending list |
-| tests/ | Tests of the measurement scripts, with their cases, and the planted faults |
+| tests/ | Tests of the measurement scripts, the model and the datasheet's generator, with their cases, and the planted faults |
 | doc/ | Design review tables, design failures, test mode limits, crossed corners, the model, the logic's bench, the OpenROAD flow, the datasheet, pictures of the three drawn cells |
