@@ -133,12 +133,14 @@ build/synth/shine_fsm.spice: build/synth/shine_fsm.v tools/netlist_spice.py
 # self-checking testbench of the FSM around a model of the channel, and the reset test, in Icarus
 .PHONY: logic
 LOGIC_BENCH := tb/channel_model.sv tb/shine_tb.sv
+LOGIC_INCLUDES := tb/shine_ports.svh
 logic: build/logic/shine_tb.vvp build/logic/reset_test.vvp
 
-build/logic/shine_tb.vvp: $(LOGIC_BENCH) rtl/shine_fsm.sv
+# the include is a prerequisite but not a source
+build/logic/shine_tb.vvp: $(LOGIC_BENCH) rtl/shine_fsm.sv $(LOGIC_INCLUDES)
 	@mkdir -p $(@D)
-	iverilog -g2012 -s shine_tb -o $@ $^ 2> $(@D)/shine_tb.build.log || { cat $(@D)/shine_tb.build.log; exit 1; }
+	iverilog -g2012 -I tb -s shine_tb -o $@ $(filter-out %.svh,$^) 2> $(@D)/shine_tb.build.log || { cat $(@D)/shine_tb.build.log; exit 1; }
 
-build/logic/reset_test.vvp: tb/reset_test.sv rtl/shine_fsm.sv
+build/logic/reset_test.vvp: tb/reset_test.sv rtl/shine_fsm.sv $(LOGIC_INCLUDES)
 	@mkdir -p $(@D)
-	iverilog -g2012 -s reset_test -o $@ $^ 2> $(@D)/reset_test.build.log || { cat $(@D)/reset_test.build.log; exit 1; }
+	iverilog -g2012 -I tb -s reset_test -o $@ $(filter-out %.svh,$^) 2> $(@D)/reset_test.build.log || { cat $(@D)/reset_test.build.log; exit 1; }

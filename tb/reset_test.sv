@@ -5,31 +5,11 @@ module reset_test;
 
   logic clk, rst_n, ext_trig, trig, cmp, over;
   logic [1:0] mode;
-  logic tot, busy, ovf, pdh_reset, pdh_read, ramp_run, trig_az, inj;
-  logic [7:0] outputs;
   logic [7:0] unknown_seen = '0;
   bit watching = 1'b0;
   bit clock_on = 1'b0;
 
-  shine_fsm dut (
-      .clk(clk),
-      .rst_n(rst_n),
-      .mode(mode),
-      .ext_trig(ext_trig),
-      .trig(trig),
-      .cmp(cmp),
-      .over(over),
-      .tot(tot),
-      .busy(busy),
-      .ovf(ovf),
-      .pdh_reset(pdh_reset),
-      .pdh_read(pdh_read),
-      .ramp_run(ramp_run),
-      .trig_az(trig_az),
-      .inj(inj)
-  );
-
-  assign outputs = {tot, busy, ovf, pdh_reset, pdh_read, ramp_run, trig_az, inj};
+  `include "shine_ports.svh"
 
   // bit by bit, since Icarus's $isunknown misreads some vectors
   task automatic sample();
@@ -52,6 +32,17 @@ module reset_test;
     repeat (count) @(negedge clk);
   endtask
 
+  // a 40-cycle trigger on EXT_TRIG or TRIG, with CMP high as long, five cycles after MODE
+  task automatic event_on(logic [1:0] value, bit external);
+    mode = value;
+    cycles_wait(5);
+    if (external) ext_trig = 1'b1;
+    else trig = 1'b1;
+    cmp = 1'b1;
+    cycles_wait(40);
+    {ext_trig, trig, cmp} = '0;
+  endtask
+
   initial begin
     int count;
     string names[8];
@@ -71,21 +62,9 @@ module reset_test;
 
     // power-up sequence, idle refresh, then an event on each trigger
     cycles_wait(1100);
-    mode = 2'd1;
-    cycles_wait(5);
-    ext_trig = 1'b1;
-    cmp = 1'b1;
-    cycles_wait(40);
-    ext_trig = 1'b0;
-    cmp = 1'b0;
+    event_on(dut.MODE_EXTERNAL, 1'b1);
     cycles_wait(80);
-    mode = 2'd0;
-    cycles_wait(5);
-    trig = 1'b1;
-    cmp = 1'b1;
-    cycles_wait(40);
-    trig = 1'b0;
-    cmp = 1'b0;
+    event_on(dut.MODE_SELF, 1'b0);
     cycles_wait(200);
 
     count = 0;

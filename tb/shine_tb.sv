@@ -11,53 +11,16 @@ module shine_tb;
   logic [1:0] mode = 2'd0;
   logic ext_trig = 1'b0;
   logic trig, cmp, over;
-  logic tot, busy, ovf, pdh_reset, pdh_read, ramp_run, trig_az, inj;
 
-  shine_fsm dut (
-      .clk(clk),
-      .rst_n(rst_n),
-      .mode(mode),
-      .ext_trig(ext_trig),
-      .trig(trig),
-      .cmp(cmp),
-      .over(over),
-      .tot(tot),
-      .busy(busy),
-      .ovf(ovf),
-      .pdh_reset(pdh_reset),
-      .pdh_read(pdh_read),
-      .ramp_run(ramp_run),
-      .trig_az(trig_az),
-      .inj(inj)
-  );
+  `include "shine_ports.svh"
 
-  channel_model channel (
-      .pdh_reset(pdh_reset),
-      .pdh_read(pdh_read),
-      .ramp_run(ramp_run),
-      .trig_az(trig_az),
-      .inj(inj),
-      .trig(trig),
-      .cmp(cmp),
-      .over(over)
-  );
+  channel_model channel (.*);
 
   // 100 MHz, rising edges at 5 + 10k ns
   always #5 clk = ~clk;
 
+  // sequence lengths and MODE codes come from the FSM (dut.DELAY_CYCLES); see check_architecture
   localparam real PERIOD = 10.0;
-  localparam int DELAY_CYCLES = 10;
-  localparam int READ_CYCLES = 10;
-  localparam int RAMP_CYCLES = 250;
-  localparam int RESET_CYCLES = 20;
-  localparam int RESET_INJ_CYCLES = 100;
-  localparam int RESET_EXTEND_CYCLES = 80;
-  localparam int SETTLE_CYCLES = 10;
-  localparam int IDLE_CYCLES = 1000;
-
-  localparam logic [1:0] SELF = 2'd0;
-  localparam logic [1:0] EXTERNAL = 2'd1;
-  localparam logic [1:0] INJECT = 2'd2;
   localparam logic [1:0] RESERVED = 2'd3;
 
   // phases as the outputs show them
@@ -171,7 +134,7 @@ module shine_tb;
       bit unknown;
       now_phase = phase_now();
       // Icarus's $isunknown misreads a concatenation, so the reduction carries the x
-      unknown = (^{tot, busy, ovf, pdh_reset, pdh_read, ramp_run, trig_az, inj}) === 1'bx;
+      unknown = (^outputs) === 1'bx;
       if (unknown != unknown_before)
         check(!unknown, $sformatf("an output is unknown: TOT %b BUSY %b OVF %b RESET %b READ %b RAMP %b AZ %b INJ %b",
                                   tot, busy, ovf, pdh_reset, pdh_read, ramp_run, trig_az, inj));
@@ -196,72 +159,48 @@ module shine_tb;
     end
   end
 
-  // Edges at BUSY's rise belong to the period that it opens, so each monitor waits 1 ps
-  // for open_record before it files the edge.
   always @(negedge busy) armed_since = $realtime;
-  always @(posedge tot) begin
+
+  // Edges at BUSY's rise belong to the period that it opens, so an edge is filed 1 ps late,
+  // after open_record.
+  typedef enum {TOT_RISE, TOT_FALL, INJ_RISE, INJ_FALL, RAMP_RISE, RAMP_FALL, RESET_RISE, SETTLE_RISE, CMP_FALL} edge_t;
+
+  task automatic file_edge(edge_t which);
     real now;
     now = $realtime;
     #0.001;
-    if (current >= 0) begin
-      tot_pulses[current]++;
-      if (tot_pulses[current] == 1) tot_rise[current] = now;
-    end
-  end
-  always @(negedge tot) begin
-    real now;
-    now = $realtime;
-    #0.001;
-    if (current >= 0 && tot_pulses[current] == 1 && tot_width[current] < 0.0) tot_width[current] = now - tot_rise[current];
-  end
-  always @(posedge inj) begin
-    real now;
-    now = $realtime;
-    #0.001;
-    if (current >= 0) begin
-      inj_pulses[current]++;
-      inj_rise[current] = now;
-    end
-  end
-  always @(negedge inj) begin
-    real now;
-    now = $realtime;
-    #0.001;
-    if (current >= 0) inj_fall[current] = now;
-  end
-  always @(posedge ramp_run) begin
-    real now;
-    now = $realtime;
-    #0.001;
-    if (current >= 0) ramp_rise[current] = now;
-  end
-  always @(negedge ramp_run) begin
-    real now;
-    now = $realtime;
-    #0.001;
-    if (current >= 0) ramp_fall[current] = now;
-  end
-  always @(posedge pdh_reset) begin
-    real now;
-    now = $realtime;
-    #0.001;
-    if (current >= 0) reset_rise[current] = now;
-  end
-  always @(posedge trig_az) begin
-    real now;
-    now = $realtime;
-    #0.001;
-    if (current >= 0) begin
-      settle_rise[current] = now;
-      trig_fall_before_settle[current] = last_trig_fall;
-    end
-  end
-  always @(negedge cmp) begin
-    real now;
-    now = $realtime;
-    #0.001;
-    if (current >= 0) cmp_fall[current] = now;
-  end
+    if (current < 0) return;
+    case (which)
+      TOT_RISE: begin
+        tot_pulses[current]++;
+        if (tot_pulses[current] == 1) tot_rise[current] = now;
+      end
+      TOT_FALL: if (tot_pulses[current] == 1 && tot_width[current] < 0.0) tot_width[current] = now - tot_rise[current];
+      INJ_RISE: begin
+        inj_pulses[current]++;
+        inj_rise[current] = now;
+      end
+      INJ_FALL: inj_fall[current] = now;
+      RAMP_RISE: ramp_rise[current] = now;
+      RAMP_FALL: ramp_fall[current] = now;
+      RESET_RISE: reset_rise[current] = now;
+      SETTLE_RISE: begin
+        settle_rise[current] = now;
+        trig_fall_before_settle[current] = last_trig_fall;
+      end
+      CMP_FALL: cmp_fall[current] = now;
+    endcase
+  endtask
+
+  always @(posedge tot) file_edge(TOT_RISE);
+  always @(negedge tot) file_edge(TOT_FALL);
+  always @(posedge inj) file_edge(INJ_RISE);
+  always @(negedge inj) file_edge(INJ_FALL);
+  always @(posedge ramp_run) file_edge(RAMP_RISE);
+  always @(negedge ramp_run) file_edge(RAMP_FALL);
+  always @(posedge pdh_reset) file_edge(RESET_RISE);
+  always @(posedge trig_az) file_edge(SETTLE_RISE);
+  always @(negedge cmp) file_edge(CMP_FALL);
   always @(negedge trig) if (!trig_az) last_trig_fall = $realtime;
 
   // stimulus helpers
@@ -335,18 +274,23 @@ module shine_tb;
     return channel.crossing_ns(amplitude) - channel.cmp_start_ns;
   endfunction
 
+  // the phases of an event; a case that checks the rest itself calls this alone
+  task automatic check_phases(int record, string what);
+    checked_events++;
+    check(path[record] == "DRPXS", $sformatf("%sphases %s, expected DRPXS", what, path[record]));
+  endtask
+
   // an event from the trigger to ARMED
   task automatic check_event(int record, string label, real trigger_time, real amplitude, int reset_cycles,
                              bit injected, bit ovf_in_ramp, bit ovf_after);
     string what;
     what = $sformatf("%s, busy period %0d", label, record);
-    checked_events++;
-    check(path[record] == "DRPXS", $sformatf("%s phases %s, expected DRPXS", what, path[record]));
+    check_phases(record, {what, " "});
     if (trigger_time >= 0.0) check_within(start[record] - trigger_time, 2 * PERIOD, 3 * PERIOD, {what, " BUSY after the trigger"});
-    check_cycles(cycles[record][DELAY], DELAY_CYCLES, {what, " DELAY"});
-    check_cycles(cycles[record][READ], READ_CYCLES, {what, " READ"});
+    check_cycles(cycles[record][DELAY], dut.DELAY_CYCLES, {what, " DELAY"});
+    check_cycles(cycles[record][READ], dut.READ_CYCLES, {what, " READ"});
     check_cycles(cycles[record][RESET], reset_cycles, {what, " RESET"});
-    check_cycles(cycles[record][SETTLE], SETTLE_CYCLES, {what, " SETTLE"});
+    check_cycles(cycles[record][SETTLE], dut.SETTLE_CYCLES, {what, " SETTLE"});
     check(tot_pulses[record] == 1, $sformatf("%s has %0d TOT pulses", what, tot_pulses[record]));
     check_near(tot_width[record], expected_width(amplitude), 0.5, {what, " TOT width"});
     check_near(tot_rise[record] - ramp_rise[record], channel.cmp_start_ns, 0.01, {what, " TOT rise after RAMP_RUN"});
@@ -369,7 +313,7 @@ module shine_tb;
     what = $sformatf("%s, busy period %0d", label, record);
     check(path[record] == "XS", $sformatf("%s phases %s, expected XS", what, path[record]));
     if (reset_cycles >= 0) check_cycles(cycles[record][RESET], reset_cycles, {what, " RESET"});
-    check_cycles(cycles[record][SETTLE], SETTLE_CYCLES, {what, " SETTLE"});
+    check_cycles(cycles[record][SETTLE], dut.SETTLE_CYCLES, {what, " SETTLE"});
     check(tot_pulses[record] == 0 && inj_pulses[record] == 0, {what, " has TOT or INJ pulses"});
   endtask
 
@@ -378,85 +322,120 @@ module shine_tb;
           $sformatf("%s started %0d events, expected none", label, events_so_far() - events_before));
   endtask
 
+  // The bench takes the sequence's lengths and the MODE codes from the FSM, so that it cannot
+  // drift from the RTL. This check holds them to the architecture's table (and RESET's
+  // 80-cycle extension to doc/logic.md), so that a wrong constant still fails.
+  task automatic check_architecture();
+    check(dut.DELAY_CYCLES == 10 && dut.READ_CYCLES == 10 && dut.RAMP_CYCLES == 250 && dut.RESET_CYCLES == 20 &&
+          dut.RESET_INJ_CYCLES == 100 && dut.RESET_EXTEND_CYCLES == 80 && dut.SETTLE_CYCLES == 10 &&
+          dut.IDLE_CYCLES == 1000 && dut.MODE_SELF == 0 && dut.MODE_EXTERNAL == 1 && dut.MODE_INJECT == 2,
+          $sformatf({"FSM constants DELAY %0d READ %0d RAMP %0d RESET %0d, %0d or +%0d SETTLE %0d IDLE %0d MODE %0d %0d %0d, ",
+                     "expected 10 10 250 20, 100 or +80 10 1000 and MODE 0 1 2"},
+                    dut.DELAY_CYCLES, dut.READ_CYCLES, dut.RAMP_CYCLES, dut.RESET_CYCLES, dut.RESET_INJ_CYCLES,
+                    dut.RESET_EXTEND_CYCLES, dut.SETTLE_CYCLES, dut.IDLE_CYCLES, dut.MODE_SELF, dut.MODE_EXTERNAL,
+                    dut.MODE_INJECT));
+  endtask
+
+  // sequences of the cases
+
+  // EXT_TRIG 20 cycles into ARMED, with a pulse into the channel unless pulse_ma is 0
+  task automatic start_external(real pulse_ma, output int first, output real trigger_time);
+    wait_armed(20);
+    to_mid_cycle();
+    first = records;
+    trigger_time = $realtime;
+    if (pulse_ma != 0.0) channel.add_pulse(pulse_ma);
+    pulse_ext(50.0);
+  endtask
+
+  // a pulse into the channel 20 cycles into ARMED, for the self-trigger
+  task automatic start_self(real amplitude, output int first, output real trigger_time);
+    wait_armed(20);
+    to_mid_cycle();
+    first = records;
+    fire(amplitude, trigger_time);
+  endtask
+
+  // the rest of an event without OVF, and its checks
+  task automatic finish_event(int first, string label, real trigger_time, real amplitude, bit injected);
+    wait_done(first);
+    check_event(first, label, trigger_time, amplitude, injected ? dut.RESET_INJ_CYCLES : dut.RESET_CYCLES, injected, 0, 0);
+  endtask
+
+  // a whole event, started by TRIG or EXT_TRIG after a pulse of amplitude mA, or by EXT_TRIG
+  // in the injection mode, where the injector gives the pulse
+  typedef enum {BY_TRIG, BY_EXT_TRIG, BY_INJECTION} start_t;
+
+  task automatic run_event(start_t by, real amplitude, string label);
+    real trigger_time;
+    int first;
+    if (by == BY_TRIG) start_self(amplitude, first, trigger_time);
+    else start_external(by == BY_INJECTION ? 0.0 : amplitude, first, trigger_time);
+    if (by == BY_INJECTION) finish_event(first, label, trigger_time, channel.inject_ma, 1);
+    else finish_event(first, label, trigger_time, amplitude, 0);
+  endtask
+
+  // a trigger that must start nothing: a pulse of amplitude mA into the channel, or EXT_TRIG
+  // where amplitude is 0
+  task automatic ignored_trigger(string label, real amplitude, output real trigger_time);
+    int events;
+    events = events_so_far();
+    to_mid_cycle();
+    trigger_time = -1.0;
+    if (amplitude != 0.0) fire(amplitude, trigger_time);
+    else pulse_ext(50.0);
+    cycles_wait(60);
+    check_no_event(label, events);
+  endtask
+
+  // the refresh that ends the next stretch of ARMED without a trigger
+  task automatic idle_period(string label);
+    real entered;
+    int first;
+    wait_armed(0);
+    entered = armed_since;
+    first = records;
+    wait_done(first);
+    check_near(start[first] - entered, dut.IDLE_CYCLES * PERIOD, 0.01, {"ARMED before the ", label});
+    check_refresh(first, label, dut.RESET_CYCLES);
+  endtask
+
   // cases
 
   task automatic self_trigger();
     real amplitudes[5];
     real trigger_time;
-    int first;
     amplitudes = '{0.2, 1.0, 5.0, 20.0, 2.0};
     case_name = "self-trigger";
-    set_mode(SELF);
-    foreach (amplitudes[i]) begin
-      wait_armed(20);
-      to_mid_cycle();
-      first = records;
-      fire(amplitudes[i], trigger_time);
-      wait_done(first);
-      check_event(first, $sformatf("%0.1f mA", amplitudes[i]), trigger_time, amplitudes[i], RESET_CYCLES, 0, 0, 0);
-    end
+    set_mode(dut.MODE_SELF);
+    foreach (amplitudes[i]) run_event(BY_TRIG, amplitudes[i], $sformatf("%0.1f mA", amplitudes[i]));
     wait_armed(20);
-    first = events_so_far();
-    to_mid_cycle();
-    fire(0.05, trigger_time);
-    cycles_wait(60);
+    ignored_trigger("0.05 mA under the threshold", 0.05, trigger_time);
     check(trigger_time < 0.0, "TRIG fired below the threshold");
-    check_no_event("0.05 mA under the threshold", first);
-    first = events_so_far();
-    to_mid_cycle();
-    pulse_ext(50.0);
-    cycles_wait(60);
-    check_no_event("EXT_TRIG in the self-trigger mode", first);
+    ignored_trigger("EXT_TRIG in the self-trigger mode", 0.0, trigger_time);
   endtask
 
   task automatic external_trigger();
-    real trigger_time, ignored;
-    int first;
+    real ignored;
     case_name = "external trigger";
-    set_mode(EXTERNAL);
+    set_mode(dut.MODE_EXTERNAL);
     wait_armed(20);
-    first = events_so_far();
-    to_mid_cycle();
-    fire(1.0, ignored);
-    cycles_wait(60);
-    check_no_event("TRIG in the external mode", first);
-
+    ignored_trigger("TRIG in the external mode", 1.0, ignored);
     // HOLD still holds the ignored 1 mA, so the coincident 2 mA peak is the larger
-    wait_armed(20);
-    to_mid_cycle();
-    first = records;
-    trigger_time = $realtime;
-    channel.add_pulse(2.0);
-    pulse_ext(50.0);
-    wait_done(first);
-    check_event(first, "2 mA on EXT_TRIG", trigger_time, 2.0, RESET_CYCLES, 0, 0, 0);
-
-    wait_armed(20);
-    to_mid_cycle();
-    first = records;
-    trigger_time = $realtime;
-    pulse_ext(50.0);
-    wait_done(first);
-    check_event(first, "pedestal on EXT_TRIG", trigger_time, 0.0, RESET_CYCLES, 0, 0, 0);
+    run_event(BY_EXT_TRIG, 2.0, "2 mA on EXT_TRIG");
+    run_event(BY_EXT_TRIG, 0.0, "pedestal on EXT_TRIG");
   endtask
 
   task automatic injection();
     real charges[3];
-    real trigger_time;
-    int first, recovery_faults;
+    int recovery_faults;
     charges = '{3.0, 10.0, 30.0};
     case_name = "test injection";
     recovery_faults = channel.autozero_in_recovery;
-    set_mode(INJECT);
+    set_mode(dut.MODE_INJECT);
     foreach (charges[i]) begin
       channel.inject_ma = charges[i] / 40.5;
-      wait_armed(20);
-      to_mid_cycle();
-      first = records;
-      trigger_time = $realtime;
-      pulse_ext(50.0);
-      wait_done(first);
-      check_event(first, $sformatf("%0.0f pC", charges[i]), trigger_time, channel.inject_ma, RESET_INJ_CYCLES, 1, 0, 0);
+      run_event(BY_INJECTION, 0.0, $sformatf("%0.0f pC", charges[i]));
     end
     check(channel.autozero_in_recovery == recovery_faults, "auto-zero while the input recovers from INJ's fall");
   endtask
@@ -465,34 +444,20 @@ module shine_tb;
     real trigger_time;
     int first;
     case_name = "timeout";
-    set_mode(EXTERNAL);
-    wait_armed(20);
+    set_mode(dut.MODE_EXTERNAL);
     channel.ramp_stuck = 1;
-    to_mid_cycle();
-    first = records;
-    trigger_time = $realtime;
-    channel.add_pulse(5.0);
-    pulse_ext(50.0);
+    start_external(5.0, first, trigger_time);
     wait_done(first);
     channel.ramp_stuck = 0;
-    checked_events++;
-    check(path[first] == "DRPXS", $sformatf("phases %s, expected DRPXS", path[first]));
-    check_cycles(cycles[first][RAMP], RAMP_CYCLES, "RAMP with CMP stuck high");
-    check_near(tot_width[first], RAMP_CYCLES * PERIOD - channel.cmp_start_ns, 0.01, "TOT width at the timeout");
-    check(ovf_last[first][RAMP] == 1'b0, "OVF set first the timeout");
+    check_phases(first, "");
+    check_cycles(cycles[first][RAMP], dut.RAMP_CYCLES, "RAMP with CMP stuck high");
+    check_near(tot_width[first], dut.RAMP_CYCLES * PERIOD - channel.cmp_start_ns, 0.01, "TOT width at the timeout");
+    check(ovf_last[first][RAMP] == 1'b0, "OVF set before the timeout");
     check(ovf_first[first][RESET] == 1'b1 && ovf_last[first][SETTLE] == 1'b1, "OVF not set by the timeout");
-    check_cycles(cycles[first][RESET], RESET_CYCLES, "RESET after the timeout");
+    check_cycles(cycles[first][RESET], dut.RESET_CYCLES, "RESET after the timeout");
     cycles_wait(50);
     check(ovf === 1'b1, "OVF not held in ARMED after the timeout");
-
-    wait_armed(20);
-    to_mid_cycle();
-    first = records;
-    trigger_time = $realtime;
-    channel.add_pulse(1.0);
-    pulse_ext(50.0);
-    wait_done(first);
-    check_event(first, "1 mA after the timeout", trigger_time, 1.0, RESET_CYCLES, 0, 0, 0);
+    run_event(BY_EXT_TRIG, 1.0, "1 mA after the timeout");
   endtask
 
   task automatic over_range();
@@ -503,18 +468,13 @@ module shine_tb;
     amplitudes = '{40.0, 20.0, 25.0};
     flagged = '{1, 0, 0};
     case_name = "over-range";
-    set_mode(EXTERNAL);
+    set_mode(dut.MODE_EXTERNAL);
     foreach (amplitudes[i]) begin
-      wait_armed(20);
-      to_mid_cycle();
-      first = records;
-      trigger_time = $realtime;
-      channel.add_pulse(amplitudes[i]);
-      pulse_ext(50.0);
+      start_external(amplitudes[i], first, trigger_time);
       wait_done(first);
-      check_event(first, $sformatf("%0.0f mA", amplitudes[i]), trigger_time, amplitudes[i], RESET_CYCLES, 0,
+      check_event(first, $sformatf("%0.0f mA", amplitudes[i]), trigger_time, amplitudes[i], dut.RESET_CYCLES, 0,
                   flagged[i], flagged[i]);
-      check(cycles[first][RAMP] < RAMP_CYCLES, $sformatf("%0.0f mA ran into the timeout", amplitudes[i]));
+      check(cycles[first][RAMP] < dut.RAMP_CYCLES, $sformatf("%0.0f mA ran into the timeout", amplitudes[i]));
     end
   endtask
 
@@ -527,41 +487,27 @@ module shine_tb;
     int first;
     phases = '{DELAY, READ, RAMP, RESET, SETTLE};
     for (int direction = 0; direction < 2; direction++) begin
-      from_mode = direction ? EXTERNAL : INJECT;
-      to_mode = direction ? INJECT : EXTERNAL;
+      from_mode = direction ? dut.MODE_EXTERNAL : dut.MODE_INJECT;
+      to_mode = direction ? dut.MODE_INJECT : dut.MODE_EXTERNAL;
       channel.inject_ma = 10.0 / 40.5;
       foreach (phases[i]) begin
         case_name = $sformatf("MODE %0d to %0d in %s", from_mode, to_mode, letter(phases[i]));
         set_mode(from_mode);
-        wait_armed(20);
-        to_mid_cycle();
-        first = records;
-        trigger_time = $realtime;
-        if (from_mode == EXTERNAL) channel.add_pulse(1.0);
-        pulse_ext(50.0);
+        start_external(from_mode == dut.MODE_EXTERNAL ? 1.0 : 0.0, first, trigger_time);
         wait_phase(phases[i], 3);
         #2 set_mode(to_mode);
-        wait_done(first);
-        if (from_mode == INJECT)
-          check_event(first, "event of the old mode", trigger_time, channel.inject_ma, RESET_INJ_CYCLES, 1, 0, 0);
-        else check_event(first, "event of the old mode", trigger_time, 1.0, RESET_CYCLES, 0, 0, 0);
+        if (from_mode == dut.MODE_INJECT)
+          finish_event(first, "event of the old mode", trigger_time, channel.inject_ma, 1);
+        else finish_event(first, "event of the old mode", trigger_time, 1.0, 0);
 
-        wait_armed(20);
-        to_mid_cycle();
-        first = records;
-        trigger_time = $realtime;
-        if (to_mode == EXTERNAL) channel.add_pulse(1.0);
-        pulse_ext(50.0);
-        wait_done(first);
-        if (to_mode == INJECT)
-          check_event(first, "event of the new mode", trigger_time, channel.inject_ma, RESET_INJ_CYCLES, 1, 0, 0);
-        else check_event(first, "event of the new mode", trigger_time, 1.0, RESET_CYCLES, 0, 0, 0);
+        if (to_mode == dut.MODE_INJECT) run_event(BY_INJECTION, 0.0, "event of the new mode");
+        else run_event(BY_EXT_TRIG, 1.0, "event of the new mode");
       end
     end
 
     // in ARMED, MODE counts only once it has passed its synchroniser
     case_name = "MODE in ARMED";
-    set_mode(EXTERNAL);
+    set_mode(dut.MODE_EXTERNAL);
     wait_armed(20);
     to_mid_cycle();
     first = records;
@@ -569,24 +515,18 @@ module shine_tb;
     channel.add_pulse(1.0);
     ext_trig = 1'b1;
     #(PERIOD);
-    set_mode(INJECT);
+    set_mode(dut.MODE_INJECT);
     #(40.0) ext_trig = 1'b0;
-    wait_done(first);
-    check_event(first, "EXT_TRIG a cycle first MODE 2", trigger_time, 1.0, RESET_CYCLES, 0, 0, 0);
+    finish_event(first, "EXT_TRIG a cycle before MODE 2", trigger_time, 1.0, 0);
 
     wait_armed(20);
-    set_mode(SELF);
+    set_mode(dut.MODE_SELF);
     cycles_wait(3);
-    first = events_so_far();
-    to_mid_cycle();
-    pulse_ext(50.0);
-    cycles_wait(60);
-    check_no_event("EXT_TRIG three cycles after MODE 0", first);
+    ignored_trigger("EXT_TRIG three cycles after MODE 0", 0.0, trigger_time);
     to_mid_cycle();
     first = records;
     fire(1.0, trigger_time);
-    wait_done(first);
-    check_event(first, "self-trigger three cycles after MODE 0", trigger_time, 1.0, RESET_CYCLES, 0, 0, 0);
+    finish_event(first, "self-trigger three cycles after MODE 0", trigger_time, 1.0, 0);
 
     case_name = "MODE 3";
     wait_armed(20);
@@ -604,42 +544,23 @@ module shine_tb;
   // The idle channel passes through RESET and SETTLE every 1000 ARMED cycles; the refresh
   // also clears the peak that the reserved mode left in HOLD.
   task automatic idle_refresh();
-    real entered, trigger_time;
+    real trigger_time;
     int first;
     case_name = "idle refresh";
-    for (int i = 0; i < 2; i++) begin
-      wait_armed(0);
-      entered = armed_since;
-      first = records;
-      wait_done(first);
-      check_near(start[first] - entered, IDLE_CYCLES * PERIOD, 0.01, "ARMED first the refresh");
-      check_refresh(first, "refresh", RESET_CYCLES);
-    end
+    for (int i = 0; i < 2; i++) idle_period("refresh");
     check(ovf === 1'b0, "OVF set by the refresh");
 
-    set_mode(SELF);
-    wait_armed(20);
-    to_mid_cycle();
-    first = records;
-    fire(1.0, trigger_time);
-    wait_done(first);
-    check_event(first, "1 mA after the refresh", trigger_time, 1.0, RESET_CYCLES, 0, 0, 0);
+    set_mode(dut.MODE_SELF);
+    run_event(BY_TRIG, 1.0, "1 mA after the refresh");
 
-    // an event just first the count ends restarts it
+    // an event just before the count ends restarts it
     wait_armed(0);
-    entered = armed_since;
-    cycles_wait(IDLE_CYCLES - 8);
+    cycles_wait(dut.IDLE_CYCLES - 8);
     to_mid_cycle();
     first = records;
     fire(1.0, trigger_time);
-    wait_done(first);
-    check_event(first, "1 mA in the last ARMED cycles", trigger_time, 1.0, RESET_CYCLES, 0, 0, 0);
-    wait_armed(0);
-    entered = armed_since;
-    first = records;
-    wait_done(first);
-    check_near(start[first] - entered, IDLE_CYCLES * PERIOD, 0.01, "ARMED first the refresh after an event");
-    check_refresh(first, "refresh after an event", RESET_CYCLES);
+    finish_event(first, "1 mA in the last ARMED cycles", trigger_time, 1.0, 0);
+    idle_period("refresh after an event");
   endtask
 
   task automatic reset_in_ramp();
@@ -647,28 +568,22 @@ module shine_tb;
     int first, recovery_faults;
     for (int injected = 0; injected < 2; injected++) begin
       case_name = injected ? "RST_N in an injection's RAMP" : "RST_N in RAMP";
-      set_mode(injected ? INJECT : EXTERNAL);
+      set_mode(injected ? dut.MODE_INJECT : dut.MODE_EXTERNAL);
       channel.inject_ma = 30.0 / 40.5;
-      wait_armed(20);
-      to_mid_cycle();
-      first = records;
       recovery_faults = channel.autozero_in_recovery;
-      if (!injected) channel.add_pulse(10.0);
-      pulse_ext(50.0);
+      start_external(injected ? 0.0 : 10.0, first, trigger_time);
       wait_phase(RAMP, injected ? 4 : 20);
       #2 rst_n = 1'b0;
       #0.1;
-      check({tot, busy, ovf, pdh_reset, pdh_read, ramp_run, trig_az, inj} === 8'b0101_0000,
-            $sformatf("outputs %b at RST_N, expected TOT 0 BUSY 1 OVF 0 RESET 1 and the rest 0",
-                      {tot, busy, ovf, pdh_reset, pdh_read, ramp_run, trig_az, inj}));
+      check(outputs === 8'b0101_0000,
+            $sformatf("outputs %b at RST_N, expected TOT 0 BUSY 1 OVF 0 RESET 1 and the rest 0", outputs));
       cycles_wait(3);
       rst_n = 1'b1;
       released = $realtime;
       wait_done(first);
-      checked_events++;
-      check(path[first] == "DRPXS", $sformatf("phases %s, expected DRPXS", path[first]));
-      check_near(settle_rise[first] - released, RESET_CYCLES * PERIOD - PERIOD / 2, 0.01, "RESET after RST_N rises");
-      check_cycles(cycles[first][SETTLE], SETTLE_CYCLES, "SETTLE after RST_N");
+      check_phases(first, "");
+      check_near(settle_rise[first] - released, dut.RESET_CYCLES * PERIOD - PERIOD / 2, 0.01, "RESET after RST_N rises");
+      check_cycles(cycles[first][SETTLE], dut.SETTLE_CYCLES, "SETTLE after RST_N");
       check(tot_pulses[first] == 1 && tot_width[first] > 0.0, "TOT not ended by RST_N");
       check(tot_rise[first] + tot_width[first] <= released - 3 * PERIOD + 2.1, "TOT ran past RST_N");
       if (injected) begin
@@ -678,15 +593,8 @@ module shine_tb;
         channel.autozero_in_recovery = recovery_faults;
       end
 
-      set_mode(EXTERNAL);
-      wait_armed(20);
-      to_mid_cycle();
-      first = records;
-      trigger_time = $realtime;
-      channel.add_pulse(2.0);
-      pulse_ext(50.0);
-      wait_done(first);
-      check_event(first, "2 mA after RST_N", trigger_time, 2.0, RESET_CYCLES, 0, 0, 0);
+      set_mode(dut.MODE_EXTERNAL);
+      run_event(BY_EXT_TRIG, 2.0, "2 mA after RST_N");
     end
   endtask
 
@@ -696,48 +604,33 @@ module shine_tb;
     int first, events;
     phases = '{DELAY, READ, RAMP, RESET, SETTLE};
     case_name = "trigger while busy";
-    set_mode(EXTERNAL);
-    wait_armed(20);
-    to_mid_cycle();
-    first = records;
+    set_mode(dut.MODE_EXTERNAL);
     events = events_so_far();
-    trigger_time = $realtime;
-    channel.add_pulse(5.0);
-    pulse_ext(50.0);
+    start_external(5.0, first, trigger_time);
     foreach (phases[i]) begin
       wait_phase(phases[i], 3);
       #2 pulse_ext(30.0);
     end
-    wait_done(first);
-    check_event(first, "5 mA with EXT_TRIG in every phase", trigger_time, 5.0, RESET_CYCLES, 0, 0, 0);
+    finish_event(first, "5 mA with EXT_TRIG in every phase", trigger_time, 5.0, 0);
     check(events_so_far() == events + 1, "EXT_TRIG while busy started an event");
 
     // EXT_TRIG rising in SETTLE and high into ARMED has no edge there
-    wait_armed(20);
-    to_mid_cycle();
-    first = records;
-    trigger_time = $realtime;
-    channel.add_pulse(1.0);
-    pulse_ext(50.0);
+    start_external(1.0, first, trigger_time);
     wait_phase(SETTLE, 3);
     events = events_so_far();
     #2 pulse_ext(200.0);
     wait_done(first);
     cycles_wait(40);
     check(events_so_far() == events, "EXT_TRIG held from SETTLE into ARMED started an event");
-    check_event(first, "1 mA first EXT_TRIG held into ARMED", trigger_time, 1.0, RESET_CYCLES, 0, 0, 0);
+    check_event(first, "1 mA before EXT_TRIG held into ARMED", trigger_time, 1.0, dut.RESET_CYCLES, 0, 0, 0);
 
     // a small pulse in RAMP: TRIG is ignored, and the peak detector reads on
-    set_mode(SELF);
-    wait_armed(20);
-    to_mid_cycle();
-    first = records;
+    set_mode(dut.MODE_SELF);
     events = events_so_far();
-    fire(5.0, trigger_time);
+    start_self(5.0, first, trigger_time);
     wait_phase(RAMP, 3);
     #2 channel.add_pulse(0.5);
-    wait_done(first);
-    check_event(first, "5 mA with a 0.5 mA pulse in RAMP", trigger_time, 5.0, RESET_CYCLES, 0, 0, 0);
+    finish_event(first, "5 mA with a 0.5 mA pulse in RAMP", trigger_time, 5.0, 0);
     check(events_so_far() == events + 1, "TRIG while busy started an event");
   endtask
 
@@ -747,51 +640,34 @@ module shine_tb;
     real trigger_time;
     int first, events, off_baseline;
     case_name = "TRIG through SETTLE";
-    set_mode(SELF);
+    set_mode(dut.MODE_SELF);
     off_baseline = channel.autozero_off_baseline;
-    wait_armed(20);
-    to_mid_cycle();
-    first = records;
-    fire(1.0, trigger_time);
+    start_self(1.0, first, trigger_time);
     wait_phase(RESET, 5);
     events = events_so_far();
     #2 channel.add_pulse(20.0);
     wait_done(first);
-    checked_events++;
-    check(path[first] == "DRPXS", $sformatf("phases %s, expected DRPXS", path[first]));
-    check(cycles[first][RESET] > RESET_CYCLES, "RESET not held while TRIG is high");
+    check_phases(first, "");
+    check(cycles[first][RESET] > dut.RESET_CYCLES, "RESET not held while TRIG is high");
     check_within(settle_rise[first] - trig_fall_before_settle[first], 10 * PERIOD, 14 * PERIOD,
                  "SETTLE after TRIG falls");
     check(events_so_far() == events, "the pulse in RESET started an event");
     check(channel.autozero_off_baseline == off_baseline, "SETTLE's auto-zero saw the pulse");
 
-    wait_armed(20);
-    to_mid_cycle();
-    first = records;
-    fire(1.0, trigger_time);
-    wait_done(first);
-    check_event(first, "1 mA after the pulse in RESET", trigger_time, 1.0, RESET_CYCLES, 0, 0, 0);
+    run_event(BY_TRIG, 1.0, "1 mA after the pulse in RESET");
 
     // TRIG stuck high: RESET ends at its limit and the trigger stays blind until TRIG falls
-    wait_armed(20);
-    to_mid_cycle();
-    first = records;
-    fire(1.0, trigger_time);
+    start_self(1.0, first, trigger_time);
     wait_phase(RESET, 5);
     events = events_so_far();
     channel.threshold_ma = -1.0;
     wait_done(first);
     checked_events++;
-    check_cycles(cycles[first][RESET], RESET_CYCLES + RESET_EXTEND_CYCLES, "RESET with TRIG stuck high");
+    check_cycles(cycles[first][RESET], dut.RESET_CYCLES + dut.RESET_EXTEND_CYCLES, "RESET with TRIG stuck high");
     cycles_wait(50);
     check(events_so_far() == events, "TRIG stuck high from SETTLE into ARMED started an event");
     channel.threshold_ma = 0.1;
-    wait_armed(20);
-    to_mid_cycle();
-    first = records;
-    fire(2.0, trigger_time);
-    wait_done(first);
-    check_event(first, "2 mA once TRIG is free", trigger_time, 2.0, RESET_CYCLES, 0, 0, 0);
+    run_event(BY_TRIG, 2.0, "2 mA once TRIG is free");
   endtask
 
   // CMP is blind in the first two RAMP cycles, and counts from the third
@@ -800,31 +676,20 @@ module shine_tb;
     real trigger_time;
     int first;
     starts = '{9.0, 15.0, 25.0};
-    set_mode(EXTERNAL);
+    set_mode(dut.MODE_EXTERNAL);
     foreach (starts[i]) begin
       case_name = $sformatf("CMP rising %0.0f ns into RAMP", starts[i]);
       channel.cmp_start_ns = starts[i];
-      wait_armed(20);
-      to_mid_cycle();
-      first = records;
-      trigger_time = $realtime;
-      channel.add_pulse(2.0);
-      pulse_ext(50.0);
-      wait_done(first);
-      check_event(first, "2 mA", trigger_time, 2.0, RESET_CYCLES, 0, 0, 0);
+      run_event(BY_EXT_TRIG, 2.0, "2 mA");
     end
     channel.cmp_start_ns = 2.0;
 
     case_name = "CMP low from the third RAMP cycle";
     channel.hold_below_ramp = 1;
-    wait_armed(20);
-    to_mid_cycle();
-    first = records;
-    pulse_ext(50.0);
+    start_external(0.0, first, trigger_time);
     wait_done(first);
     channel.hold_below_ramp = 0;
-    checked_events++;
-    check(path[first] == "DRPXS", $sformatf("phases %s, expected DRPXS", path[first]));
+    check_phases(first, "");
     check_cycles(cycles[first][RAMP], 5, "RAMP with CMP low after a start-up glitch");
     check_near(tot_width[first], channel.cmp_glitch_ns, 0.01, "TOT width of the glitch");
   endtask
@@ -844,7 +709,8 @@ module shine_tb;
     released = $realtime;
     wait_done(0);
     check_refresh(0, "power-up", -1);
-    check_near(settle_rise[0] - released, RESET_CYCLES * PERIOD - PERIOD / 2, 0.01, "RESET after RST_N rises");
+    check_near(settle_rise[0] - released, dut.RESET_CYCLES * PERIOD - PERIOD / 2, 0.01, "RESET after RST_N rises");
+    check_architecture();
 
     self_trigger();
     external_trigger();

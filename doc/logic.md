@@ -1,6 +1,6 @@
 # Logic bench
 
-The sequencer (rtl/shine_fsm.sv) is checked in Icarus Verilog by a self-checking testbench, tb/shine_tb.sv, around a behavioural model of the analog channel, tb/channel_model.sv. The model closes the loop. The FSM's lines drive the peak detector, the ramp, the trigger's auto-zero and the injector in the model, and the model answers with TRIG, CMP and OVER. A second, short run, tb/reset_test.sv, checks that no output is unknown once reset is applied.
+The sequencer (rtl/shine_fsm.sv) is checked in Icarus Verilog by a self-checking testbench, tb/shine_tb.sv, around a behavioural model of the analog channel, tb/channel_model.sv. The model closes the loop. The FSM's lines drive the peak detector, the ramp, the trigger's auto-zero and the injector in the model, and the model answers with TRIG, CMP and OVER. A second, short run, tb/reset_test.sv, checks that no output is unknown once reset is applied. Both benches take the FSM and its outputs from tb/shine_ports.svh.
 
 ## The channel model
 
@@ -30,11 +30,11 @@ A monitor cuts the outputs into busy periods, from BUSY's rise to the return to 
 | RESET | 1 | 1 | 0 | 0 | 0 |
 | SETTLE | 1 | 0 | 0 | 0 | 1 |
 
-Any other pattern, an unknown output, or INJ outside DELAY, READ and RAMP fails at once. For each event the bench then checks the order of the phases and their lengths (DELAY 10, READ 10, RESET 20 or 100, SETTLE 10 cycles), BUSY 2 to 3 cycles after the trigger, one TOT pulse whose width matches the model's ToT for the amplitude within 0.5 ns, the end of RAMP 2 to 3 cycles after CMP falls, INJ's edges against BUSY's rise and RESET's start, and OVF in every phase. Every event that starts must belong to a case, so an idle trigger fails too. Each failed check is printed with its case, and the last line gives the number of failures.
+Any other pattern, an unknown output, or INJ outside DELAY, READ and RAMP fails at once. For each event the bench then checks the order of the phases and their lengths (DELAY 10, READ 10, RESET 20 or 100, SETTLE 10 cycles), BUSY 2 to 3 cycles after the trigger, one TOT pulse whose width matches the model's ToT for the amplitude within 0.5 ns, the end of RAMP 2 to 3 cycles after CMP falls, INJ's edges against BUSY's rise and RESET's start, and OVF in every phase. Every event that starts must belong to a case, so an idle trigger fails too. The bench reads the sequence's lengths and the MODE codes from the FSM (`dut.DELAY_CYCLES` and so on), so it cannot drift from the RTL; one check at power-up holds them to the architecture's values (and RESET's 80-cycle extension to the TRIG through SETTLE case below), so a wrong constant still fails, though as that one failure. Each failed check is printed with its case, and the last line gives the number of failures.
 
 | Case | What is checked |
 |---|---|
-| Power-up | SETTLE starts at the 20th clock edge after RST_N rises, then ARMED |
+| Power-up | SETTLE starts at the 20th clock edge after RST_N rises, then ARMED; the FSM's constants are the architecture's |
 | Self-trigger | 0.2, 1, 2, 5 and 20 mA events; no event for 0.05 mA, nor for EXT_TRIG in mode 0 |
 | External trigger | TRIG alone starts nothing in mode 1; a 2 mA event and a pedestal on EXT_TRIG |
 | Test injection | 3, 10 and 30 pC: INJ rises with BUSY and falls as RESET starts, RESET lasts 100 cycles, and no auto-zero falls in the input's recovery |
@@ -60,7 +60,9 @@ The reset test drives every input, the clock included, as unknown, applies RST_N
 | logic.reset_unknowns | 0 | at most 0 |
 | logic.checks | 34859 | printed only |
 
-The planted fault tests/faults/logic_cmp_first_cycle.patch (CMP taken from the first RAMP cycle) was applied to a copy of the project with `git apply` and the bench run there by hand: failures = 5, all in the comparator start-up cases, and reset_unknowns = 0.
+The bench was then folded into shared tasks, with the constants taken from the FSM, and `python3 bench/logic.py` printed checks = 34860, failures = 0 and reset_unknowns = 0. The one added check is the FSM's constants against the architecture. Every busy period (phases, cycle counts, TOT and INJ) printed by the bench's `+list` option is the same as before the change. The sign-off run above was not repeated.
+
+The planted fault tests/faults/logic_cmp_first_cycle.patch (CMP taken from the first RAMP cycle) was applied to a copy of the project with `git apply` and the bench run there by hand: failures = 5, all in the comparator start-up cases, and reset_unknowns = 0. The folded bench gives the same five failures.
 
 ## Changes to the FSM
 
