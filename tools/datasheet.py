@@ -31,6 +31,14 @@ class DatasheetError(Exception):
     pass
 
 
+def existing(path, what):
+    """The path of an input that must be there."""
+    path = Path(path)
+    if not path.is_file():
+        raise DatasheetError(f"no {what} at {path}")
+    return path
+
+
 def read_rows(limits_path):
     """The specification's rows, in their order: name, figure, limits, unit, words, stretch."""
     with open(limits_path, "rb") as handle:
@@ -43,9 +51,7 @@ def read_rows(limits_path):
 
 def read_values(values_path):
     """values.csv of a sign-off run: {row: [(where, value, unit, netlist)]}."""
-    path = Path(values_path)
-    if not path.is_file():
-        raise DatasheetError(f"no sign-off values at {path}; run 'make signoff' first")
+    path = existing(values_path, "sign-off values")
     values = {}
     with open(path, newline="") as handle:
         reader = csv.DictReader(handle)
@@ -63,9 +69,7 @@ def read_values(values_path):
 
 
 def read_verdict(report_path):
-    path = Path(report_path)
-    if not path.is_file():
-        raise DatasheetError(f"no sign-off report at {path}")
+    path = existing(report_path, "sign-off report")
     verdict = json.loads(path.read_text()).get("verdict")
     if verdict not in ("PASS", "OPEN", "FAIL"):
         raise DatasheetError(f"{path} has no verdict")
@@ -74,9 +78,7 @@ def read_verdict(report_path):
 
 def read_figures(log_path):
     """'name = number' lines of a bench's log."""
-    path = Path(log_path)
-    if not path.is_file():
-        raise DatasheetError(f"no bench log at {path}")
+    path = existing(log_path, "bench log")
     figures = {}
     for line in path.read_text().splitlines():
         match = re.fullmatch(r"\s*(\w+)\s*=\s*(\S+)\s*", line)
@@ -109,9 +111,7 @@ def line_deviation(current, net_tot, low=FIT_LOW_MA, high=FIT_HIGH_MA):
 
 def read_model(parameters_path):
     """The model with the parameters that a model bench fitted."""
-    path = Path(parameters_path)
-    if not path.is_file():
-        raise DatasheetError(f"no model parameters at {path}")
+    path = existing(parameters_path, "model parameters")
     try:
         return shine_model.Channel(json.loads(path.read_text()))
     except (ValueError, shine_model.ModelError) as error:
