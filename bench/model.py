@@ -414,8 +414,9 @@ def channel_deck(runner):
     events = [f"Xevent1 in 0 sensor ipk={CHANNEL_EVENTS[0][1]:g} start={CHANNEL_EVENTS[0][0]:g}"]
     events += [f"Xevent{k + 1} in 0 sensor_pulse ipk={i:g} start={s:g}" for k, (s, i) in enumerate(CHANNEL_EVENTS) if k]
     body = "\n".join([
-        "* ngspice loses its timestep at the sequencer's edges with reltol=1e-4, as in bench/transfer.sp",
-        ".option reltol=1e-3 maxord=2 gminsteps=100",
+        "* ngspice loses its timestep at the sequencer's edges with reltol=1e-4, as in bench/transfer.sp.",
+        "* Trapezoidal, not gear: with gear this schedule stopped at fast as SETTLE ended after 1 mA.",
+        ".option reltol=1e-3 method=trap gminsteps=100",
         (ROOT / "spice/shine_channel.spice").read_text(), cosim, harness,
         (ROOT / "bench/sensor.spice").read_text(),
         "* tester pins through 50 Ohm; the pedestal on EXT_TRIG at 5 us, then self-trigger",
