@@ -52,7 +52,8 @@ that covers it. Where a finding is not covered yet, the reason is given.
    * - R6
      - The pdh amplifier slews from a rail in READ, so CMP is still low at the first RAMP cycle.
      - Blocks linearity and the low end.
-     - READ lasts 10 cycles, and the FSM takes CMP low only from the third RAMP cycle on.
+     - READ lasts 10 cycles, and the FSM takes CMP low only from the third RAMP cycle on,
+       counting the synchroniser's two cycles (the logic bench found them missing).
      - pdh block bench (bench/blocks.toml): pdh_settle_ns from either rail, and transfer. The
        logic bench starts CMP 9, 15 and 25 ns into RAMP, and holds it low from the third cycle.
    * - R7
