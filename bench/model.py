@@ -242,8 +242,11 @@ def measure_frontend(folder, events, stop, tau_sensor):
     start, read, _ = events[k + 1]
     window = (time >= start) & (time < read)
     shape = fit_shape(time[window] - start, sh[window] - baselines[k])
-    charges = [tau_sensor * i for i in FRONT_CURRENTS]
-    gain = fit_frontend(charges, swings)
+    # fitted over SH's linear range, up to VREF, where the peak detector's error is fitted too
+    top = float(np.median(vref))
+    linear = [k for k, (base, swing) in enumerate(zip(baselines, swings)) if base + swing <= top]
+    charges = [tau_sensor * FRONT_CURRENTS[k] for k in linear]
+    gain = fit_frontend(charges, [swings[k] for k in linear])
     fitted = np.polyval(gain, charges)
     quiet = (time >= events[0][0] - 200e-9) & (time < events[0][0] - 20e-9)
     return {
@@ -255,7 +258,7 @@ def measure_frontend(folder, events, stop, tau_sensor):
         **{key: shape[key] for key in ("n", "tp", "t0")},
         "shape_residual": shape["residual"],
         "peaking": peak_times[k],
-        "fit_residual_pct": float(np.max(np.abs(fitted / np.array(swings) - 1)) * 100),
+        "fit_residual_pct": float(np.max(np.abs(fitted / np.array([swings[k] for k in linear]) - 1)) * 100),
         "points": {f"{i * 1e6:05.0f}ua": s for i, s in zip(FRONT_CURRENTS, swings)},
     }
 

@@ -16,7 +16,7 @@ a parameter file (JSON, SI units). The model then follows one event through the 
 
 RAMP(t) is kept as the simulated ramp in 2 ns steps, so its nonlinearity N(t) is that of the
 transistors; S and t_d are its best line's. The comparator's delay t_cmp is interpolated between
-the levels simulated. e(A) is fitted over SH's linear range (peaks up to VREF); above it the peak
+the levels simulated. A(Q) and e(A) are fitted over SH's linear range (peaks up to VREF); above it the peak
 detector runs out of range, and H_top is the highest value it held.
 
 ToT is zero when the held value lies below the ramp's start, and the FSM ends the ramp after

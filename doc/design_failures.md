@@ -189,3 +189,5 @@ These notes come from hand runs of bench/model.py at the typical corner while th
 **Steps across the sensor's corners.** The sensor's pulse bends at its start and 1 ns later, and ngspice takes no breakpoint there. At reltol=1e-3 with 2.5 ns steps a front-end run's swing at 1 mA came out 1.4% low against a run in 0.05 ns steps, and breakpoints at the corners with a step of at most 1 ns brought it within 0.1%. The model's front-end deck places a breakpoint every 1 ns for 150 ns after each pulse's start. In the whole channel the effect is small, because the clock's edges keep the steps short: hand runs of the model's channel deck at typical with that grid, with breakpoints at the two corners only, and with none read within 0.2% of each other from 1 to 20 mA, and the transfer bench's clean-clone CI run, without breakpoints, gives SH swings of 78.36 mV/mA at 1 mA and 77.79 mV/mA at 20 mA against the grid's 78.41 and 77.82.
 
 **A stop at fast in the model's channel run.** In the first clean-clone CI run with the model bench, its whole-channel run stopped at fast with 'timestep too small' at 6.90 us, as SETTLE ended after the 1 mA event, with second-order gear as in the transfer bench. The same deck with every event 0.1 us later stopped at the same point of its event (7.00 us), and without the breakpoints at the sensor's corners at the same time. With trapezoidal integration it ran to its end at fast, typical and slow, and its readings lay within 0.05% of the gear runs at typical and slow and of the transfer bench at fast (hand runs of the decks from that CI run). The model's channel run now integrates trapezoidally. The cause was not found; it may be the restart from a NaN iterate that the power run's note describes.
+
+**A(Q) fitted beyond the linear range.** The front end's quadratic was first fitted over every pulse up to 35 mA. At slow, SH clips at 35 mA (70 mV/mA against 78 mV/mA below), and the fit bent the gain down by 3.6% at 20 mA where the transistors show 1%, so the model read 1.7% low at 20 mA and its linearity from 0.5 to 20 mA came out 23% (clean-clone CI run of commit 15f55fa). The quadratic is now fitted over peaks up to VREF, as the held error is. Refitted from that run's records, the model then agrees within 0.57, 0.51 and 0.41% at typical, slow and fast, and its linearity reads 0.76, 1.75 and 2.59%.

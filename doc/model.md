@@ -4,7 +4,7 @@ model/shine_model.py follows one event through the channel with a few equations,
 
 ## Equations
 
-A sensor pulse of peak current I carries the charge Q = 40.5 ns times I (half the 1 ns rise plus the 40 ns decay of bench/sensor.spice). SH's peak over its baseline is a low-order polynomial of that charge, and its shape is a CR-RC^n pulse:
+A sensor pulse of peak current I carries the charge Q = 40.5 ns times I (half the 1 ns rise plus the 40 ns decay of bench/sensor.spice). SH's peak over its baseline is a low-order polynomial of that charge, fitted over SH's linear range (peaks up to VREF), and its shape is a CR-RC^n pulse:
 
     A(Q)  = a0 + g1 Q + g2 Q^2
     SH(t) = V_bl + A(Q) x^n exp(n (1 - x)),   x = (t - t0) / tp
@@ -48,7 +48,7 @@ From `signoff sim signoff/shine.toml model --corner typ --samples 0 -j 1`, at ty
 | g1, SH's gain | 1.928 mV/pC (78.1 mV/mA) | frontend |
 | a0, offset at the peak | 0.27 mV | frontend |
 | g2 | -1.26e-5 mV/pC^2 (bow -0.51% at 20 mA) | frontend |
-| Largest residual of A(Q), 0.2 to 35 mA | 0.70% | frontend |
+| Largest residual of A(Q), peaks up to VREF | 0.70% | frontend |
 | V_bl, SH's baseline | 0.5039 V | frontend |
 | n, tp, t0 | 1.07, 41.7 ns, 10.9 ns (peak 52.6 ns after the pulse's start) | frontend |
 | Trigger threshold, VTH - VBL | 8.02 mV | frontend |
