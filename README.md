@@ -16,6 +16,8 @@ The input stage holds IN at VINREF with a regulated common-gate PMOS and copies 
 
 The trigger compares SH with a threshold 8 mV above its own baseline. Its auto-zero closes the first stage in unity gain while the reference input sees VBL, so the comparator's offset is stored on the coupling capacitor, and the reference then moves to VTH. A second comparator in the trigger cell watches HOLD against VREF, the top of SH's linear range, and the sequencer sets OVF when HOLD lies above it at the end of READ. The shaper, the input stage and the peak detector are drawn in Magic from the kit's device generators (layout/), and every channel bench simulates them extracted.
 
+The sequencer (rtl/shine_fsm.sv) has a self-checking SystemVerilog testbench around a behavioural model of the channel and a reset test in Icarus (doc/logic.md), and it goes through the stock OpenROAD flow on ihp-sg13g2 at 100 MHz (doc/flow.md). A Python model of the channel (model/, doc/model.md) takes its parameters from block simulations at each corner, and its ToT curve is compared with the transistors' in the same run. The datasheet, [doc/datasheet.md](doc/datasheet.md), is written by `make datasheet` from a sign-off run and the model that it fitted.
+
 ![Shaper layout](doc/shaper_layout.png)
 
 The shaper's layout (`make layout`, drawn by layout/render.py from build/layout/shaper.gds). The transistors and resistors stand in one row with the input pair and the PMOS mirror in ABBA order, the capacitors lie below with their bottom plates on TIA and SH, and metal3 tracks in the channels above and below the row carry the nets.

@@ -66,7 +66,7 @@ The planted fault tests/faults/logic_cmp_first_cycle.patch (CMP taken from the f
 
 ## Changes to the FSM
 
-The bench found one disagreement with the architecture. RAMP ended on the synchronised CMP from count 2, which is CMP as sampled at the end of RAMP's first cycle, because the synchroniser is two cycles late. A comparator still low after 10 ns therefore ended RAMP, the failing case of the design review's R6. The guard now adds the synchroniser's two cycles, so CMP counts from the third RAMP cycle as the architecture says. TOT is RAMP_RUN AND CMP, so the change moves no ToT whose CMP falls after the third RAMP cycle (the channel's pedestal is near 89 ns); only a CMP that falls earlier now ends RAMP later, at its fifth cycle. The channel's ngspice benches were not rerun with the change. The RTL still passes Verilator's lint and Yosys maps it to 186 cells.
+The bench found one disagreement with the architecture. RAMP ended on the synchronised CMP from count 2, which is CMP as sampled at the end of RAMP's first cycle, because the synchroniser is two cycles late. A comparator still low after 10 ns therefore ended RAMP, the failing case of the design review's R6. The guard now adds the synchroniser's two cycles, so CMP counts from the third RAMP cycle as the architecture says. TOT is RAMP_RUN AND CMP, so the change moves no ToT whose CMP falls after the third RAMP cycle (the channel's pedestal is near 89 ns); only a CMP that falls earlier now ends RAMP later, at its fifth cycle. The clean-clone CI runs since the change ran the channel's benches with it, and the transfer bench's ToT at typical came out as before, to 0.1 ns at every amplitude. The RTL still passes Verilator's lint and Yosys maps it to 186 cells.
 
 ## Limits of the bench
 
