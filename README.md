@@ -32,7 +32,7 @@ The peak detector's layout (`make layout`, from build/layout/pdh.gds). The input
 
 ## Results
 
-The table is the one that `signoff run signoff/shine.toml` wrote (build/signoff/shine/spec/table.md) in a clean-clone CI run of this commit's circuits, at the typical, slow and fast corners and over 8 mismatch samples at typical. The input stage, the shaper and the peak detector are simulated from their layouts, extracted by Magic with each device's fingers merged. The bias, ramp, comparator, trigger, injector and level shifters are simulated from their schematics, which is why signoff calls most rows "met on the schematic". "Not measured" means that the run gave no figure, and signoff/pending says why. That run ended in SIGNOFF OPEN: every row that failed is on the pending list. The three drawn cells' own sign-offs (signoff/input_stage.toml, signoff/shaper.toml and signoff/pdh.toml: DRC, LVS, extraction and a row on the cell alone, and the shaper's planted layout fault) each ended in SIGNOFF PASS.
+The table is the one that `signoff run signoff/shine.toml` wrote (build/signoff/shine/spec/table.md) in the clean-clone CI run of commit e3cc14f, at the typical, slow and fast corners and over 8 mismatch samples at typical. The input stage, the shaper and the peak detector are simulated from their layouts, extracted by Magic with each device's fingers merged. The bias, ramp, comparator, trigger, injector and level shifters are simulated from their schematics, which is why signoff calls most rows "met on the schematic". The model row compares the Python model with the transistors at typical, the logic rows come from the sequencer's RTL in Icarus, and the flow rows from the sequencer routed by OpenROAD. That run ended in SIGNOFF OPEN with 20 of 21 rows met: the one row that failed, linearity over the mismatch samples, is on the pending list. The three drawn cells' own sign-offs (signoff/input_stage.toml, signoff/shaper.toml and signoff/pdh.toml: DRC, LVS, extraction and a row on the cell alone, and the shaper's planted layout fault) each ended in SIGNOFF PASS, and the channel's three planted faults (the reference buffer's compensation, the ramp capacitor and the sequencer's CMP count) were each caught. The datasheet, [doc/datasheet.md](doc/datasheet.md), gives the same figures by corner with their plots.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -46,18 +46,18 @@ The table is the one that `signoff run signoff/shine.toml` wrote (build/signoff/
 | Second 20 mA event 1 us after the first ToT ends, against a lone one | at most 2 | 0.083591 | % | fast | 0.040064 | 0.083591 | met on the schematic |
 | Shaper output rms noise from .noise, of the 0.2 mA peak | at most 2 | 1.5139 | % | fast | 1.1915 | 1.5139 | met |
 | ToT of 3, 10 and 30 pC through the cap_cmim against an exact capacitor, worst | at most 15 | 8.005 | % | fast | 1.959 | 8.005 | met on the schematic |
-| Power from both supplies, armed with the clock running | at most 5 | 4.629 | mW | typ | 4.629 | 4.629 | met on the schematic |
+| Power from both supplies, armed with the clock running | at most 5 | 4.6285 | mW | typ | 4.6285 | 4.6285 | met on the schematic |
 | Phase margin of the input stage's regulation loop | at least 45 | 52.94 | deg | fast | 52.94 | 55.5 | met on the schematic |
 | Phase margin of the shaper's integrator | at least 45 | 59.98 | deg | fast | 59.98 | 69.73 | met on the schematic |
 | Phase margin of the peak detector's amplifier, worse of its two phases | at least 45 | 49.72 | deg | fast | 49.72 | 61.31 | met on the schematic |
 | Phase margin of the VRS reference buffer | at least 45 | 69.01 | deg | fast | 69.01 | 73.38 | met on the schematic |
-| Model against the transistors' ToT curve, of reading | at most 2 |  | % |  |  |  | not measured |
-| Failed checks of the self-checking logic bench | at most 0 |  |  |  |  |  | not measured |
-| Unknown outputs after reset in Icarus | at most 0 |  |  |  |  |  | not measured |
-| Worst setup slack of the routed logic, slow and fast Liberty, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Worst hold slack of the routed logic, slow and fast Liberty, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Violations left by the router | at most 0 |  |  |  |  |  | not measured |
-| Linearity from 0.5 to 20 mA, on the model | at most 1.5 |  | % |  |  |  | not measured (stretch) |
+| Model against the transistors' ToT curve, of reading | at most 2 | 0.56982 | % | typ | 0.56982 | 0.56982 | met on the schematic |
+| Failed checks of the self-checking logic bench | at most 0 | 0 |  | typ | 0 | 0 | met |
+| Unknown outputs after reset in Icarus | at most 0 | 0 |  | typ | 0 | 0 | met |
+| Worst setup slack of the routed logic, slow and fast Liberty, 5% derate | at least 0 | 5.5671 | ns | typ | 5.5671 | 5.5671 | met |
+| Worst hold slack of the routed logic, slow and fast Liberty, 5% derate | at least 0 | 0.1118 | ns | typ | 0.1118 | 0.1118 | met |
+| Violations left by the router | at most 0 | 0 |  | typ | 0 | 0 | met |
+| Linearity from 0.5 to 20 mA, on the model | at most 1.5 | 2.5921 | % | fast | 0.75838 | 2.5921 | missed on the schematic (stretch) |
 | Input impedance at 10 MHz | at most 50 | 44.261 | ohm | fast | 35.402 | 44.261 | met (stretch) |
 
 ToT against peak current in the same run (transfer bench, typical corner, raw ToT from TOT's rising to falling edge):
@@ -66,7 +66,9 @@ ToT against peak current in the same run (transfer bench, typical corner, raw To
 |---|---|---|---|---|---|---|---|---|---|
 | ToT (ns) | 88.8 | 99.5 | 144.5 | 199.8 | 366.2 | 643.9 | 924.0 | 1204.5 | 1735.6 |
 
-The slope of the fitted line is 55.8 ns/mA. OVF was set for the 40 mA event and for none of the others, at every corner and sample. All 8 mismatch samples ran to their end; seven lie within 3% (0.50 to 2.56%) and sample 2 reads 3.35%, which is on the pending list with its likely cause, the comparator's delay under mismatch (doc/design_failures.md). The power figure comes from a run that reaches its end with the clock's edges listed in 50 ps steps; the cause of the earlier stops, a NaN in the transistor model's junction at a rejected Newton attempt, is not cured (doc/design_failures.md, Timestep in the power run). Run times in that CI run, with the runs sharing the eight cores: the transfer bench took 330 s at typical (699 s at slow, 334 s at fast), pile-up 757 s at typical (1499 s at slow), injection 475 s at typical (931 s at slow) and power 1112 s. A clean clone's `.ci/run` took 34 minutes with 179 CPU-minutes of user time.
+The slope of the fitted line is 55.8 ns/mA. OVF was set for the 40 mA event and for none of the others, at every corner and sample. All 8 mismatch samples ran to their end; seven lie within 3% (0.50 to 2.56%) and sample 2 reads 3.35%, which is on the pending list with its likely cause, the comparator's delay under mismatch (doc/design_failures.md). The model agrees with the transistors within 0.57% at typical (0.51% at slow and 0.41% at fast, not judged there), and its linearity from 0.5 to 20 mA, a stretch row, reads 0.76% at typical and 2.59% at fast. The power figure comes from a run with the clock's edges listed in 50 ps steps and the transfer bench's integration options; the cause of its earlier stops, a NaN in the transistor model's junction at a rejected Newton attempt, is not cured (doc/design_failures.md, Timestep in the power run).
+
+Run times in that CI run, with the runs sharing the eight cores: the transfer bench took 350 s at typical (691 s at slow, 350 s at fast), pile-up 723 s at typical (1454 s at slow), injection 406 s at typical (961 s at slow), power 873 s, the model bench 219 s at typical (506 s at slow), the flow 118 s and the logic bench 8 s. Every ngspice run has one thread, so these are one-thread times with the cores shared. A hand run of the power bench at typical, beside other runs, took 749 s (12.5 minutes). The clean clone's `.ci/run` took 41 minutes with 201 CPU-minutes of user time.
 
 ## Using it
 

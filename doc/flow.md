@@ -32,17 +32,17 @@ The tracks and the layer adjustment are what matter for the run time. With the p
 
 ## Results
 
-From `signoff sim signoff/shine.toml flow --corner typ --samples 0 -j 1 --out build/runs/flow2`, which runs `python3 flow/run_flow.py` once (the bench has no corners of its own):
+From the flow bench in the clean-clone CI run of commit e3cc14f, which runs `python3 flow/run_flow.py` once (the bench has no corners of its own). The first runs of the flow, before the sequencer's CMP count changed, gave 5.5748 ns and 0.1113 ns.
 
 | Figure | Value | Limit | Where |
 |---|---|---|---|
-| setup_slack_ns | 5.5748 ns | at least 0 | slow, CMP to TOT through one AND gate |
-| hold_slack_ns | 0.1113 ns | at least 0 | fast, mode_meta[1] to mode_sync[1] |
+| setup_slack_ns | 5.5671 ns | at least 0 | slow, CMP to TOT through one AND gate |
+| hold_slack_ns | 0.1118 ns | at least 0 | fast, ext_sync[0] to ext_sync[1] (mode_meta[1] to mode_sync[1] in the first runs) |
 | route_violations | 0 | at most 0 | 5_route_drc.rpt |
 
-The routed block holds 227 cells without fillers (42 flip-flops, 133 multi-input gates, 12 inverters, 25 buffers that the resizer added, 9 clock buffers and 6 clock inverters) on 3827 um2 of cell area, 33% of a 107 um square core. The die is 144 um square, including the power rings. Yosys mapped 191 cells (3569 um2) before placement. The clock tree has a setup skew of 30 ps. No net breaks a max slew, max capacitance or max fanout limit at either corner, and no antenna violation remains.
+In those first runs the routed block held 227 cells without fillers (42 flip-flops, 133 multi-input gates, 12 inverters, 25 buffers that the resizer added, 9 clock buffers and 6 clock inverters) on 3827 um2 of cell area, 33% of a 107 um square core. The die is 144 um square, including the power rings. Yosys mapped 191 cells (3569 um2) before placement. The clock tree has a setup skew of 30 ps. No net breaks a max slew, max capacitance or max fanout limit at either corner, and no antenna violation remains.
 
-The whole run took 82 to 101 s of wall time on 2 threads (about 1.6 CPU-minutes, with 51 s inside the flow's steps, of which detailed routing is 27 s). `make flow` gave the same three figures.
+The whole run took 82 to 101 s of wall time on 2 threads in those runs and 118 s in the CI run (about 1.6 CPU-minutes, with 51 s inside the flow's steps, of which detailed routing is 27 s). `make flow` gave the same three figures.
 
 ## What is not covered
 

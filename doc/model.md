@@ -41,14 +41,14 @@ The channel run starts first and the block runs go beside it one after the other
 
 ## Parameters
 
-From `signoff sim signoff/shine.toml model --corner typ --samples 0 -j 1`, at typical, on this commit's circuits (input stage, shaper and peak detector extracted, the other blocks from their schematics).
+From the model bench at typical in the clean-clone CI run of commit e3cc14f (`signoff run signoff/shine.toml`; input stage, shaper and peak detector extracted, the other blocks from their schematics). `make model CORNER=typ` gives the same figures.
 
 | Parameter | Value | Run |
 |---|---|---|
-| g1, SH's gain | 1.928 mV/pC (78.1 mV/mA) | frontend |
-| a0, offset at the peak | 0.27 mV | frontend |
-| g2 | -1.26e-5 mV/pC^2 (bow -0.51% at 20 mA) | frontend |
-| Largest residual of A(Q), peaks up to VREF | 0.70% | frontend |
+| g1, SH's gain | 1.925 mV/pC (77.9 mV/mA) | frontend |
+| a0, offset at the peak | 0.31 mV | frontend |
+| g2 | -4.88e-6 mV/pC^2 (bow -0.19% at 20 mA) | frontend |
+| Largest residual of A(Q), peaks up to VREF | 0.35% | frontend |
 | V_bl, SH's baseline | 0.5039 V | frontend |
 | n, tp, t0 | 1.07, 41.7 ns, 10.9 ns (peak 52.6 ns after the pulse's start) | frontend |
 | Trigger threshold, VTH - VBL | 8.02 mV | frontend |
@@ -71,14 +71,14 @@ The same run. The reading is ToT less the pedestal's ToT, and the difference is 
 
 | Peak current (mA) | Model ToT (ns) | Transistors' ToT (ns) | Model reading (ns) | Transistors' reading (ns) | Difference (%) |
 |---|---|---|---|---|---|
-| 0 (pedestal) | 87.74 | 88.79 | | | |
-| 1 | 143.53 | 144.55 | 55.79 | 55.76 | +0.07 |
-| 2 | 199.52 | 200.04 | 111.78 | 111.25 | +0.48 |
-| 5 | 367.21 | 366.60 | 279.47 | 277.81 | +0.60 |
-| 10 | 645.83 | 644.44 | 558.09 | 555.65 | +0.44 |
-| 20 | 1202.17 | 1205.40 | 1114.43 | 1116.61 | -0.19 |
+| 0 (pedestal) | 87.74 | 88.84 | | | |
+| 1 | 143.48 | 144.55 | 55.74 | 55.71 | +0.05 |
+| 2 | 199.40 | 200.01 | 111.66 | 111.17 | +0.44 |
+| 5 | 367.01 | 366.53 | 279.27 | 277.69 | +0.57 |
+| 10 | 645.87 | 644.26 | 558.13 | 555.42 | +0.49 |
+| 20 | 1204.05 | 1205.07 | 1116.31 | 1116.22 | +0.01 |
 
-model_err_pct, the worst difference from 1 to 20 mA, is 0.60% at 5 mA (limit 2%). model_lin_pct, the largest deviation of the model's reading from its best line over 0.5 to 20 mA in 0.5 mA steps, is 2.78% at 0.5 mA, against the stretch limit of 1.5%. The line's intercept of 0.7 ns comes from the front end's bow and the held error's slope of about -3 mV/V. With either made ideal in the model the figure falls to 0.53% or 1.01%, and the ramp's compression works against them. The model's pedestal is 1.05 ns short of the transistors', which the reading does not see. The whole bench took 195 s at typical, with other runs sharing the machine. The channel run takes most of it, and the block runs finish in about 110 s beside it.
+model_err_pct, the worst difference from 1 to 20 mA, is 0.57% at 5 mA (limit 2%). model_lin_pct, the largest deviation of the model's reading from its best line over 0.5 to 20 mA in 0.5 mA steps, is 0.76% against the stretch limit of 1.5%. The model's pedestal is 1.1 ns short of the transistors', which the reading does not see. In the same CI run the model agreed within 0.51% at slow and 0.41% at fast, and its linearity read 1.75% at slow and 2.59% at fast, where the front end bows more at the low end (the transistors' own low-end row reads 12% at fast). The bench took 195 s at typical in a hand run with other runs sharing the machine. The channel run takes most of it, and the block runs finish in about 110 s beside it.
 
 ## Records
 
