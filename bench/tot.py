@@ -5,6 +5,9 @@ from pathlib import Path
 
 import numpy as np
 
+# the line is fitted over the specification's linear range
+FIT_LOW, FIT_HIGH = 1e-3, 20e-3
+
 SI = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 
 
@@ -79,7 +82,7 @@ def deviation_pct(current, tot, slope, intercept):
     return 100 * np.abs(tot - (slope * current + intercept)) / tot
 
 
-def transfer_figures(events, pedestal, low_current, lo=1e-3, hi=20e-3):
+def transfer_figures(events, pedestal, low_current, lo=FIT_LOW, hi=FIT_HIGH):
     """Figures of a transfer run.
 
     events: {peak current in A: raw ToT in s}; pedestal: raw ToT of the pulse-free event.

@@ -5,9 +5,9 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).parent))
 import numpy as np  # noqa: E402
-from tot import MeasureError, fail, in_windows, pulses, read_wrdata, sensor_events, stage_figures, transfer_figures  # noqa: E402
+from tot import FIT_HIGH, FIT_LOW, MeasureError, fail, in_windows, pulses, read_wrdata, sensor_events, stage_figures, transfer_figures  # noqa: E402
 
-FULL_SCALE = 20e-3
+FULL_SCALE = FIT_HIGH
 OVF_DELAY = 50e-9
 
 
@@ -27,7 +27,7 @@ def measure(folder, vddd):
     raw = {current: window[0][1] - window[0][0] for (_, current), window in zip(events, windows[1:]) if len(window) == 1}
     currents = [current for _, current in events]
     figures = {"pedestal_ns": pedestal * 1e9, "spoiled_events": len(events) - len(raw)}
-    fitted = [current for current in currents if 1e-3 - 1e-12 <= current <= FULL_SCALE + 1e-12]
+    fitted = [current for current in currents if FIT_LOW - 1e-12 <= current <= FULL_SCALE + 1e-12]
     if all(current in raw for current in fitted):
         low = min(currents)
         line = transfer_figures({c: raw[c] for c in fitted + ([low] if low in raw else [])}, pedestal, low if low in raw else fitted[0])

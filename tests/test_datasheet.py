@@ -102,3 +102,43 @@ def test_model_missing_or_garbled(tmp_path):
         datasheet.read_model(write(tmp_path / "text.json", "{front_end: 1"))
     with pytest.raises(datasheet.DatasheetError):
         datasheet.read_model(write(tmp_path / "short.json", json.dumps({"front_end": {}})))
+
+
+def test_corners_from_limits(tmp_path):
+    limits = write(tmp_path / "limits.toml", """
+[[corner]]
+name = "typ"
+process = "tt"
+vdd = 3.3
+temp = 27
+params = {vddd = 1.2}
+
+[[corner]]
+name = "slow"
+process = "ss"
+vdd = 2.97
+temp = -10
+params = {vddd = 1.08}
+
+[[spec]]
+name = "power"
+figure = "power.power_mw"
+max = 5
+unit = "mW"
+""")
+    corners, rows = datasheet.read_limits(limits)
+    assert [corner["name"] for corner in corners] == ["typ", "slow"]
+    table = datasheet.conditions(corners)
+    assert "| slow | ss | 2.97 | 1.08 | -10 |" in table
+    electrical = datasheet.electrical_table(rows, {"power": [("typ", 4.6, "mW", "schematic")]}, ["typ", "slow"])
+    assert electrical.splitlines()[0] == "| Parameter | Limit | typ | slow | Unit | Source |"
+    assert "| power | at most 5 | 4.6 |  | mW |" in electrical
+
+
+def test_limits_missing_or_without_corners(tmp_path):
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.read_limits(tmp_path / "none.toml")
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.read_limits(write(tmp_path / "rows.toml", '[[spec]]\nname = "x"\nfigure = "a.b"\nmax = 1\n'))
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.conditions([{"name": "typ", "process": "tt", "vdd": 3.3, "temp": 27}])

@@ -12,11 +12,9 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "bench"))
 sys.path.insert(0, str(ROOT / "model"))
-from tot import deviation_pct, line_fit  # noqa: E402
+from tot import FIT_HIGH, FIT_LOW, deviation_pct, line_fit  # noqa: E402
 import shine_model  # noqa: E402
 
-CORNERS = ("typ", "slow", "fast")
-FIT_LOW_MA, FIT_HIGH_MA = 1.0, 20.0
 
 # the netlists that each bench's figure comes from, in the sign-off's words and ours
 SOURCES = {
@@ -39,14 +37,25 @@ def existing(path, what):
     return path
 
 
-def read_rows(limits_path):
-    """The specification's rows, in their order: name, figure, limits, unit, words, stretch."""
-    with open(limits_path, "rb") as handle:
+def read_limits(limits_path):
+    """The specification's corners and rows, in their order."""
+    with open(existing(limits_path, "limits file"), "rb") as handle:
         limits = tomllib.load(handle)
-    rows = limits.get("spec", [])
-    if not rows:
-        raise DatasheetError(f"{limits_path} has no [[spec]] rows")
-    return rows
+    corners, rows = limits.get("corner", []), limits.get("spec", [])
+    if not corners or not rows:
+        raise DatasheetError(f"{limits_path} has no [[corner]] or no [[spec]] rows")
+    return corners, rows
+
+
+def conditions(corners):
+    """Each corner's process, supplies and temperature, as a table."""
+    lines = ["| Corner | Process | Analog supply (V) | Logic supply (V) | Temperature (C) |", "|---|---|---|---|---|"]
+    for corner in corners:
+        logic = corner.get("params", {}).get("vddd")
+        if logic is None:
+            raise DatasheetError(f"corner {corner['name']} has no logic supply")
+        lines.append(f"| {corner['name']} | {corner['process']} | {corner['vdd']:g} | {logic:g} | {corner['temp']:g} |")
+    return "\n".join(lines)
 
 
 def read_values(values_path):
@@ -100,7 +109,7 @@ def tot_curve(figures):
     return figures["pedestal_ns"], current, tot
 
 
-def line_deviation(current, net_tot, low=FIT_LOW_MA, high=FIT_HIGH_MA):
+def line_deviation(current, net_tot, low=FIT_LOW * 1e3, high=FIT_HIGH * 1e3):
     """Fit the pedestal-subtracted ToT from low to high mA, then every point's signed deviation in %."""
     current, net_tot = np.asarray(current, float), np.asarray(net_tot, float)
     fitted = (current >= low - 1e-9) & (current <= high + 1e-9)
@@ -162,14 +171,14 @@ def corner_cell(row, records, corner):
     return f"{text} (worst of {samples} samples)" if samples else text
 
 
-def electrical_table(rows, values):
-    lines = ["| Parameter | Limit | Typical | Slow | Fast | Unit | Source |", "|---|---|---|---|---|---|---|"]
+def electrical_table(rows, values, names):
+    lines = ["| Parameter | Limit | " + " | ".join(names) + " | Unit | Source |", "|---|---|" + "---|" * len(names) + "---|---|"]
     for row in rows:
         records = values.get(row["name"], [])
         about = row.get("about", row["name"]) + (" (stretch)" if row.get("stretch") else "")
-        cells = [corner_cell(row, records, corner) for corner in CORNERS]
+        cells = [corner_cell(row, records, corner) for corner in names]
         if not any(cells):
-            cells = ["not measured", "", ""]
+            cells = ["not measured"] + [""] * (len(names) - 1)
         source = source_of(row, records) if records else ""
         lines.append(f"| {about} | {limit_words(row)} | {' | '.join(cells)} | {row.get('unit', '')} | {source} |")
     return "\n".join(lines)
@@ -194,7 +203,7 @@ def plot_transfer(curves, model, path):
     figure, (upper, lower) = plt.subplots(2, 1, figsize=(6, 5.5), sharex=True, height_ratios=(2, 1))
     for corner, (pedestal, current, tot) in curves.items():
         net = tot - pedestal
-        inside = (current >= FIT_LOW_MA - 1e-9) & (current <= FIT_HIGH_MA + 1e-9)
+        inside = (current >= FIT_LOW * 1e3 - 1e-9) & (current <= FIT_HIGH * 1e3 + 1e-9)
         _, _, deviation = line_deviation(current[inside], net[inside])
         upper.plot(current, tot, "o", label=f"transistors, {corner}")
         lower.plot(current[inside], deviation, "o-", label=corner)
@@ -243,9 +252,10 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     run = Path(args.run)
-    rows = read_rows(args.limits)
+    corners, rows = read_limits(args.limits)
+    names = [corner["name"] for corner in corners]
     values = read_values(run / "spec" / "values.csv")
-    curves = {corner: tot_curve(read_figures(run / "spec" / "transfer" / corner / "post.log")) for corner in CORNERS}
+    curves = {corner: tot_curve(read_figures(run / "spec" / "transfer" / corner / "post.log")) for corner in names}
     channel = read_model(args.parameters or run / "spec" / "model" / "typ" / "model_parameters.json")
     model_current = np.linspace(0.1e-3, 35e-3, 100)
     model = (model_current * 1e3, np.array([channel.tot(current) for current in model_current]) * 1e9)
@@ -263,9 +273,10 @@ def main(argv=None):
         model_parameters=model_parameters,
         model_comparison=model_comparison,
         model_spread=model_spread,
-        electrical=electrical_table(rows, values),
+        electrical=electrical_table(rows, values, names),
+        conditions=conditions(corners),
         transfer=transfer_table(curves),
-        slope=", ".join(f"{slope[corner]:.1f} ns/mA at {corner}" for corner in CORNERS),
+        slope=", ".join(f"{slope[corner]:.1f} ns/mA at {corner}" for corner in names),
     )
     out.write_text(text)
     print(f"wrote {out}")

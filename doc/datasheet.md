@@ -38,9 +38,17 @@ In ARMED the peak detector tracks SH. A trigger of the latched mode starts DELAY
 
 ## Electrical characteristics
 
-Analog supply 3.3 V at typical (tt, 27 C), 2.97 V at slow (ss, -10 C) and 3.63 V at fast (ff, 70 C); the logic supply is 1.2 V. Rows with mismatch give the worst of their fixed-seed samples at typical. The main function's figure is the raw ToT; the other ToT figures are pedestal-subtracted, and none is trimmed. The source column says which netlists the figure comes from: "extracted" for the input stage, shaper and peak detector drawn in Magic and extracted, "schematic" for the blocks that are not drawn, "model" for the Python model, "RTL" for the sequencer's SystemVerilog, and "routed logic" for the sequencer after the OpenROAD flow. The values come from the clean-clone CI run of commit e3cc14f, whose verdict was SIGNOFF OPEN.
+The figures are given at these corners of the specification:
 
-| Parameter | Limit | Typical | Slow | Fast | Unit | Source |
+| Corner | Process | Analog supply (V) | Logic supply (V) | Temperature (C) |
+|---|---|---|---|---|
+| typ | tt | 3.3 | 1.2 | 27 |
+| slow | ss | 2.97 | 1.08 | -10 |
+| fast | ff | 3.63 | 1.32 | 70 |
+
+Rows with mismatch give the worst of their fixed-seed samples at typ. The main function's figure is the raw ToT; the other ToT figures are pedestal-subtracted, and none is trimmed. The source column says which netlists the figure comes from: "extracted" for the input stage, shaper and peak detector drawn in Magic and extracted, "schematic" for the blocks that are not drawn, "model" for the Python model, "RTL" for the sequencer's SystemVerilog, and "routed logic" for the sequencer after the OpenROAD flow. The values come from the clean-clone CI run of commit 94d2192, whose verdict was SIGNOFF OPEN.
+
+| Parameter | Limit | typ | slow | fast | Unit | Source |
 |---|---|---|---|---|---|---|
 | Main function at typical: raw ToT at 20 mA | at least 1, at most 1.4 | 1.205 |  |  | us | extracted core, other blocks schematic |
 | Main function at every corner: raw ToT at 20 mA | at least 0.9, at most 1.5 | 1.205 | 1.329 | 1.076 | us | extracted core, other blocks schematic |
