@@ -1,6 +1,6 @@
 # Design failures
 
-Each note gives what went wrong while the channel was built, its cause and the fix. Unless a note says otherwise, its figures come from `signoff sim` runs at the typical corner of the block bench named in its section (input, shaper, pdh, comparator, trigger), or of the whole-channel bench for the last section, made while the fault was being fixed.
+Each note gives what went wrong while the channel was built, its cause and the fix. Unless a note says otherwise, its figures come from `signoff sim` runs at the typical corner of the block bench named in its section (input, shaper, pdh, ramp, comparator, trigger), or of the whole-channel bench for the last section, made while the fault was being fixed.
 
 ## Input stage
 
@@ -63,6 +63,18 @@ The next five notes belong to a second peak detector, with an NMOS pair beside t
 **Read margin with both pairs.** With a 40 uA NMOS tail both pairs together raised the read loop's crossover to 115 MHz and its margin to 42 degrees at typical. A 20 uA tail with 10 um devices gives 50 to 54 degrees over the corners, at the cost of 1.9 mV at 2.1 V at slow.
 
 **Pedestal at fast.** At fast the loop held CH 5.9 mV above SH while it supplied the bleed, against about 3 mV above the peak for a pulse, so the pedestal read 2.9 mV above a small pulse on the block bench. On the drawn and extracted second peak detector the whole channel at fast held the pedestal 3.6 mV above SH's baseline and small pulses 4.7 mV below their peaks, and the 0.2 mA event read 37.7% low (limit 15%), while the first cut met that row. The channel is back on the first-cut peak detector, and its layout waits for a peak detector that holds the pedestal and a small pulse alike at every corner.
+
+## Ramp
+
+**Steering switch as a source follower.** The PMOS switch into the capacitor had its gate on VSS and its well on VDD, so it could not pass the ramp's low end in triode. It held SS about 1 V above RAMP until RAMP came near 1.2 V, and from there SS followed RAMP. The slope fell by 0.65% at that point (1.3671 to 1.358 V/us), and the ramp stood 0.58 ns from its best line at the 1 mA level and 0.84 ns at the 20 mA level (`signoff sim signoff/ramp.toml ramp --corner typ --schematic` with the new bench on the old schematic). The old bench could not see it: its nonlinearity started 100 mV above VRS and was 0.14%. The switch is now a transmission gate, so SS follows RAMP from the start.
+
+**Switch channels on RAMP.** With a 4 um PMOS and a 2 um NMOS in the gate, the ramp still read 0.23 ns at 1 mA, because each device's channel appears or vanishes as RAMP passes its threshold: the slope stepped by 0.22%, about 9 fF on 4 pF. Switches of 1 um and 0.5 um read 0.07 ns. The figures of this note and the next one come from hand runs of the ramp bench at typical on copies of the netlist with the sizes changed.
+
+**SS step from the dump.** The dump diode held SS at 0.63 V, so SS fell by 0.23 V as the ramp started, which pulled the cascode gate VCP by 10 mV, and the first 25 ns ran up to 0.07% slow. The held current now flows into VRS through its own NMOS switch, which opens after the ramp's switch closes, so SS already sits within about 10 mV of RAMP's start level. The slope is the same within 0.01% from 2 ns on.
+
+**Reset through 20 kOhm.** With 80 ns of time constant, RAMP was still 375 mV off VRS at the end of RESET after a ramp to the timeout (528 mV at slow). With the bias cell's VRS buffer it was still 2.2 mV off 525 ns after RUN fell, the shortest time before the next ramp, which is 1.6 ns at the start. RR is 3 kOhm: RAMP is 0.03 mV off at the end of RESET at typical and 0.18 mV at slow (ramp bench, schematic), and 0.16 mV off 525 ns after RUN fell with the bias cell (hand run at typical). The VRS buffer then takes a 0.6 mA peak: VRS rises by 0.6 V and is 42 mV low 200 ns later, so the buffer, not the ramp, sets how soon VRS is back.
+
+**Less drop across the source.** Moving the drop across MPS from 0.25 V to 0.2 V lifted the slow corner's knee by about 50 mV, but at fast MPS came to the edge of saturation: the slope fell by 1.9% and the time error at 1 mA rose from 0.078 to 0.118 ns (hand runs of the ramp bench at slow and fast). The drop stays at 0.25 V, and at slow the ramp's local slope is 0.12% low at 2.5 V and falls steeply above 2.55 V (ramp bench at slow, schematic).
 
 ## Comparator
 
