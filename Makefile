@@ -77,8 +77,9 @@ build/layout/%.gds: layout/%.tcl layout/rows.tcl layout/finish_gds.py
 	$(PYTHON_EXE) layout/finish_gds.py $@
 	$(PYTHON_EXE) layout/render.py $@ $(@D)/$*.png
 
-# the input stage takes its sizes from the schematic's netlist
+# the input stage takes its sizes from the schematic's netlist, and the ramp its capacitor
 build/layout/input_stage.gds: build/xschem/input_stage.spice
+build/layout/ramp.gds: build/xschem/ramp.spice
 
 # Magic's extraction of each drawn cell, its fingers merged for the channel's runs
 .PHONY: extracted

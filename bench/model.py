@@ -26,6 +26,9 @@ CHANNEL_EVENTS = [(6.2e-6, 1e-3), (7.3e-6, 2e-3), (8.45e-6, 5e-3), (9.75e-6, 10e
 CHANNEL_STOP = 13.1e-6
 PEDESTAL_TRIGGER = 5e-6
 AGREEMENT_CURRENTS = [1e-3, 2e-3, 5e-3, 10e-3, 20e-3]
+# the model is held to the transistors' ToT at typical only; elsewhere its block runs alone
+# give its parameters and its linearity
+CHANNEL_CORNERS = {"typ"}
 LINEARITY_CURRENTS = list(np.arange(0.5e-3, 20.01e-3, 0.5e-3))
 
 
@@ -456,22 +459,17 @@ def measure_channel(folder, vddd):
 
 # ---------------------------------------------------------------- main
 
-def figures_of(parameters, raw, stages):
+def figures_of(parameters, raw=None, stages=None):
+    """The model's figures, and beside them the transistors' where the channel ran."""
     model = Channel(parameters)
-    tran = {i: raw[i] - raw[0.0] for i in AGREEMENT_CURRENTS}
-    modelled = {i: model.reading(i) for i in AGREEMENT_CURRENTS}
-    err, where = worst_pct(modelled, tran)
     lin, slope = linearity(model, LINEARITY_CURRENTS)
     f, d, r, c = parameters["front_end"], parameters["pdh"], parameters["ramp"], parameters["comparator"]
     q20 = f["tau_sensor"] * 20e-3
     line20 = f["gain"][-2] * q20
     figures = {
-        "model_err_pct": err,
-        "model_err_at_ma": where * 1e3,
         "model_lin_pct": lin,
         "model_slope_ns_ma": slope * 1e9 * 1e-3,
         "model_pedestal_ns": model.tot(0) * 1e9,
-        "tran_pedestal_ns": raw[0.0] * 1e9,
         "sh_gain_mv_pc": f["gain"][-2] * 1e3 * 1e-12,
         "sh_offset_mv": f["gain"][-1] * 1e3,
         "sh_bow_20ma_pct": 100 * (float(model.swing(20e-3)) - line20) / line20,
@@ -498,6 +496,13 @@ def figures_of(parameters, raw, stages):
         "sh_noise_uv": parameters["noise"]["sh_rms"] * 1e6,
         "tot_noise_1ma_ns": model.noise_spread(1e-3) * 1e9,
     }
+    if raw is None:
+        return figures
+    tran = {i: raw[i] - raw[0.0] for i in AGREEMENT_CURRENTS}
+    modelled = {i: model.reading(i) for i in AGREEMENT_CURRENTS}
+    figures["model_err_pct"], where = worst_pct(modelled, tran)
+    figures["model_err_at_ma"] = where * 1e3
+    figures["tran_pedestal_ns"] = raw[0.0] * 1e9
     for current in AGREEMENT_CURRENTS:
         name = f"{current * 1e6:05.0f}ua"
         figures[f"model_reading_{name}_ns"] = modelled[current] * 1e9
@@ -525,8 +530,9 @@ def main():
         fsm = fsm_timing()
         tau_sensor = sensor_charge_time()
         # the channel runs beside the block runs, so at most two ngspice run at once
-        channel_deck(runner)
-        channel = runner.start("channel")
+        if corner in CHANNEL_CORNERS:
+            channel_deck(runner)
+            channel = runner.start("channel")
         events, stop = frontend_deck(runner, fsm)
         runner.run("frontend")
         front = measure_frontend(folder, events, stop, tau_sensor)
@@ -540,10 +546,12 @@ def main():
         parameters["comparator"] = measure_comparator(folder, crossings, stop, vddd)
         noise_deck(runner)
         parameters["noise"] = measure_noise(runner.run("noise"))
-        runner.finish("channel", channel, timeout=1500)
-        channel = None
-        raw, stages = measure_channel(folder, vddd)
-        parameters["transistors"] = {f"{i * 1e6:05.0f}ua": t for i, t in raw.items()}
+        raw = stages = None
+        if channel is not None:
+            runner.finish("channel", channel, timeout=1500)
+            channel = None
+            raw, stages = measure_channel(folder, vddd)
+            parameters["transistors"] = {f"{i * 1e6:05.0f}ua": t for i, t in raw.items()}
         (folder / "model_parameters.json").write_text(json.dumps(parameters, indent=1))
         figures = figures_of(parameters, raw, stages)
     except (OSError, BenchError, MeasureError, ModelError, ValueError) as error:

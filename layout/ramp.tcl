@@ -3,6 +3,12 @@
 source [file join [file dirname [info script]] rows.tcl]
 start ramp
 
+# the capacitor's unit from the schematic's netlist, so that a resized capacitor is redrawn by make
+set netlist [open build/xschem/ramp.spice]
+regexp -line {^XCR .* w=([0-9.e+-]+)} [read $netlist] -> unit
+close $netlist
+set unit [format %.4g [expr {$unit * 1e6}]]
+
 # control: RUN enters at the left
 mos XMPI1 pmos 2 0.45 1 RUNB VDD RUN VDD
 mos XMNI1 nmos 1 0.45 1 RUNB VSS RUN VSS
@@ -43,7 +49,7 @@ proc left {name} {
     global devices
     return [lindex [dict get $devices $name bbox] 0]
 }
-capacitors {XCR 25.8 2 2 RAMP VSS} [list XCR [left XMNR]]
+capacitors [list XCR $unit 2 2 RAMP VSS] [list XCR [left XMNR]]
 wire
 finish {RAMP VRS RUN IB VDD VSS}
 quit -noprompt

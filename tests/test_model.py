@@ -221,3 +221,29 @@ def test_channel_missing_tot_fails(tmp_path):
     write_channel(tmp_path, [90e-9, 145e-9, 200e-9, 366e-9, 644e-9, 1204e-9], skip=3)
     with pytest.raises(MeasureError):
         bench.measure_channel(tmp_path, 1.2)
+
+
+def fitted():
+    """The ideal channel with the fit's own records, as a model bench writes them."""
+    p = parameters()
+    p["front_end"] |= {"fit_residual_pct": 0.0, "shape_residual": 0.0}
+    p["ramp"] |= {"slope": 1.4e6, "nonlin_pct": 0.0, "delay": 0.0, "vrs": 0.4}
+    return p
+
+
+def test_figures_without_the_channel_leave_out_the_agreement():
+    figures = bench.figures_of(fitted())
+    assert "model_err_pct" not in figures and "tran_pedestal_ns" not in figures
+    assert figures["model_lin_pct"] == pytest.approx(0.0, abs=1e-6)
+    assert figures["ramp_slope_v_us"] == pytest.approx(1.4, rel=1e-3)
+
+
+def test_figures_with_the_channel_hold_the_model_to_it(tmp_path):
+    widths = [90e-9, 145e-9, 200e-9, 366e-9, 644e-9, 1204e-9]
+    write_channel(tmp_path, widths)
+    raw, stages = bench.measure_channel(tmp_path, 1.2)
+    figures = bench.figures_of(fitted(), raw, stages)
+    # ideal model: 57.1 ns/mA; the transistors' 1 mA reading is 55 ns
+    assert figures["model_reading_01000ua_ns"] == pytest.approx(1e-3 * 80e-3 / 1e-3 / 1.4e6 * 1e9, rel=1e-3)
+    assert figures["tran_reading_01000ua_ns"] == pytest.approx(55.0, abs=0.5)
+    assert figures["model_err_pct"] > 3

@@ -140,7 +140,7 @@ The next five notes belong to a second peak detector, with an NMOS pair beside t
 | 2 | Peak detector drawn, input cascodes in 25 um fingers | Samples 3 and 4 stopped with 'timestep too small' at the ramp's reset; the other six 0.57 to 1.80% |
 | 3 | Ramp returns to VRS through 20 kOhm | All 8 ran; seven 0.50 to 2.56%, sample 2 3.35% (the clean-clone CI run of the same circuits gave the same figures) |
 
-In attempt 3 sample 2's SH swing and held error at every amplitude equal those of attempt 2 within 0.01 mV, but its ToT moved by -2.4 ns at low amplitude and +3.0 ns at high amplitude. The new resistor comes before the comparator in the netlist, and the mismatch draws appear to follow netlist order, so that sample's comparator and trigger are most likely other draws than before. The comparator's delay over 0.4, 1.3 and 2.3 V spreads by 3.2 to 10.5 ns over 8 samples (comparator block bench, typical, with a mismatch row of a design configuration), against its 1 ns budget. Four times the input pairs' area, with twice the area of the fold mirrors and loads, brought that to 1.3 to 5.8 ns and slowed the delay from about 7 ns to 11 to 15 ns; it was not taken. The comparator needs a topology whose offset does not change between its NMOS and PMOS input pairs, for example both inputs shifted by matched followers into one pair's range.
+In attempt 3 sample 2's SH swing and held error at every amplitude equal those of attempt 2 within 0.01 mV, but its ToT moved by -2.4 ns at low amplitude and +3.0 ns at high amplitude. The new resistor comes before the comparator in the netlist, and the mismatch draws appear to follow netlist order, so that sample's comparator and trigger are most likely other draws than before. The comparator block bench of that time gave a delay spread of 3.2 to 10.5 ns over 8 samples at 0.4, 1.3 and 2.3 V, but it put each level on its own comparator instance, so under mismatch that spread was mostly the constant difference between three comparators, which the pedestal removes. Within one instance the change across level was 0.8 to 7.4 ns (design review W2). An attempt with four times the input pairs' area, twice the area of the fold mirrors and loads, and a delay slowed from about 7 ns to 11 to 15 ns was judged on the three-instance figure (1.3 to 5.8 ns) and not taken, so it says nothing about the level dependence. The cause of sample 2's figure is the hand-over between the comparator's PMOS and NMOS pairs inside the held range, which steps its trip point by -7.6 to +9.7 mV over the 8 samples (W1), together with the ramp's slow start (W3) and the input mirror's ratio under mismatch (W4).
 
 **Ramp reset into VRS.** Two of the 8 mismatch samples of the transfer bench at typical (seeds 3 and 4) stopped with 'timestep too small' at 18.41 us and 21.68 us, each just after the 20 mA or the 40 mA event's ToT, and more NR iterations per timepoint (itl4=100) did not help. Saved around the stop, the run showed the ramp's reset switch dumping the 4 pF ramp capacitor from 2.07 V into VRS, which jumped from 0.40 to 1.23 V, while the comparator swung back and the peak detector left READ. The ramp now returns to VRS through 20 kOhm (RR), which takes 80 ns, and both seeds run to their end with linearity 1.11 and 1.99%.
 
