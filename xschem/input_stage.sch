@@ -155,18 +155,18 @@ C {lab_pin.sym} 1260 1950 0 0 {name=l115 lab=SNUB}
 C {lab_pin.sym} 1260 2010 0 0 {name=l116 lab=VSS}
 T {10 pF; without the sensor it sets the input pole below the gate pole} 1310 1930 0 0 0.2 0.2 {}
 T {mirror 20:1} 0 2240 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 2380 0 0 {name=MM1 l=1u w=2000u ng=200 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 2380 0 0 {name=MM1 l=3.6u w=3680u ng=160 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 2350 0 0 {name=l83 lab=DRAIN_IN}
 C {lab_pin.sym} -20 2380 0 0 {name=l84 lab=MIRROR_GATE}
 C {lab_pin.sym} 20 2410 0 0 {name=l85 lab=VSS}
 C {lab_pin.sym} 20 2380 0 0 {name=l86 lab=VSS}
-T {20 units of MM2, long L for matching} 50 2330 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 420 2380 0 0 {name=MM2 l=1u w=100u ng=10 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {20 units of MM2 as one instance; the model draws its Vt from the whole area, as for 20 separate units} 50 2330 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 420 2380 0 0 {name=MM2 l=3.6u w=184u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 440 2350 0 0 {name=l87 lab=DRAIN_OUT}
 C {lab_pin.sym} 400 2380 0 0 {name=l88 lab=MIRROR_GATE}
 C {lab_pin.sym} 440 2410 0 0 {name=l89 lab=VSS}
 C {lab_pin.sym} 440 2380 0 0 {name=l90 lab=VSS}
-T {unit} 470 2330 0 0 0.2 0.2 {}
+T {unit; 662 um2 for 0.27 mV Vt sigma, W/L 51 for strong inversion from 65 uA; longer L starves MCG at slow and slows MIRROR_GATE} 470 2330 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 840 2380 0 0 {name=MC1 l=2u w=4000u ng=160 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 860 2350 0 0 {name=l91 lab=MIRROR_GATE}
 C {lab_pin.sym} 820 2380 0 0 {name=l92 lab=VB}
