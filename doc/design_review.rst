@@ -183,7 +183,7 @@ table keeps those findings. Figures name the run that gave them.
      - The input stage, the shaper and the peak detector are drawn. Every channel bench
        simulates Magic's extraction of them with each device's fingers merged into one device of
        ng fingers (tools/merge_parallel.py, signoff's extracted key), which matches the schematic
-       and keeps all of Magic's capacitance: 693, 109 and 80 extracted devices become 36, 19 and
+       and keeps all of Magic's capacitance: 651, 109 and 80 extracted devices become 36, 19 and
        45, against 35, 15 and 44 in the schematics (the extra ones are dummy transistors and the
        shaper's resistors drawn as series segments).
        The input stage's cascodes have 25 um fingers, 168 instead of 420.

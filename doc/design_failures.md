@@ -28,6 +28,12 @@ Each note gives what went wrong while the channel was built, its cause and the f
 
 **Start-up with the slow doublet.** While IN charges after power-up, the amplifier drives GATE up to about 2.5 V and CZ follows. When IN reaches VINREF, GATE has to come down through CZ with the amplifier's 100 uA, so IN overshot by 80 mV at fast and SH settled over about 0.8 us. The pedestal that the first auto-zero after reset stored sat 8 mV high at fast, and low_err_pct read 27%. The whole-channel benches now release RST_N at 4 us instead of 3 us. The pedestal's held error at fast is then back to the 5.7 mV of the earlier input stage, and low_err_pct reads 11.5% (transfer at fast, schematic). The 2.3 mV between the pedestal's held error and a 0.2 mA pulse's at fast belongs to the peak detector.
 
+**Mirror ratio under mismatch.** The 100/1 um output unit has a Vt sigma of 0.7 mV, and its gm/I falls from 13.6/V at 65 uA (1 mA in) to 4.2/V at 1.265 mA (25 mA in), so each mV of Vt between the legs moves the 1 mA point by 0.94% against the line over 1 to 25 mA. On the extraction 4 of 8 samples were over 0.5% (design review W4). Source degeneration cannot straighten this: with 175 mV across the output leg's resistor at full scale (138 Ohm), dI2/I2 = dVt·(gm2/I2)/(1 + gm2·R2) gives 1.21%/mV at 65 uA and 0.24%/mV at 1.265 mA, so the difference stays near 1%/mV, and a hand run of the alone bench at typical with ideal 140 Ohm and 7 Ohm in the legs gave 0.85%/mV. Strong inversion alone is limited by the common gate's headroom: a 100/4 um unit (W/L 25) put MIRROR_GATE at 1.64 V and GATE at 19 mV at 25 mA at slow (hand run of the alone bench). The unit is now 184/3.6 um (W/L 51, 662 um2, 0.27 mV), which reads 0.63%/mV at 1 mA (hand run at typical), and MM1 is one instance of 20 units, since the model draws its Vt from the instance's whole area. `signoff run signoff/input_stage.toml` on this branch, on the extraction: 0.058, 0.097, 0.376, 0.115, 0.065, 0.050, 0.140 and 0.262% over the 8 samples, and 0.042, 0.024 and 0.169% at typ, slow and fast without mismatch.
+
+**Mirror area against the front end's speed.** MM1's gate is most of MIRROR_GATE's capacitance, so a larger mirror slows the input of the mirror at low current. With a 250/5 um unit the shaper bench's bow rose from 0.19% to 1.76% and the peaking time from 51.6 to 54.9 ns (schematic, typical). The bow grows quickly above about 600 um2 (0.30% at 662 um2 on the extraction, 0.58% at 800 um2 on the schematic), so the unit stops there. The price is margin: one sample in 32 (hand runs of the alone bench on the schematic, seeds 1 to 32) draws a Vt of 2.7 sigma and reads 0.53%.
+
+**Common gate at slow after the larger mirror.** MIRROR_GATE at 25 mA at slow rose from 1.18 V to 1.35 V, so MCG runs at 0.47 V source-drain against a saturation voltage of 0.66 V there (0.52 V against 0.56 V at 20 mA) and GATE sits at 86 mV, 0.22 V at 20 mA (hand run of the alone bench's operating point at slow). The loop still regulates: IN's shift at 20 mA at slow is 256.5 mV against 255.0 mV before, and Zin 36.4 against 36.1 Ohm (input bench at slow on the schematic; limits 300 mV and 50 Ohm).
+
 ## Peak detector
 
 **Floating resistor body.** An rppd body on `sub!` is a floating local net inside a subcircuit, and ngspice stopped with a singular matrix. Resistor bodies are on VSS in every cell.
