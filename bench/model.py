@@ -212,8 +212,8 @@ def frontend_deck(runner, fsm):
         "Rcal vcal 0 50",
         "* wire estimates as in the channel",
         "Cwire_tia tia vss 30f\nCwire_sh sh vss 60f\nCwire_hold hold vss 30f\nCwire_in in vss 100f",
-        "* the comparator's and the over-range comparator's inputs on HOLD",
-        "CL hold vss 50f",
+        "* the comparator's coupling capacitor and switches, and the over-range comparator's input, on HOLD",
+        "CL hold vss 300f",
         f"Vaz az vss {square([(0, 0.5e-6)], '{vdd}')}",
         f"Vread read vss {square(read, '{vdd}')}",
         f"Vreset reset vss {square(reset, '{vdd}')}",
@@ -338,8 +338,9 @@ def measure_ramp(folder, start, stop, vddd):
 
 def comparator_deck(runner, slope, vrs):
     """The comparator with its bias, INP at each level through 1 kOhm, and INN a ramp of the
-    fitted slope from VRS, one level after the other."""
-    inp, inn, crossings = [(0, CMP_LEVELS[0])], [(0, vrs)], []
+    fitted slope from VRS, one level after the other. RUN is low while INP settles and rises with
+    the ramp, as RUN_HV does in the channel, and falls when the ramp ends."""
+    inp, inn, runs, crossings = [(0, CMP_LEVELS[0])], [(0, vrs)], [], []
     t = 0.0
     for level in CMP_LEVELS:
         rise = t + 0.5e-6
@@ -348,13 +349,15 @@ def comparator_deck(runner, slope, vrs):
         end = rise + (top - vrs) / slope
         inp += [(t, inp[-1][1]), (t + 1e-9, level)]
         inn += [(rise, vrs), (end, top), (end + 10e-9, vrs)]
+        runs.append((rise, end))
         crossings.append(cross)
         t = end + 0.3e-6
     body = "\n".join([
         supplies(),
         f"Vlevel level 0 {pwl(inp)}", "Rlevel level inp 1k",
         f"Vramp ramp 0 {pwl(inn)}", "Rramp ramp inn 1k",
-        "Xcomparator inp inn out ib_cmp vdd vddd vss comparator",
+        f"Vrun run 0 {square(runs, '{vdd}')}",
+        "Xcomparator inp inn run out ib_cmp vdd vddd vss comparator",
         "* adc_bridge load",
         "CL out vss 10f",
         *transient("comparator", "inp inn out", t, "0.2n", "0.5n"),

@@ -37,8 +37,8 @@ Vread read 0 pwl(0 0
 + 20840n 0 20841n {vdd} 22940n {vdd} 22941n 0
 + 25440n 0 25441n {vdd} 27540n {vdd} 27541n 0)
 X1 sh hold read reset ib vdd 0 pdh
-* comparator input
-CL hold 0 50f
+* comparator input: its 0.25 pF coupling capacitor, whose far side is held in READ, and switches
+CL hold 0 300f
 .save v(sh) v(hold) i(VDD) v(x1.ch)
 .tran 0.2n 27600n
 .control

@@ -93,7 +93,9 @@ proc mos {name type width length fingers drain source gate bulk} {
     stripes $name $type $width $length $nets $gate $bulk
 }
 
-# a MOS device whose stripes, from the left, go to the nets listed; one finger fewer than nets
+# a MOS device whose stripes, from the left, go to the nets listed; one finger fewer than nets;
+# type nmos or pmos is a 3.3 V device, lv_nmos or lv_pmos a 1.2 V one; only the hv pmos ring is
+# set wider for its well
 proc stripes {name type width length nets gate bulk} {
     global devices cursor gap
     set x $cursor
@@ -101,13 +103,14 @@ proc stripes {name type width length nets gate bulk} {
     # hv gates need 0.4 um to the ring's implant; vias short of the stripe ends clear the gate bar
     # below 1 um the stripe's metal2 comes too close to the gate bar's, so the gate gets its own via
     set narrow [expr {$width < 1.0}]
-    set right [place $name sg13_hv_$type $x [list w $width l $length nf $fingers guard 1 conn_gates 1 topc 1 botc 0 set_y_to_guard 1.2 viasrc 80 viadrn 80 viagate [expr {$narrow ? 0 : 100}]]]
+    set generator [expr {[string match lv_* $type] ? "sg13_$type" : "sg13_hv_$type"}]
+    set right [place $name $generator $x [list w $width l $length nf $fingers guard 1 conn_gates 1 topc 1 botc 0 set_y_to_guard 1.2 viasrc 80 viadrn 80 viagate [expr {$narrow ? 0 : 100}]]]
     set ports [dict get $devices $name ports]
     set first [expr {[dict exists $ports D0] ? "D0" : "D"}]
     set second [expr {[dict exists $ports S1] ? "S1" : "S"}]
     lassign [dict get $ports $first] x0 y0
     set pitch [expr {[lindex [dict get $ports $second] 0] - $x0}]
-    set ring [expr {[lindex [dict get $devices $name bbox] 0] + ($type eq "nmos" ? 0.42 : 0.77)}]
+    set ring [expr {[lindex [dict get $devices $name bbox] 0] + ($type eq "pmos" ? 0.77 : 0.42)}]
     set tied [expr {[lindex $nets 0] eq $bulk && [is_wide below $bulk]}]
     for {set k 0} {$k <= $fingers} {incr k} {
         set xk [expr {$x0 + $k * $pitch}]

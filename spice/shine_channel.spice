@@ -10,7 +10,7 @@ Xinput IN TIA VINREF IB_IN VDD VSS input_stage
 Xshaper TIA SH VREF IB_SH VDD VSS shaper
 Xpdh SH HOLD READ_HV RESET_HV IB_PDH VDD VSS pdh
 Xramp RAMP VRS RUN_HV IB_RAMP VDD VSS ramp
-Xcomparator HOLD RAMP CMP IB_CMP VDD VDDD VSS comparator
+Xcomparator HOLD RAMP RUN_HV CMP IB_CMP VDD VDDD VSS comparator
 * trigger on SH, and over-range of HOLD against VREF
 Xtrigger SH HOLD VBL VTH VREF AZ_HV TRIG OVER IB_TRIG VDD VDDD VSS trigger
 Xinjector IN VCAL INJ_HV VDD VSS injector

@@ -76,7 +76,11 @@ The next five notes belong to a second peak detector, with an NMOS pair beside t
 
 **Supply current.** The second-stage mirror copied the whole unbalanced load current, and the comparator drew 140 uA. With a 1:1 mirror, a 5 uA bias diode and a 16 uA tail it draws 95 uA.
 
-**Offset with mismatch.** With a 6 um by 0.5 um NMOS pair the delay spread over 8 mismatch samples had a sigma of 5.4 ns. A 16 um by 1 um pair and 4 um by 1 um fold mirrors halved it, which is still far over the 1 ns budget. This is still open.
+**Offset with mismatch.** With a 6 um by 0.5 um NMOS pair the delay spread over 8 mismatch samples had a sigma of 5.4 ns. A 16 um by 1 um pair and 4 um by 1 um fold mirrors halved it, which is still far over the 1 ns budget. That spread was the constant difference between three instances, which the pedestal removes (review finding W2); the comparator bench now judges how one instance's trip moves with the level.
+
+**Input pairs handing over inside the held range.** The tail was steered between the PMOS and NMOS pairs by HOLD against a 1.3 to 1.7 V reference, so 1 to 10 mA crossed on one pair and 15 and 20 mA on the other, and under mismatch the trip point stepped by -7.6 to +9.7 mV at the handover (review finding W1). The comparator now has one NMOS pair behind a 0.25 pF coupling capacitor. While RUN is low the capacitor's bottom plate sits on HOLD and the pair's gate is closed onto its own drain, which stores the offset; when RUN rises the reset opens, then the bottom plate moves to RAMP, so the gate returns to the stored level when RAMP equals HOLD, whatever the level. The gate's reset level is a replica of the load at balance, 2.1 V at slow to 2.9 V at fast, so the gate stays near or above VSS over the range, and the reset switch is a PMOS, whose junction stays reverse-biased. Over 8 samples at typical on the schematic the trip's largest distance from its line is 0.017 to 0.019 mV (signoff sim signoff/comparator.toml comparator --corner typ --samples 8 --schematic on this branch).
+
+**1.2 V devices in the row.** At the minimum length of 0.13 um the 1.2 V devices' stripes stand 0.51 um apart, too close for the row's metal2 stubs and metal1 pads (M1.b, M2.b), and the hv PMOS ring offset of layout/rows.tcl put the ring's stub on the first stripe of a 1.2 V PMOS, which shorted OUT to VDDD. The 1.2 V devices are 1 um by 0.3 um, and only the hv PMOS keeps the wider ring offset.
 
 ## Trigger
 
