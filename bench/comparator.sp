@@ -2,11 +2,12 @@
 * Each level runs as in the channel: HOLD steps while RUN is low, a READ-like 100 ns, then RUN rises
 * and the ramp, a current into 4 pF, rises from VRS at 1.38 V/us; RUN falls 80 ns after the
 * ramp reaches the level, and the ramp returns to VRS through 20 kOhm. bench/trip.py fits the trips.
-VDD vdd 0 {vdd}
-VDDD vddd 0 {vddd}
+* supplies and bias ramp up in 200 ns: the cell's latches have no operating point of their own
+VDD vdd 0 pwl(0 0 200n {vdd})
+VDDD vddd 0 pwl(0 0 200n {vddd})
 RDD vdd vdd_c 1
 RDDD vddd vddd_c 1
-Ib vdd_c ib 10u
+Ib vdd_c ib pwl(0 0 200n 10u)
 .param vrs=0.4 slope=1.38e6 cramp=4p tread=100n tmargin=80n treset=300n
 * levels: 25 from the pedestal (0.45 V) to 2.2 V, then one over the range
 .param l1=0.4500
@@ -36,7 +37,7 @@ Ib vdd_c ib 10u
 .param l25=2.2000
 .param l26=2.9000
 * start of each level's READ; its ramp runs to the crossing and a margin, then resets
-.param s1=200n
+.param s1=500n
 .param s2={s1+tread+(l1-vrs)/slope+tmargin+treset}
 .param s3={s2+tread+(l2-vrs)/slope+tmargin+treset}
 .param s4={s3+tread+(l3-vrs)/slope+tmargin+treset}

@@ -32,35 +32,35 @@ mos XMF1 pmos 0.5 3 1 FB1 VDD RONB VDD
 mos XMF2 nmos 0.5 0.45 1 FB1 VSS RONB VSS
 mos XMF3 pmos 1 0.45 1 FRC VDD FB1 VDD
 mos XMF4 nmos 0.5 0.45 1 FRC VSS FB1 VSS
-# bottom plate switches, then the reset beside the pair
+# bias, the replica and the tail, then the bottom plate switches and the reset beside the pair
+mos XMB0 nmos 4 1 1 IB VSS IB VSS
+mos XMB1 nmos 2 1 1 PB VSS IB VSS
+mos XMB2 pmos 5 1 1 PB VDD PB VDD
+mos XMRS nmos 2 1 1 VR VSS IB VSS
+mos XMRD pmos 6.5 0.5 1 VR VDD VR VDD
+mos XMT nmos 4 1 2 T VSS IB VSS
 mos XMHN nmos 2 0.45 1 INP BP HON VSS
 mos XMHP pmos 4 0.45 1 INP BP HONB VDD
 mos XMRN nmos 2 0.45 1 INN BP RON VSS
 mos XMRP pmos 4 0.45 1 INN BP RONB VDD
 mos XMAZ pmos 0.6 0.45 1 D1 X RUNA VDD
-# input pair ABBA with shorted dummies at both ends, then its tail
-mos XMIDL nmos 2 1 1 VSS VSS VSS VSS
-mos XMI1A nmos 2 1 1 D1 T X VSS
-mos XMI2A nmos 2 1 1 D2 T VR VSS
-mos XMI2B nmos 2 1 1 D2 T VR VSS
-mos XMI1B nmos 2 1 1 D1 T X VSS
-mos XMIDR nmos 2 1 1 VSS VSS VSS VSS
-mos XMT nmos 4 1 1 T VSS IB VSS
-mos XMB0 nmos 4 1 1 IB VSS IB VSS
-mos XMRS nmos 2 1 1 VR VSS IB VSS
-mos XMB1 nmos 2 1 1 PB VSS IB VSS
-# loads, replica and bias diode
-mos XMLD1 pmos 4 0.5 1 D1 VDD D1 VDD
-mos XMLX1 pmos 2.4 0.5 1 D1 VDD D2 VDD
-mos XMLX2 pmos 2.4 0.5 1 D2 VDD D1 VDD
-mos XMLD2 pmos 4 0.5 1 D2 VDD D2 VDD
-mos XMRD pmos 6.4 0.5 1 VR VDD VR VDD
-mos XMB2 pmos 5 1 1 PB VDD PB VDD
+# input pair ABBA with shorted dummies at both ends; the loads and the second stage follow at
+# once, as D1 and D2 set the first stage's speed
+mos XMIDL nmos 2 0.5 1 VSS VSS VSS VSS
+mos XMI1A nmos 2 0.5 1 D1 T X VSS
+mos XMI2A nmos 2 0.5 1 D2 T VR VSS
+mos XMI2B nmos 2 0.5 1 D2 T VR VSS
+mos XMI1B nmos 2 0.5 1 D1 T X VSS
+mos XMIDR nmos 2 0.5 1 VSS VSS VSS VSS
+mos XMLD1 pmos 4 0.5 2 D1 VDD D1 VDD
+mos XMLX1 pmos 2.4 0.5 2 D1 VDD D2 VDD
+mos XMLX2 pmos 2.4 0.5 2 D2 VDD D1 VDD
+mos XMLD2 pmos 4 0.5 2 D2 VDD D2 VDD
 # second and decision stages
-mos XMOA pmos 4 0.5 1 OA VDD D1 VDD
-mos XMOB pmos 4 0.5 1 OD VDD D2 VDD
-mos XMOD nmos 2 0.5 1 OD VSS OD VSS
-mos XMOM nmos 2 0.5 1 OA VSS OD VSS
+mos XMOA pmos 4 0.5 2 OA VDD D1 VDD
+mos XMOB pmos 4 0.5 2 OD VDD D2 VDD
+mos XMOD nmos 4 0.5 1 OD VSS OD VSS
+mos XMOM nmos 4 0.5 1 OA VSS OD VSS
 mos XMFO nmos 1 0.45 1 OA VSS FRC VSS
 mos XMC nmos 1.1 0.5 1 OB VSS OA VSS
 mos XMCL pmos 5 1 1 OB VDD PB VDD
@@ -74,8 +74,9 @@ mos XMXB lv_pmos 1 0.3 1 LB VDDD LA VDDD
 mos XMOP lv_pmos 1 0.3 1 OUT VDDD LA VDDD
 mos XMON lv_nmos 1 0.3 1 OUT VSS LA VSS
 
-# X nearest the row in both channels; the phase lines lie outermost
-channels {X VR T D1 D2 VSS VDD IB PB BP INP INN OA OD OB OC LA LB VDDD OUT RUNA RUNB DLYB DLY HN1 HON HONB HONF RN1 RON RONB RONF FB1 FRC} {X VR D1 D2 IB PB OD OA OB OC LA LB FRC VSS RUN RUNB RUNA DLYB DLY RONF HON HONB HONF RON RONB FB1}
+# X nearest the row in both channels, D1 and D2 apart with supplies between them; the phase
+# lines lie outermost
+channels {X D1 VSS D2 VDD VR T IB PB BP INP INN OA OD OB OC LA LB VDDD OUT RUNA RUNB DLYB DLY HN1 HON HONB HONF RN1 RON RONB RONF FB1 FRC} {X D1 VSS D2 VR IB PB OD OA OB OC LA LB FRC RUN RUNB RUNA DLYB DLY RONF HON HONB HONF RON RONB FB1}
 
 # the bottom plate is the switched one, the top plate the gate; under the pair
 proc left {name} {

@@ -20,12 +20,12 @@ C {lab_pin.sym} 20 130 0 0 {name=l2 lab=VSS}
 C {lab_pin.sym} -20 100 0 0 {name=l3 lab=IB}
 C {lab_pin.sym} 20 100 0 0 {name=l4 lab=VSS}
 T {takes 10 uA from the bias cell} 60 70 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 420 100 0 0 {name=MT l=1u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 420 100 0 0 {name=MT l=1u w=8u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 440 70 0 0 {name=l5 lab=T}
 C {lab_pin.sym} 440 130 0 0 {name=l6 lab=VSS}
 C {lab_pin.sym} 400 100 0 0 {name=l7 lab=IB}
 C {lab_pin.sym} 440 100 0 0 {name=l8 lab=VSS}
-T {pair tail 10 uA} 480 70 0 0 0.2 0.2 {}
+T {pair tail 20 uA: the first stage settles within the pedestal's 36 ns} 480 70 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 840 100 0 0 {name=MRS l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 860 70 0 0 {name=l9 lab=VR}
 C {lab_pin.sym} 860 130 0 0 {name=l10 lab=VSS}
@@ -44,12 +44,12 @@ C {lab_pin.sym} 1700 130 0 0 {name=l18 lab=PB}
 C {lab_pin.sym} 1660 100 0 0 {name=l19 lab=PB}
 C {lab_pin.sym} 1700 100 0 0 {name=l20 lab=VDD}
 T {pmos bias diode} 1740 70 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2100 100 0 0 {name=MRD l=0.5u w=6.4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2100 100 0 0 {name=MRD l=0.5u w=6.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2120 70 0 0 {name=l21 lab=VDD}
 C {lab_pin.sym} 2120 130 0 0 {name=l22 lab=VR}
 C {lab_pin.sym} 2080 100 0 0 {name=l23 lab=VR}
 C {lab_pin.sym} 2120 100 0 0 {name=l24 lab=VDD}
-T {replica of a load at balance: VR is where D1 rests} 2160 70 0 0 0.2 0.2 {}
+T {half a load at half its current: VR is where D1 rests; 6.5 um, as a 6.4 um cell took MLX's name} 2160 70 0 0 0.2 0.2 {}
 T {coupling capacitor and switches} 0 420 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 0 540 0 0 {name=CC model=cap_cmim w=13e-6 l=13e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 510 0 0 {name=l25 lab=X}
@@ -84,58 +84,59 @@ C {lab_pin.sym} 2120 570 0 0 {name=l44 lab=BP}
 C {lab_pin.sym} 2080 540 0 0 {name=l45 lab=RONB}
 C {lab_pin.sym} 2120 540 0 0 {name=l46 lab=VDD}
 T {first stage} 0 860 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 980 0 0 {name=MI1 l=1u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 980 0 0 {name=MI1 l=0.5u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 950 0 0 {name=l47 lab=D1}
 C {lab_pin.sym} 20 1010 0 0 {name=l48 lab=T}
 C {lab_pin.sym} -20 980 0 0 {name=l49 lab=X}
 C {lab_pin.sym} 20 980 0 0 {name=l50 lab=VSS}
-T {offset stored in the reset, so small} 60 950 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 420 980 0 0 {name=MI2 l=1u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {offset stored in the reset, so small and short} 60 950 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 420 980 0 0 {name=MI2 l=0.5u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 440 950 0 0 {name=l51 lab=D2}
 C {lab_pin.sym} 440 1010 0 0 {name=l52 lab=T}
 C {lab_pin.sym} 400 980 0 0 {name=l53 lab=VR}
 C {lab_pin.sym} 440 980 0 0 {name=l54 lab=VSS}
 T {same as MI1} 480 950 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 840 980 0 0 {name=MLD1 l=0.5u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 840 980 0 0 {name=MLD1 l=0.5u w=8u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 860 950 0 0 {name=l55 lab=VDD}
 C {lab_pin.sym} 860 1010 0 0 {name=l56 lab=D1}
 C {lab_pin.sym} 820 980 0 0 {name=l57 lab=D1}
 C {lab_pin.sym} 860 980 0 0 {name=l58 lab=VDD}
 T {diode loads} 900 950 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1260 980 0 0 {name=MLD2 l=0.5u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1260 980 0 0 {name=MLD2 l=0.5u w=8u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1280 950 0 0 {name=l59 lab=VDD}
 C {lab_pin.sym} 1280 1010 0 0 {name=l60 lab=D2}
 C {lab_pin.sym} 1240 980 0 0 {name=l61 lab=D2}
 C {lab_pin.sym} 1280 980 0 0 {name=l62 lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1680 980 0 0 {name=MLX1 l=0.5u w=2.4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1680 980 0 0 {name=MLX1 l=0.5u w=4.8u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1700 950 0 0 {name=l63 lab=VDD}
 C {lab_pin.sym} 1700 1010 0 0 {name=l64 lab=D1}
 C {lab_pin.sym} 1660 980 0 0 {name=l65 lab=D2}
 C {lab_pin.sym} 1700 980 0 0 {name=l66 lab=VDD}
-T {cross 0.6 of diode: gain near 10, pole near 2 ns} 1740 950 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2100 980 0 0 {name=MLX2 l=0.5u w=2.4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {cross 0.6 of diode: more gain, no hysteresis} 1740 950 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2100 980 0 0 {name=MLX2 l=0.5u w=4.8u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2120 950 0 0 {name=l67 lab=VDD}
 C {lab_pin.sym} 2120 1010 0 0 {name=l68 lab=D2}
 C {lab_pin.sym} 2080 980 0 0 {name=l69 lab=D1}
 C {lab_pin.sym} 2120 980 0 0 {name=l70 lab=VDD}
 T {second stage, to one side} 0 1300 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 1420 0 0 {name=MOA l=0.5u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 1420 0 0 {name=MOA l=0.5u w=8u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1390 0 0 {name=l71 lab=VDD}
 C {lab_pin.sym} 20 1450 0 0 {name=l72 lab=OA}
 C {lab_pin.sym} -20 1420 0 0 {name=l73 lab=D1}
 C {lab_pin.sym} 20 1420 0 0 {name=l74 lab=VDD}
-T {1:1 with the load diode} 60 1390 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 420 1420 0 0 {name=MOB l=0.5u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {1:1 with the load diode: 10 uA into OA for speed} 60 1390 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 420 1420 0 0 {name=MOB l=0.5u w=8u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 440 1390 0 0 {name=l75 lab=VDD}
 C {lab_pin.sym} 440 1450 0 0 {name=l76 lab=OD}
 C {lab_pin.sym} 400 1420 0 0 {name=l77 lab=D2}
 C {lab_pin.sym} 440 1420 0 0 {name=l78 lab=VDD}
-C {sg13g2_pr/sg13_hv_nmos.sym} 840 1420 0 0 {name=MOD l=0.5u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 840 1420 0 0 {name=MOD l=0.5u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 860 1390 0 0 {name=l79 lab=OD}
 C {lab_pin.sym} 860 1450 0 0 {name=l80 lab=VSS}
 C {lab_pin.sym} 820 1420 0 0 {name=l81 lab=OD}
 C {lab_pin.sym} 860 1420 0 0 {name=l82 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1260 1420 0 0 {name=MOM l=0.5u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {2 um2 for its offset, which only the first stage's gain divides} 900 1390 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1260 1420 0 0 {name=MOM l=0.5u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1280 1390 0 0 {name=l83 lab=OA}
 C {lab_pin.sym} 1280 1450 0 0 {name=l84 lab=VSS}
 C {lab_pin.sym} 1240 1420 0 0 {name=l85 lab=OD}
@@ -152,7 +153,7 @@ C {lab_pin.sym} 20 1830 0 0 {name=l91 lab=OB}
 C {lab_pin.sym} 20 1890 0 0 {name=l92 lab=VSS}
 C {lab_pin.sym} -20 1860 0 0 {name=l93 lab=OA}
 C {lab_pin.sym} 20 1860 0 0 {name=l94 lab=VSS}
-T {same current density as MOD} 60 1830 0 0 0.2 0.2 {}
+T {decision device} 60 1830 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 420 1860 0 0 {name=MCL l=1u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 440 1830 0 0 {name=l95 lab=VDD}
 C {lab_pin.sym} 440 1890 0 0 {name=l96 lab=OB}

@@ -82,6 +82,10 @@ The next five notes belong to a second peak detector, with an NMOS pair beside t
 
 **1.2 V devices in the row.** At the minimum length of 0.13 um the 1.2 V devices' stripes stand 0.51 um apart, too close for the row's metal2 stubs and metal1 pads (M1.b, M2.b), and the hv PMOS ring offset of layout/rows.tcl put the ring's stub on the first stripe of a 1.2 V PMOS, which shorted OUT to VDDD. The 1.2 V devices are 1 um by 0.3 um, and only the hv PMOS keeps the wider ring offset.
 
+**Slow first stage in the layout.** The first extraction ran D1 and D2 on neighbouring tracks along a third of the row, with 8 fF between them and about 35 fF on each, and the first stage with a 10 uA tail then settled with a time constant near 10 ns. The pedestal's ramp reaches HOLD about 36 ns after RUN rises, so it tripped up to 0.9 mV early, and trip_dev_mv read 0.10 to 0.70 mV over 8 samples (signoff run signoff/comparator.toml on the first layout). The tail is now 20 uA with loads twice as wide, the pair is 0.5 um long, the loads and the second stage sit next to the pair, and D1 and D2 have VSS between their tracks (1.2 fF between them). trip_dev_mv now reads 0.022 to 0.029 mV over 8 samples on the extraction (signoff sim signoff/comparator.toml comparator --corner typ --samples 8 on this branch).
+
+**Two devices in one generated cell.** The kit's generator named the cell of a 6.4 um PMOS and that of a 2.4 um by 2 PMOS alike, so both were drawn into one cell and LVS found floating gates and VR shorted to VDD. The replica is 6.5 um wide.
+
 ## Trigger
 
 **Hysteresis.** A cross-coupled load at 1.3 times the diode load gave an 18 mV threshold, and the 16 mV pulse of 0.2 mA did not fire. A ratio of 0.95 gives 9.2 mV.
