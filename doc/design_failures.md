@@ -78,11 +78,15 @@ The next five notes belong to a second peak detector, with an NMOS pair beside t
 
 **Offset with mismatch.** With a 6 um by 0.5 um NMOS pair the delay spread over 8 mismatch samples had a sigma of 5.4 ns. A 16 um by 1 um pair and 4 um by 1 um fold mirrors halved it, which is still far over the 1 ns budget. That spread was the constant difference between three instances, which the pedestal removes (review finding W2); the comparator bench now judges how one instance's trip moves with the level.
 
-**Input pairs handing over inside the held range.** The tail was steered between the PMOS and NMOS pairs by HOLD against a 1.3 to 1.7 V reference, so 1 to 10 mA crossed on one pair and 15 and 20 mA on the other, and under mismatch the trip point stepped by -7.6 to +9.7 mV at the handover (review finding W1). The comparator now has one NMOS pair behind a 0.25 pF coupling capacitor. While RUN is low the capacitor's bottom plate sits on HOLD and the pair's gate is closed onto its own drain, which stores the offset; when RUN rises the reset opens, then the bottom plate moves to RAMP, so the gate returns to the stored level when RAMP equals HOLD, whatever the level. The gate's reset level is a replica of the load at balance, 2.1 V at slow to 2.9 V at fast, so the gate stays near or above VSS over the range, and the reset switch is a PMOS, whose junction stays reverse-biased. Over 8 samples at typical on the schematic the trip's largest distance from its line is 0.017 to 0.019 mV (signoff sim signoff/comparator.toml comparator --corner typ --samples 8 --schematic on this branch).
+**Input pairs handing over inside the held range.** The tail was steered between the PMOS and NMOS pairs by HOLD against a 1.3 to 1.7 V reference, so 1 to 10 mA crossed on one pair and 15 and 20 mA on the other, and under mismatch the trip point stepped by -7.6 to +9.7 mV at the handover (review finding W1). The comparator now has one NMOS pair behind a 0.25 pF coupling capacitor. While RUN is low the capacitor's bottom plate sits on HOLD and the pair's gate is closed onto its own drain, which stores the offset; when RUN rises the reset opens, then the bottom plate moves to RAMP, so the gate returns to the stored level when RAMP equals HOLD, whatever the level. The gate's reset level is a replica of the load at balance, 2.1 V at slow to 2.9 V at fast, so the gate stays near or above VSS over the range, and the reset switch is a PMOS, whose junction stays reverse-biased. Over 8 samples at typical the trip's largest distance from its line is 0.012 to 0.015 mV on the schematic and 0.020 to 0.028 mV on the extraction (signoff sim signoff/comparator.toml comparator --corner typ --samples 8, with and without --schematic, on this branch). At the slow corner a 2.9 V level takes the gate to -0.32 V (a hand run of the bench on the schematic that saved the gate).
 
 **1.2 V devices in the row.** At the minimum length of 0.13 um the 1.2 V devices' stripes stand 0.51 um apart, too close for the row's metal2 stubs and metal1 pads (M1.b, M2.b), and the hv PMOS ring offset of layout/rows.tcl put the ring's stub on the first stripe of a 1.2 V PMOS, which shorted OUT to VDDD. The 1.2 V devices are 1 um by 0.3 um, and only the hv PMOS keeps the wider ring offset.
 
-**Slow first stage in the layout.** The first extraction ran D1 and D2 on neighbouring tracks along a third of the row, with 8 fF between them and about 35 fF on each, and the first stage with a 10 uA tail then settled with a time constant near 10 ns. The pedestal's ramp reaches HOLD about 36 ns after RUN rises, so it tripped up to 0.9 mV early, and trip_dev_mv read 0.10 to 0.70 mV over 8 samples (signoff run signoff/comparator.toml on the first layout). The tail is now 20 uA with loads twice as wide, the pair is 0.5 um long, the loads and the second stage sit next to the pair, and D1 and D2 have VSS between their tracks (1.2 fF between them). trip_dev_mv now reads 0.022 to 0.029 mV over 8 samples on the extraction (signoff sim signoff/comparator.toml comparator --corner typ --samples 8 on this branch).
+**Slow first stage in the layout.** The first extraction ran D1 and D2 on neighbouring tracks along a third of the row, with 8 fF between them and about 35 fF on each, and the first stage with a 10 uA tail then settled with a time constant near 10 ns. The pedestal's ramp reaches HOLD about 36 ns after RUN rises, so it tripped up to 0.9 mV early, and trip_dev_mv read 0.10 to 0.70 mV over 8 samples (signoff run signoff/comparator.toml on the first layout). The tail is now 20 uA with loads twice as wide, the pair is 0.5 um long, the loads and the second stage sit next to the pair, and D1 and D2 have VSS between their tracks (1.2 fF between them). trip_dev_mv now reads 0.020 to 0.028 mV over 8 samples on the extraction.
+
+**Slow second stage on the extraction.** With the second stage's mirrors at half the load current, the delay at 1.3 V on the extraction was 7.7 ns at typical and 8.4 ns at slow, and up to 12.5 ns in mismatch samples, whose trip offsets add to it. The mirrors now carry the load current 1:1, and the delay is 5.3, 6.0 and 4.2 ns at typical, slow and fast (signoff sim signoff/comparator.toml comparator --corner typ,slow,fast --samples 0 on this branch), and 0.9 to 9.8 ns over 8 samples at typical.
+
+**No operating point at slow.** With the supplies on from the start, ngspice found no operating point for the cell's latches at the slow corner and the run stopped. The bench ramps both supplies and IB over 200 ns before the first level.
 
 **Two devices in one generated cell.** The kit's generator named the cell of a 6.4 um PMOS and that of a 2.4 um by 2 PMOS alike, so both were drawn into one cell and LVS found floating gates and VR shorted to VDD. The replica is 6.5 um wide.
 
