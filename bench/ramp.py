@@ -8,7 +8,9 @@ import os
 import sys
 from pathlib import Path
 
-import numpy as np
+sys.path.insert(0, str(Path(__file__).parent))
+import numpy as np  # noqa: E402
+from tot import MeasureError, crossings, read_wrdata  # noqa: E402
 
 # crossing levels above VRS, V
 FIT_LOW, FIT_HIGH, FIT_LEVELS = 0.1, 1.7, 21
@@ -19,43 +21,12 @@ NONLIN_TOP = 2.4
 RESET_TIME = 200e-9
 
 
-class MeasureError(Exception):
-    pass
-
-
-def read_wrdata(path, columns):
-    """Time and the given number of signals from ngspice's wrdata (time, value pairs)."""
-    path = Path(path)
-    if not path.is_file():
-        raise MeasureError(f"{path} is missing")
-    try:
-        data = np.loadtxt(path, ndmin=2)
-    except ValueError as error:
-        raise MeasureError(f"{path} is garbled: {error}") from None
-    if data.shape[0] < 2 or data.shape[1] != 2 * columns:
-        raise MeasureError(f"{path} has {data.shape[1]} columns and {data.shape[0]} rows, not {2 * columns} columns")
-    time = data[:, 0]
-    if np.any(np.diff(time) <= 0):
-        raise MeasureError(f"{path}: time does not rise")
-    return time, [data[:, 2 * k + 1] for k in range(columns)]
-
-
-def edges(time, signal, level):
-    """Interpolated rising and falling crossings of level."""
-    above = signal > level
-    rises, falls = [], []
-    for k in np.nonzero(above[1:] != above[:-1])[0]:
-        t = time[k] + (level - signal[k]) * (time[k + 1] - time[k]) / (signal[k + 1] - signal[k])
-        (rises if above[k + 1] else falls).append(t)
-    return rises, falls
-
-
 def first_rise(time, signal, level, start, stop):
     """The first rising crossing of level within (start, stop); none is an error."""
     window = (time >= start) & (time <= stop)
     if signal[window][0] >= level:
         raise MeasureError(f"the ramp starts at or above {level:.4f} V")
-    rises, _ = edges(time[window], signal[window], level)
+    rises, _ = crossings(time[window], signal[window], level)
     if not rises:
         raise MeasureError(f"the ramp never reaches {level:.4f} V")
     return rises[0]
@@ -64,7 +35,7 @@ def first_rise(time, signal, level, start, stop):
 def run_pulses(time, run):
     """(rise, fall) of the two RUN pulses: the timeout ramp and the measured one."""
     level = (run.max() + run.min()) / 2
-    rises, falls = edges(time, run, level)
+    rises, falls = crossings(time, run, level)
     if len(rises) != 2 or len(falls) != 2 or not rises[0] < falls[0] < rises[1] < falls[1]:
         raise MeasureError(f"RUN has {len(rises)} rises and {len(falls)} falls, not two pulses")
     return list(zip(rises, falls))

@@ -189,3 +189,74 @@ table keeps those findings. Figures name the run that gave them.
        The input stage's cascodes have 25 um fingers, 168 instead of 420.
      - `make pex`, which prints each drawn cell's device count against the schematic's, and
        the transfer's time in the CI log.
+
+Review of the signed-off channel
+================================
+
+The channel with its core drawn was reviewed as netlists and waveforms, and one mismatch sample
+of the transfer bench was taken apart block by block. The third table keeps those findings.
+Figures name the run that gave them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 15 25 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - The comparator steered its tail between a PMOS and an NMOS input pair by HOLD, so 1 to
+       10 mA crossed on one pair and 15 and 20 mA on the other. Under mismatch the trip point
+       stepped by -7.6 to +9.7 mV at the hand-over, and each mV moves the 1 mA reading by 0.16%.
+     - Takes one sample of linearity_mismatch to 3.35%.
+     - One NMOS pair behind a 0.25 pF coupling capacitor. While RUN is low the capacitor's
+       bottom plate sits on HOLD and a PMOS switch closes the pair's input onto its own drain,
+       which stores the offset. When RUN rises the reset opens, then the plate moves to RAMP,
+       so the pair crosses its stored level when RAMP equals HOLD at every level. OUT is held
+       high through the switch-over. The extracted comparator's trip lies within 0.020 to
+       0.028 mV of its best line over 8 samples (signoff/comparator.toml on this commit).
+     - comparator: trip_dev_mv from the pedestal's level to 20 mA's on one instance, with 8
+       samples and at every corner (signoff/comparator.toml), and linearity_mismatch, which read 1.04 to 1.59% over
+       its 8 samples in a hand run of the transfer bench at typical with the three fixes.
+   * - W2
+     - The comparator bench put its three levels on three instances, so under mismatch its
+       delay spread was mostly the constant difference between instances, and an attempt with
+       four times the pair area was judged on it.
+     - Misled the search for the cause of the mismatch row.
+     - One instance, HOLD stepped through the held range in one transient, and the trip's
+       distance from its own best line printed. doc/design_failures.md and the pending reason
+       no longer claim the old figure.
+     - comparator: trip_dev_mv.
+   * - W3
+     - The ramp ran 1.6% slow in its first 50 ns, because its PMOS steering switch could not
+       pass the low end of the ramp and held the cascode's drain near 1.43 V until RAMP reached
+       about 1.2 V. The ramp bench's figures started 100 mV above VRS and could not see it.
+     - About 1.1 points of linearity at 1 mA.
+     - A transmission gate steers the current into the capacitor, the held current flows into
+       VRS through its own switch, which opens last, so the cascode's drain does not step at
+       the start, and the reset returns RAMP to VRS through 3 kOhm. The ramp bench times
+       RAMP's crossings of 20 levels against their best line: 0.06 to 0.07 ns at the 1 mA
+       level on the extraction at every corner (signoff/ramp.toml on this commit).
+     - ramp: ramp_err_1ma_ns against the ramp's best line over VRS + 0.1 to 1.7 V, at every
+       corner with 8 samples (signoff/ramp.toml).
+   * - W4
+     - The 20:1 input mirror ran in moderate inversion at low current and strong inversion at
+       20 mA, so its Vt mismatch became a gain that changed with amplitude: 0.12 to 1.23% from a
+       line over 8 samples, four over the 0.5% budget. CI judged it without mismatch only.
+     - Up to about 1 point of linearity at 1 mA in a sample.
+     - Both legs are held in strong inversion with 6.6 times the area: MM2 is one 184 by
+       3.6 um unit and MM1 twenty (W/L 51). Degeneration was estimated first and left out,
+       since 175 mV at full scale is only 7 mV at 1 mA, where the mismatch gain is largest.
+       The extracted stage reads 0.05 to 0.38% over the 8 samples (signoff/input_stage.toml
+       on this commit). The larger mirror slows MIRROR_GATE, so the shaper's bow rose from
+       0.19 to 0.30%.
+     - input_stage: mirror_alone with 8 samples (signoff/input_stage.toml).
+   * - W5
+     - No drawn block of the timing path had a row under mismatch, so the channel's mismatch
+       row was the first to see the three faults above.
+     - Faults found late, in a whole-channel run.
+     - The comparator and the ramp are drawn, and each has a row on the block alone under
+       mismatch, as the mirror now has.
+     - signoff/comparator.toml and signoff/ramp.toml, each with its layout's DRC and LVS.

@@ -150,13 +150,14 @@ The next five notes belong to a second peak detector, with an NMOS pair beside t
 
 **A stop at fast with the cascodes in 25 um fingers.** With the input cascodes redrawn in 25 um fingers and the peak detector still a schematic, the transfer bench at fast stopped with 'timestep too small' at 8.23 us, 30 ns into the 1 mA event, with no node named (hand run). The same circuits with the drawn peak detector ran to their end at fast (hand run, and the clean-clone CI run). The cause was not found; it may be the restart from a NaN iterate that the power run's note describes.
 
-**Linearity over the mismatch samples.** The row linearity_mismatch (8 samples at typical, at most 3%) is still open after three recorded attempts, each a hand run of the transfer bench with `--samples 8`:
+**Linearity over the mismatch samples.** The row linearity_mismatch (8 samples at typical, at most 3%) stayed open through three recorded attempts and was met in the fourth, each a hand run of the transfer bench with `--samples 8`:
 
 | Attempt | What was changed | What it gave |
 |---|---|---|
 | 1 | Cascode bias driver, CZ and CTIA in the input stage (V8, V1); input stage drawn | All 8 samples ran, 0.20 to 2.25%; low end 2.59 to 6.21% |
 | 2 | Peak detector drawn, input cascodes in 25 um fingers | Samples 3 and 4 stopped with 'timestep too small' at the ramp's reset; the other six 0.57 to 1.80% |
 | 3 | Ramp returns to VRS through 20 kOhm | All 8 ran; seven 0.50 to 2.56%, sample 2 3.35% (the clean-clone CI run of the same circuits gave the same figures) |
+| 4 | Comparator with one input pair behind a switched coupling capacitor (W1), ramp straight from its start (W3), input mirror in strong inversion with 6.6 times the area (W4); comparator and ramp drawn | All 8 ran: 1.59, 1.10, 1.20, 1.27, 1.04, 1.33, 1.07 and 1.22% for samples 1 to 8, so the row is met. Sample 2 went from 3.35 to 1.10% |
 
 In attempt 3 sample 2's SH swing and held error at every amplitude equal those of attempt 2 within 0.01 mV, but its ToT moved by -2.4 ns at low amplitude and +3.0 ns at high amplitude. The new resistor comes before the comparator in the netlist, and the mismatch draws appear to follow netlist order, so that sample's comparator and trigger are most likely other draws than before. The comparator block bench of that time gave a delay spread of 3.2 to 10.5 ns over 8 samples at 0.4, 1.3 and 2.3 V, but it put each level on its own comparator instance, so under mismatch that spread was mostly the constant difference between three comparators, which the pedestal removes. Within one instance the change across level was 0.8 to 7.4 ns (design review W2). An attempt with four times the input pairs' area, twice the area of the fold mirrors and loads, and a delay slowed from about 7 ns to 11 to 15 ns was judged on the three-instance figure (1.3 to 5.8 ns) and not taken, so it says nothing about the level dependence. The cause of sample 2's figure is the hand-over between the comparator's PMOS and NMOS pairs inside the held range, which steps its trip point by -7.6 to +9.7 mV over the 8 samples (W1), together with the ramp's slow start (W3) and the input mirror's ratio under mismatch (W4).
 
