@@ -16,6 +16,8 @@ from tot import MeasureError, in_windows, pulses, read_wrdata, sensor_events, si
 # front-end pulses after a pulse-free event, in rising order so that each undershoot is smaller
 # than the next pulse; READ ends and RESET starts FRONT_HOLD_END after each event's start
 FRONT_CURRENTS = [0.2e-3, 0.5e-3, 1e-3, 2e-3, 5e-3, 10e-3, 15e-3, 20e-3, 25e-3, 30e-3, 35e-3]
+# the largest current whose held error is fitted: the channel's range
+FIT_TOP_CURRENT = 20e-3
 FRONT_FIRST, FRONT_SPACING, FRONT_HOLD_END = 1.0e-6, 1.6e-6, 1.1e-6
 SHAPE_CURRENT = 5e-3
 # comparator levels, from the pedestal's to the top of the held range
@@ -245,7 +247,7 @@ def measure_frontend(folder, events, stop, tau_sensor):
     start, read, _ = events[k + 1]
     window = (time >= start) & (time < read)
     shape = fit_shape(time[window] - start, sh[window] - baselines[k])
-    # fitted over SH's linear range, up to VREF, where the peak detector's error is fitted too
+    # fitted over SH's linear range, up to VREF
     top = float(np.median(vref))
     linear = [k for k, (base, swing) in enumerate(zip(baselines, swings)) if base + swing <= top]
     charges = [tau_sensor * FRONT_CURRENTS[k] for k in linear]
@@ -267,9 +269,9 @@ def measure_frontend(folder, events, stop, tau_sensor):
 
 
 def measure_pdh(folder, events, stop, vref):
-    """The held value at the ramp's start against SH's peak, fitted over SH's linear range (peaks
-    up to VREF); the pedestal's against the baseline; the droop until READ ends; and the highest
-    value held, where the peak detector runs out of range."""
+    """The held value at the ramp's start against SH's peak, fitted over the channel's range (peaks
+    up to 20 mA's and VREF); the pedestal's against the baseline; the droop until READ ends; and
+    the highest value held, where the peak detector runs out of range."""
     time, (sh, hold, *_) = complete(folder / "frontend.txt", 5, stop)
     levels, errors, droops, helds = [], [], [], []
     pedestal = None
@@ -283,7 +285,9 @@ def measure_pdh(folder, events, stop, vref):
             pedestal = held - baseline
             continue
         peak = float(np.max(sh[(time >= start) & (time < read)]))
-        if peak <= vref:
+        # at slow the peak detector holds 25 mA's peak near the top of its range, 95 mV low,
+        # which bent the fit over the whole range
+        if peak <= vref and FRONT_CURRENTS[k - 1] <= FIT_TOP_CURRENT:
             levels.append(peak - baseline)
             errors.append(held - peak)
             droops.append((held - late) / (start + FRONT_HOLD_END - 20e-9 - ramp))

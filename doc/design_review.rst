@@ -175,7 +175,9 @@ table keeps those findings. Figures name the run that gave them.
        and the FSM latches it into OVF at the last READ cycle. Events between about 24 and
        29 mA, by corner, are not flagged.
      - transfer: overrange_ovf for a 40 mA event and inrange_ovf for the others. The logic
-       bench checks OVF over each phase of a 40 mA event and of the timeout.
+       bench checks OVF over each phase of a 40 mA event and of the timeout. In the clean-clone
+       CI run of b070543 mismatch sample 4 at typical did not set OVF, because HOLD tops out
+       only 15 to 35 mV above VREF. This is open in signoff/pending (overrange_flag).
    * - V11
      - Magic extracts every finger, so an extracted core could slow the slow transfer past its
        30 minutes.

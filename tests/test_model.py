@@ -247,3 +247,41 @@ def test_figures_with_the_channel_hold_the_model_to_it(tmp_path):
     assert figures["model_reading_01000ua_ns"] == pytest.approx(1e-3 * 80e-3 / 1e-3 / 1.4e6 * 1e9, rel=1e-3)
     assert figures["tran_reading_01000ua_ns"] == pytest.approx(55.0, abs=0.5)
     assert figures["model_err_pct"] > 3
+
+
+def write_frontend(folder, errors):
+    """A front-end record: SH pulses of 77 mV/mA on a 0.5 V baseline, held with the given error
+    (V) from READ on, and VREF at 2.4 V. Returns the events and the record's end."""
+    events, time = [], np.arange(0, 1.0e-6 + 12 * 1.6e-6, 2e-9)
+    sh, hold = np.full_like(time, 0.5), np.full_like(time, 0.5)
+    for k in range(len(bench.FRONT_CURRENTS) + 1):
+        start = 1.0e-6 + k * 1.6e-6
+        read, ramp = start + 0.3e-6, start + 0.4e-6
+        events.append((start, read, ramp))
+        peak = 0.5 + (77 * bench.FRONT_CURRENTS[k - 1] if k else 0.0)
+        sh[(time >= start + 40e-9) & (time < start + 60e-9)] = peak
+        hold[(time >= read) & (time < start + bench.FRONT_HOLD_END)] = peak + (errors[k - 1] if k else 0.0)
+    stop = time[-1]
+    vref, vth = np.full_like(time, 2.4), np.full_like(time, 0.508)
+    columns = [sh, hold, vth, np.full_like(time, 0.5), vref]
+    np.savetxt(folder / "frontend.txt", np.column_stack([c for signal in columns for c in (time, signal)]))
+    return events, stop
+
+
+def test_held_error_fitted_up_to_20_ma_only(tmp_path):
+    # -1 mV a volt up to 20 mA, and 95 mV low at 25 mA, whose peak (2.425 V) lies below the
+    # VREF given, so only the current range keeps it out of the fit
+    errors = [-1e-3 * 77 * i for i in bench.FRONT_CURRENTS]
+    errors[bench.FRONT_CURRENTS.index(25e-3)] = -95e-3
+    events, stop = write_frontend(tmp_path, errors)
+    pdh = bench.measure_pdh(tmp_path, events, stop, 2.6)
+    assert np.polyval(pdh["error"], 1.5) == pytest.approx(-1.5e-3, abs=0.1e-3)
+    assert "1.925v" not in pdh["points"]
+    assert pdh["top"] == pytest.approx(0.5 + 77 * 35e-3 + errors[-1], abs=1e-6)
+
+
+def test_held_error_fit_needs_pulses(tmp_path):
+    errors = [0.0] * len(bench.FRONT_CURRENTS)
+    events, stop = write_frontend(tmp_path, errors)
+    with pytest.raises(MeasureError):
+        bench.measure_pdh(tmp_path, events, stop, 0.4)

@@ -12,9 +12,9 @@ SHINE is the energy channel of a SiPM readout ASIC for time-of-flight PET with m
                                                                    CLK RST_N MODE EXT_TRIG -> TOT BUSY OVF
 ```
 
-The input stage holds IN at VINREF with a regulated common-gate PMOS and copies a twentieth of the anode current into a 1 kOhm resistor. Its mirror's cascode bias follows the mirror's gate through an NMOS follower, so both mirror devices stay saturated on a 20 mA edge. The shaper cancels the crystal's 40 ns decay with a pole-zero network and integrates, so SH peaks about 52 ns after the pulse starts. The peak detector holds the peak, and after a fixed delay the sequencer starts a 1.38 V/us ramp from VRS. TOT rises with the ramp and falls when the comparator sees the ramp cross the held peak. A pulse-free event on the external trigger reads the baseline through the same path and gives the pedestal.
+The input stage holds IN at VINREF with a regulated common-gate PMOS and copies a twentieth of the anode current into a 1 kOhm resistor. The 20:1 mirror stays in strong inversion from the bias current to 25 mA, so that its devices' mismatch is a gain that does not change with amplitude. Its cascode bias follows the mirror's gate through an NMOS follower, so both mirror devices stay saturated on a 20 mA edge. The shaper cancels the crystal's 40 ns decay with a pole-zero network and integrates, so SH peaks about 52 ns after the pulse starts. The peak detector holds the peak, and after a fixed delay the sequencer starts a 1.38 V/us ramp from VRS. The ramp's current is steered into its capacitor by a transmission gate, and into VRS while the ramp is held, so the ramp is straight from its first nanoseconds. TOT rises with the ramp and falls when the comparator sees the ramp cross the held peak. The comparator decides with one input pair at one level: while the ramp is held, the bottom plate of its coupling capacitor sits on HOLD and the pair's input is closed onto its own drain, and when the ramp starts the plate moves to RAMP, so the pair crosses its stored level when RAMP equals HOLD, whatever the level. A pulse-free event on the external trigger reads the baseline through the same path and gives the pedestal.
 
-The trigger compares SH with a threshold 8 mV above its own baseline. Its auto-zero closes the first stage in unity gain while the reference input sees VBL, so the comparator's offset is stored on the coupling capacitor, and the reference then moves to VTH. A second comparator in the trigger cell watches HOLD against VREF, the top of SH's linear range, and the sequencer sets OVF when HOLD lies above it at the end of READ. The shaper, the input stage and the peak detector are drawn in Magic from the kit's device generators (layout/), and every channel bench simulates them extracted.
+The trigger compares SH with a threshold 8 mV above its own baseline. Its auto-zero closes the first stage in unity gain while the reference input sees VBL, so the comparator's offset is stored on the coupling capacitor, and the reference then moves to VTH. A second comparator in the trigger cell watches HOLD against VREF, the top of SH's linear range, and the sequencer sets OVF when HOLD lies above it at the end of READ. The input stage, the shaper, the peak detector, the ramp and the comparator are drawn in Magic from the kit's device generators (layout/), and every channel bench simulates them extracted. The trigger, the bias cell, the injector and the level shifters are not drawn yet and are simulated from their schematics with estimated wire loads.
 
 The sequencer (rtl/shine_fsm.sv) has a self-checking SystemVerilog testbench around a behavioural model of the channel and a reset test in Icarus (doc/logic.md), and it goes through the stock OpenROAD flow on ihp-sg13g2 at 100 MHz (doc/flow.md). A Python model of the channel (model/, doc/model.md) takes its parameters from block simulations at each corner, and its ToT curve is compared with the transistors' in the same run. The datasheet, [doc/datasheet.md](doc/datasheet.md), is written by `make datasheet` from a sign-off run and the model that it fitted.
 
@@ -24,11 +24,19 @@ The shaper's layout (`make layout`, drawn by layout/render.py from build/layout/
 
 ![Input stage layout](doc/input_stage_layout.png)
 
-The input stage's layout (build/layout/input_stage.gds, 1.27 mm by 0.37 mm with its capacitors), drawn with the same row and channels and with its sizes read from the schematic's netlist. From the left: bias, the resistors off the signal path, GATE's devices (the amplifier's load mirror and input pair as ABBA), the common-gate device and RS, then the 20:1 mirror in one diffusion with MM2's fingers spread evenly through MM1's, between the two halves of the cascodes, whose 2-finger MC2 pieces stand evenly among the MC1 pieces, and a dummy device on VSS at each end. IN, SOURCE, MIRROR_GATE and VSS, which carry up to 25 mA, have 4 um tracks, wider stubs and a row of vias on each stub. The capacitors lie below as arrays of 30 um units at most.
+The input stage's layout (build/layout/input_stage.gds, 1.65 mm by 0.37 mm with its capacitors), drawn with the same row and channels and with its sizes read from the schematic's netlist. From the left: bias, the resistors off the signal path, GATE's devices (the amplifier's load mirror and input pair as ABBA), the common-gate device and RS, then the 20:1 mirror in one diffusion with MM2's fingers spread evenly through MM1's, between the two halves of the cascodes, whose 2-finger MC2 pieces stand evenly among the MC1 pieces, and a dummy device on VSS at each end. IN, SOURCE, MIRROR_GATE and VSS, which carry up to 25 mA, have 4 um tracks, wider stubs and a row of vias on each stub. The capacitors lie below as arrays of 30 um units at most.
 
 ![Peak detector layout](doc/pdh_layout.png)
 
 The peak detector's layout (`make layout`, from build/layout/pdh.gds). The input pair stands in ABBA order with shorted dummies at its ends and its sources on the outer stripes, the NMOS mirror in ABBA and the 4:1 hold mirror as A B A. The mirror, MN2, MND and MN1 sit between the pair and the track stage, so X stays short, and the bleed source MNBL sits beside its switch, so BL is short too. The hold capacitor (four units) and the output capacitor lie below with their bottom plates on VSS.
+
+![Ramp layout](doc/ramp_layout.png)
+
+The ramp's layout (build/layout/ramp.gds). The current source and its bias mirror are four 8 by 4 um units each, interdigitated as ABBAABBA between shorted dummies. The switches and the reset stand left of them, above the capacitor, whose four units have their bottom plates on VSS and whose size the script reads from the schematic's netlist.
+
+![Comparator layout](doc/comparator_layout.png)
+
+The comparator's layout (build/layout/comparator.gds). The switch-phase logic stands at the left. The input pair stands in ABBA order between shorted dummies, next to its coupling capacitor's reset switch and followed at once by its loads and the second stage, with D1 and D2 on tracks apart. The coupling capacitor lies below with its bottom plate, the switched side, on its own node.
 
 ## Results
 
@@ -79,7 +87,7 @@ Two commands, from a clone:
 | `make sim CORNER=typ` | Builds the netlists and the FSM library, runs the whole channel over the amplitude sweep and prints ToT against peak current |
 | `make check` | Builds everything, runs the tests and `signoff run` on each configuration in signoff/ (this is what CI runs) |
 
-Further targets: `make corners` and `make mismatch` repeat the sweep at slow and fast and over 8 mismatch samples, and `make testmode CORNER=slow` runs the tester sequence on the tester's bare pad and prints gain, pedestal, IN's overshoot and a verdict against the limits of doc/testmode.md. `make layout` draws the shaper, the input stage and the peak detector into build/layout, and `make pex` extracts each, signs it off alone, prints its extracted device count against the schematic's and runs the transfer at typical on the extraction. `make model CORNER=typ` fits the Python model of the channel from block runs, prints its ToT beside the transistors' and writes its long records into build/model (doc/model.md). `make blocks CORNER=typ` runs the block benches of bench/blocks.toml, and `make crossed` runs them at the crossed corners of bench/crossed.toml. `make logic` builds the FSM's self-checking testbench and its reset test in Icarus, and `python3 bench/logic.py` runs both and prints their figures (doc/logic.md). `make flow` takes the FSM through the stock OpenROAD flow on ihp-sg13g2 and prints its worst setup and hold slack at the slow and fast corners with a 5% derate and the router's violations (doc/flow.md). `make datasheet` writes doc/datasheet.md and its plots from the last sign-off run in build/signoff/shine and the model that its model bench fitted, and runs the sign-off first where there is none.
+Further targets: `make corners` and `make mismatch` repeat the sweep at slow and fast and over 8 mismatch samples, and `make testmode CORNER=slow` runs the tester sequence on the tester's bare pad and prints gain, pedestal, IN's overshoot and a verdict against the limits of doc/testmode.md. `make layout` draws the five drawn cells (input stage, shaper, peak detector, ramp and comparator) into build/layout, and `make pex` extracts each, signs it off alone, prints its extracted device count against the schematic's and runs the transfer at typical on the extraction. `make model CORNER=typ` fits the Python model of the channel from block runs, prints its ToT beside the transistors' and writes its long records into build/model (doc/model.md). `make blocks CORNER=typ` runs the block benches of bench/blocks.toml, and `make crossed` runs them at the crossed corners of bench/crossed.toml. `make logic` builds the FSM's self-checking testbench and its reset test in Icarus, and `python3 bench/logic.py` runs both and prints their figures (doc/logic.md). `make flow` takes the FSM through the stock OpenROAD flow on ihp-sg13g2 and prints its worst setup and hold slack at the slow and fast corners with a 5% derate and the router's violations (doc/flow.md). `make datasheet` writes doc/datasheet.md and its plots from the last sign-off run in build/signoff/shine and the model that its model bench fitted, and runs the sign-off first where there is none.
 
 The project needs these tools on the machine: signoff (the project's sign-off tool), ngspice 45 with d_cosim, xschem, Magic, Verilator, Icarus Verilog (iverilog and vvp), Yosys with read_slang, OpenROAD with OpenROAD-flow-scripts under FLOW_HOME (default /opt/orfs/flow), Python 3 with numpy, scipy, matplotlib and pytest (requirements.txt), a Python with the klayout module (PYTHON_EXE), and the IHP SG13G2 kit under PDK_ROOT (default /opt/pdk). `signoff run` ends in one verdict line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
@@ -99,4 +107,4 @@ The project needs these tools on the machine: signoff (the project's sign-off to
 | tools/ | Gate-level netlist to SPICE, the merge of an extraction's parallel fingers, and the datasheet's generator and template |
 | signoff/ | The sign-off configurations (the channel, and each drawn cell alone), the locked limits and the pending list |
 | tests/ | Tests of the measurement scripts, the model and the datasheet's generator, with their cases, and the planted faults |
-| doc/ | Design review tables, design failures, test mode limits, crossed corners, the model, the logic's bench, the OpenROAD flow, the datasheet, pictures of the three drawn cells |
+| doc/ | Design review tables, design failures, test mode limits, crossed corners, the model, the logic's bench, the OpenROAD flow, the datasheet, pictures of the five drawn cells |

@@ -161,6 +161,8 @@ The next five notes belong to a second peak detector, with an NMOS pair beside t
 
 In attempt 3 sample 2's SH swing and held error at every amplitude equal those of attempt 2 within 0.01 mV, but its ToT moved by -2.4 ns at low amplitude and +3.0 ns at high amplitude. The new resistor comes before the comparator in the netlist, and the mismatch draws appear to follow netlist order, so that sample's comparator and trigger are most likely other draws than before. The comparator block bench of that time gave a delay spread of 3.2 to 10.5 ns over 8 samples at 0.4, 1.3 and 2.3 V, but it put each level on its own comparator instance, so under mismatch that spread was mostly the constant difference between three comparators, which the pedestal removes. Within one instance the change across level was 0.8 to 7.4 ns (design review W2). An attempt with four times the input pairs' area, twice the area of the fold mirrors and loads, and a delay slowed from about 7 ns to 11 to 15 ns was judged on the three-instance figure (1.3 to 5.8 ns) and not taken, so it says nothing about the level dependence. The cause of sample 2's figure is the hand-over between the comparator's PMOS and NMOS pairs inside the held range, which steps its trip point by -7.6 to +9.7 mV over the 8 samples (W1), together with the ramp's slow start (W3) and the input mirror's ratio under mismatch (W4).
 
+**Over-range flag in one mismatch sample.** In the clean-clone CI run of commit b070543, OVF stayed low for the 40 mA event of the transfer bench in mismatch sample 4 at typical, while every corner and the other seven samples set it. The over-range comparator compares HOLD with VREF, and the peak detector holds a clipped pulse only a little above VREF: at typical HOLD reaches 2.76 to 2.78 V at the ramp's start against a VREF of 2.745 V, and at slow the peak detector's top is 2.476 V against 2.470 V (model bench of that run). The new comparator's coupling capacitor and switches on HOLD lowered the held 40 mA value by about 14 mV (held error -469 mV against -455 mV in a hand run of the transfer bench before the comparator was changed), so the over-range comparator's own offset now decides the flag in some samples. No row judges OVF. The fix is a threshold below the peak detector's top with margin for that offset, for example a lower tap of the bias cell's ladder, which belongs with the redraw of the trigger and bias cells. Until then it is a listed miss in signoff/pending.
+
 **Ramp reset into VRS.** Two of the 8 mismatch samples of the transfer bench at typical (seeds 3 and 4) stopped with 'timestep too small' at 18.41 us and 21.68 us, each just after the 20 mA or the 40 mA event's ToT, and more NR iterations per timepoint (itl4=100) did not help. Saved around the stop, the run showed the ramp's reset switch dumping the 4 pF ramp capacitor from 2.07 V into VRS, which jumped from 0.40 to 1.23 V, while the comparator swung back and the peak detector left READ. The ramp now returns to VRS through 20 kOhm (RR), which takes 80 ns, and both seeds run to their end with linearity 1.11 and 1.99%.
 
 **Input loop without a sensor.** With no capacitance on IN the input stage's regulation loop had only about 30 degrees of margin at idle, and the stability bench ran with the sensor's 320 pF only, so it did not show this. The bare-pad snubber of the input stage's section fixed it, and the stability bench now runs the bare pad as well.
