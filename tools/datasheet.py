@@ -19,7 +19,7 @@ import shine_model  # noqa: E402
 # the netlists that each bench's figure comes from, in the sign-off's words and ours
 SOURCES = {
     "configured": "extracted",
-    "schematic": "extracted core, other blocks schematic",
+    "schematic": "drawn cells extracted, other blocks schematic",
     "extracted": "extracted",
 }
 COMMAND_SOURCES = {"model": "model", "logic": "RTL", "flow": "routed logic"}

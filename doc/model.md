@@ -1,6 +1,6 @@
 # Channel model
 
-model/shine_model.py follows one event through the channel with a few equations, one for each block, and bench/model.py fits their parameters from block runs at one corner. The same bench then runs the whole channel on transistors and compares the two ToT curves.
+model/shine_model.py follows one event through the channel with a few equations, one for each block, and bench/model.py fits their parameters from block runs at one corner. At typical, where the model is judged, the same bench also runs the whole channel on transistors and compares the two ToT curves.
 
 ## Equations
 
@@ -9,7 +9,7 @@ A sensor pulse of peak current I carries the charge Q = 40.5 ns times I (half th
     A(Q)  = a0 + g1 Q + g2 Q^2
     SH(t) = V_bl + A(Q) x^n exp(n (1 - x)),   x = (t - t0) / tp
 
-The peak detector holds the peak with an error that depends on the level, and it droops while the ramp runs. A pulse-free event holds the baseline with its own error, and that event gives the pedestal:
+The peak detector holds the peak with an error that depends on the level, fitted over the peaks up to 20 mA's, and it droops while the ramp runs. A pulse-free event holds the baseline with its own error, and that event gives the pedestal:
 
     H0      = min(V_bl + A + e(A), H_top),   e(A) = e2 A^2 + e1 A + e0
     H0(0)   = V_bl + e_ped
@@ -33,11 +33,11 @@ Every deck includes the corner's models and the cells' netlists, as signoff give
 |---|---|---|
 | frontend | Bias, input stage, shaper and peak detector, with the sensor, injector, trigger and wire loads. A pulse-free event, then 0.2 to 35 mA, each with the FSM's READ and RESET times | A(Q), the shape, V_bl, the threshold, VREF, e(A), e_ped, the droop and H_top |
 | ramp | Bias, level shifter and ramp, loaded with the comparator's input and its wire | RAMP(t) from RAMP_RUN's edge, its line and nonlinearity |
-| comparator | Bias and comparator, INP at 0.5 to 2.8 V through 1 kOhm, INN a ramp of the fitted slope from VRS | t_cmp at each level |
+| comparator | Bias and comparator, INP at 0.5 to 2.8 V through 1 kOhm, INN a ramp of the fitted slope from VRS, and RUN rising with each ramp as RUN_HV does in the channel | t_cmp at each level |
 | noise | The noise bench's fixture (bench/noise.sp) and its .noise integration from 1 kHz to 1 GHz | SH's rms noise |
-| channel | The whole channel with the FSM in d_cosim, as bench/transfer.sp runs it: the pedestal on EXT_TRIG, then 1, 2, 5, 10 and 20 mA on the self-trigger | The transistors' ToT |
+| channel | At typical only: the whole channel with the FSM in d_cosim, as bench/transfer.sp runs it, the pedestal on EXT_TRIG, then 1, 2, 5, 10 and 20 mA on the self-trigger | The transistors' ToT |
 
-The channel run starts first and the block runs go beside it one after the other, so that at most two ngspice run at once. The sensor's pulse has corners at its start and 1 ns later that ngspice does not see. At the channel's reltol=1e-3 with 2.5 ns steps, a front-end run's swing at 1 mA came out 1.4% below a run in 0.05 ns steps, and with a step of at most 1 ns and breakpoints at the corners it came within 0.1%. The front-end deck therefore places a breakpoint every 1 ns for 150 ns from each pulse's start. In the whole channel the clock's edges keep the steps short, and a breakpoint at each of the two corners is enough: with the 1 ns grid the readings moved by 0.03 to 0.06%, and without any breakpoint by -0.08 to -0.13% (hand runs of the channel deck at typical).
+The channel run starts first and the block runs go beside it one after the other, so that at most two ngspice run at once. At slow and fast the block runs go alone. The sensor's pulse has corners at its start and 1 ns later that ngspice does not see. At the channel's reltol=1e-3 with 2.5 ns steps, a front-end run's swing at 1 mA came out 1.4% below a run in 0.05 ns steps, and with a step of at most 1 ns and breakpoints at the corners it came within 0.1%. The front-end deck therefore places a breakpoint every 1 ns for 150 ns from each pulse's start. In the whole channel the clock's edges keep the steps short, and a breakpoint at each of the two corners is enough: with the 1 ns grid the readings moved by 0.03 to 0.06%, and without any breakpoint by -0.08 to -0.13% (hand runs of the channel deck at typical).
 
 ## Parameters
 
