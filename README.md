@@ -40,43 +40,43 @@ The comparator's layout (build/layout/comparator.gds). The switch-phase logic st
 
 ## Results
 
-The table is the one that `signoff run signoff/shine.toml` wrote (build/signoff/shine/spec/table.md) in the clean-clone CI run of commit e3cc14f, at the typical, slow and fast corners and over 8 mismatch samples at typical. The input stage, the shaper and the peak detector are simulated from their layouts, extracted by Magic with each device's fingers merged. The bias, ramp, comparator, trigger, injector and level shifters are simulated from their schematics, which is why signoff calls most rows "met on the schematic". The model row compares the Python model with the transistors at typical, the logic rows come from the sequencer's RTL in Icarus, and the flow rows from the sequencer routed by OpenROAD. That run ended in SIGNOFF OPEN with 20 of 21 rows met: the one row that failed, linearity over the mismatch samples, is on the pending list. The three drawn cells' own sign-offs (signoff/input_stage.toml, signoff/shaper.toml and signoff/pdh.toml: DRC, LVS, extraction and a row on the cell alone, and the shaper's planted layout fault) each ended in SIGNOFF PASS, and the channel's three planted faults (the reference buffer's compensation, the ramp capacitor and the sequencer's CMP count) were each caught. The datasheet, [doc/datasheet.md](doc/datasheet.md), gives the same figures by corner with their plots.
+The table is the one that `signoff run signoff/shine.toml` wrote (build/signoff/shine/spec/table.md) in the clean-clone CI run of commit 8cf5a02, at the typical, slow and fast corners and over 8 mismatch samples at typical. The input stage, the shaper, the peak detector, the ramp and the comparator are simulated from their layouts, extracted by Magic with each device's fingers merged. The bias cell, the trigger, the injector and the level shifters are simulated from their schematics, which is why signoff calls most rows "met on the schematic". The model row compares the Python model with the transistors at typical, the logic rows come from the sequencer's RTL in Icarus, and the flow rows from the sequencer routed by OpenROAD. That run ended in SIGNOFF PASS with all 21 rows met, and no item of signoff's own is on the pending list: its rows are the project's own (the four cells not drawn yet, and the over-range flag below), which gate nothing. The five drawn cells' own sign-offs (signoff/input_stage.toml, signoff/shaper.toml, signoff/pdh.toml, signoff/ramp.toml and signoff/comparator.toml: DRC, LVS, extraction and rows on the cell alone, and the shaper's planted layout fault) each ended in SIGNOFF PASS, and the channel's three planted faults (the reference buffer's compensation, the ramp capacitor and the sequencer's CMP count) were each caught. The datasheet, [doc/datasheet.md](doc/datasheet.md), gives the same figures by corner with their plots.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Main function at typical: raw ToT at 20 mA | at least 1, at most 1.4 | 1.2045 | us | typ | 1.2045 | 1.2045 | met on the schematic |
-| Main function at every corner: raw ToT at 20 mA | at least 0.9, at most 1.5 | 1.3295 | us | slow | 1.0765 | 1.3295 | met on the schematic |
-| Deviation from the best-fit line, 1 to 20 mA, of reading | at most 3 | 2.0628 | % | fast | 0.84744 | 2.0628 | met on the schematic |
-| Deviation from the best-fit line, 1 to 20 mA, of reading, with mismatch | at most 3 | 3.3473 | % | typ sample 2 | 0.50026 | 3.3473 | missed on the schematic |
-| ToT at 0.2 mA against 0.2 mA times the line's slope | at most 15 | 12.152 | % | fast | 1.2659 | 12.152 | met on the schematic |
-| ToT at 0.2 mA against 0.2 mA times the line's slope, with mismatch | at most 15 | 5.0548 | % | typ sample 5 | 2.1138 | 5.0548 | met on the schematic |
-| Shaper peaking time, pulse start to peak at 5 mA | at least 35, at most 65 | 56.14 | ns | slow | 48.388 | 56.14 | met |
-| Second 20 mA event 1 us after the first ToT ends, against a lone one | at most 2 | 0.083591 | % | fast | 0.040064 | 0.083591 | met on the schematic |
-| Shaper output rms noise from .noise, of the 0.2 mA peak | at most 2 | 1.5139 | % | fast | 1.1915 | 1.5139 | met |
-| ToT of 3, 10 and 30 pC through the cap_cmim against an exact capacitor, worst | at most 15 | 8.005 | % | fast | 1.959 | 8.005 | met on the schematic |
-| Power from both supplies, armed with the clock running | at most 5 | 4.6285 | mW | typ | 4.6285 | 4.6285 | met on the schematic |
-| Phase margin of the input stage's regulation loop | at least 45 | 52.94 | deg | fast | 52.94 | 55.5 | met on the schematic |
-| Phase margin of the shaper's integrator | at least 45 | 59.98 | deg | fast | 59.98 | 69.73 | met on the schematic |
+| Main function at typical: raw ToT at 20 mA | at least 1, at most 1.4 | 1.1766 | us | typ | 1.1766 | 1.1766 | met on the schematic |
+| Main function at every corner: raw ToT at 20 mA | at least 0.9, at most 1.5 | 1.0442 | us | fast | 1.0442 | 1.305 | met on the schematic |
+| Deviation from the best-fit line, 1 to 20 mA, of reading | at most 3 | 1.2994 | % | typ | 0.99788 | 1.2994 | met on the schematic |
+| Deviation from the best-fit line, 1 to 20 mA, of reading, with mismatch | at most 3 | 1.5932 | % | typ sample 1 | 1.0412 | 1.5932 | met on the schematic |
+| ToT at 0.2 mA against 0.2 mA times the line's slope | at most 15 | 12.868 | % | fast | 1.3712 | 12.868 | met on the schematic |
+| ToT at 0.2 mA against 0.2 mA times the line's slope, with mismatch | at most 15 | 4.2287 | % | typ sample 4 | 3.2033 | 4.2287 | met on the schematic |
+| Shaper peaking time, pulse start to peak at 5 mA | at least 35, at most 65 | 57.89 | ns | slow | 50.377 | 57.89 | met |
+| Second 20 mA event 1 us after the first ToT ends, against a lone one | at most 2 | 0.14453 | % | typ | 0.022362 | 0.14453 | met on the schematic |
+| Shaper output rms noise from .noise, of the 0.2 mA peak | at most 2 | 1.5284 | % | fast | 1.1924 | 1.5284 | met |
+| ToT of 3, 10 and 30 pC through the cap_cmim against an exact capacitor, worst | at most 15 | 7.9172 | % | fast | 1.8798 | 7.9172 | met on the schematic |
+| Power from both supplies, armed with the clock running | at most 5 | 4.4861 | mW | typ | 4.4861 | 4.4861 | met on the schematic |
+| Phase margin of the input stage's regulation loop | at least 45 | 55.27 | deg | fast | 55.27 | 56.55 | met on the schematic |
+| Phase margin of the shaper's integrator | at least 45 | 59.99 | deg | fast | 59.99 | 69.74 | met on the schematic |
 | Phase margin of the peak detector's amplifier, worse of its two phases | at least 45 | 49.72 | deg | fast | 49.72 | 61.31 | met on the schematic |
 | Phase margin of the VRS reference buffer | at least 45 | 69.01 | deg | fast | 69.01 | 73.38 | met on the schematic |
-| Model against the transistors' ToT curve, of reading | at most 2 | 0.56982 | % | typ | 0.56982 | 0.56982 | met on the schematic |
+| Model against the transistors' ToT curve, of reading | at most 2 | 1.2134 | % | typ | 1.2134 | 1.2134 | met on the schematic |
 | Failed checks of the self-checking logic bench | at most 0 | 0 |  | typ | 0 | 0 | met |
 | Unknown outputs after reset in Icarus | at most 0 | 0 |  | typ | 0 | 0 | met |
 | Worst setup slack of the routed logic, slow and fast Liberty, 5% derate | at least 0 | 5.5671 | ns | typ | 5.5671 | 5.5671 | met |
 | Worst hold slack of the routed logic, slow and fast Liberty, 5% derate | at least 0 | 0.1118 | ns | typ | 0.1118 | 0.1118 | met |
 | Violations left by the router | at most 0 | 0 |  | typ | 0 | 0 | met |
-| Linearity from 0.5 to 20 mA, on the model | at most 1.5 | 2.5921 | % | fast | 0.75838 | 2.5921 | missed on the schematic (stretch) |
-| Input impedance at 10 MHz | at most 50 | 44.261 | ohm | fast | 35.402 | 44.261 | met (stretch) |
+| Linearity from 0.5 to 20 mA, on the model | at most 1.5 | 1.6255 | % | typ | 0.32474 | 1.6255 | missed on the schematic (stretch) |
+| Input impedance at 10 MHz | at most 50 | 44.486 | ohm | fast | 35.578 | 44.486 | met (stretch) |
 
 ToT against peak current in the same run (transfer bench, typical corner, raw ToT from TOT's rising to falling edge):
 
 | Peak current (mA) | 0 (pedestal) | 0.2 | 1 | 2 | 5 | 10 | 15 | 20 | 40 (over range) |
 |---|---|---|---|---|---|---|---|---|---|
-| ToT (ns) | 88.8 | 99.5 | 144.5 | 199.8 | 366.2 | 643.9 | 924.0 | 1204.5 | 1735.6 |
+| ToT (ns) | 84.1 | 94.7 | 138.5 | 192.6 | 355.6 | 629.5 | 903.7 | 1176.6 | 1700.8 |
 
-The slope of the fitted line is 55.8 ns/mA. OVF was set for the 40 mA event and for none of the others, at every corner and sample. All 8 mismatch samples ran to their end; seven lie within 3% (0.50 to 2.56%) and sample 2 reads 3.35%, which is on the pending list with its likely cause, the comparator's delay under mismatch (doc/design_failures.md). The model agrees with the transistors within 0.57% at typical (0.51% at slow and 0.41% at fast, not judged there), and its linearity from 0.5 to 20 mA, a stretch row, reads 0.76% at typical and 2.59% at fast. The power figure comes from a run with the clock's edges listed in 50 ps steps and the transfer bench's integration options; the cause of its earlier stops, a NaN in the transistor model's junction at a rejected Newton attempt, is not cured (doc/design_failures.md, Timestep in the power run).
+The slope of the fitted line is 54.7 ns/mA. All 8 mismatch samples ran to their end and lie within 1.04 to 1.59% of the line. The sample that read 3.35% before the comparator, the ramp and the input mirror were changed (design review W1, W3 and W4) reads 1.10%. OVF was set for the 40 mA event at every corner and in 7 of the 8 samples, and for none of the other events; in sample 4 it stayed low, because the peak detector holds a clipped pulse only a little above VREF, the over-range comparator's threshold (signoff/pending, overrange_flag, and doc/design_failures.md). The model agrees with the transistors within 1.21% at typical, where it is judged. Its linearity from 0.5 to 20 mA, a stretch row, reads 1.63% at typical, 0.32% at slow and 1.22% at fast. The power figure comes from a run with the clock's edges listed in 50 ps steps and the transfer bench's integration options; the cause of its earlier stops, a NaN in the transistor model's junction at a rejected Newton attempt, is not cured (doc/design_failures.md, Timestep in the power run).
 
-Run times in that CI run, with the runs sharing the eight cores: the transfer bench took 350 s at typical (691 s at slow, 350 s at fast), pile-up 723 s at typical (1454 s at slow), injection 406 s at typical (961 s at slow), power 873 s, the model bench 219 s at typical (506 s at slow), the flow 118 s and the logic bench 8 s. Every ngspice run has one thread, so these are one-thread times with the cores shared. A hand run of the power bench at typical, beside other runs, took 749 s (12.5 minutes). The clean clone's `.ci/run` took 41 minutes with 201 CPU-minutes of user time.
+Run times in that CI run, with the runs sharing the eight cores: the transfer bench took 790 s at typical (1483 s at slow, 777 s at fast), pile-up 860 s at typical (1762 s at slow), injection 833 s at typical (1640 s at slow), power 1160 s, the model bench 369 s at typical (268 s at slow, where it runs its block runs alone), the flow 187 s and the logic bench 9 s. Every ngspice run has one thread, so these are one-thread times with the cores shared. The clean clone's `.ci/run` took 70 minutes with 345 CPU-minutes of user time (64 minutes and 297 CPU-minutes in the clean-clone run of b070543, whose circuits and benches differ only in the model bench's held-error fit). That is over the 45 minutes and 200 CPU-minutes aimed at, but this machine is slower than the one of the previous landing: the unchanged flow took 187 s against 118 s there, and the transfer bench of that landing's commit took 633 s of CPU at typical here against 350 s there. The pile-up bench now runs its cases in one transient that places each later pulse where the run stops (bench/pileup.sp), and the model bench runs the whole channel beside its block runs only at typical, where its agreement is judged.
 
 ## Using it
 

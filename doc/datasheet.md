@@ -46,43 +46,43 @@ The figures are given at these corners of the specification:
 | slow | ss | 2.97 | 1.08 | -10 |
 | fast | ff | 3.63 | 1.32 | 70 |
 
-Rows with mismatch give the worst of their fixed-seed samples at typ. The main function's figure is the raw ToT; the other ToT figures are pedestal-subtracted, and none is trimmed. The source column says which netlists the figure comes from: "extracted" for the input stage, shaper and peak detector drawn in Magic and extracted, "schematic" for the blocks that are not drawn, "model" for the Python model, "RTL" for the sequencer's SystemVerilog, and "routed logic" for the sequencer after the OpenROAD flow. The values come from the clean-clone CI run of commit 94d2192, whose verdict was SIGNOFF OPEN.
+Rows with mismatch give the worst of their fixed-seed samples at typ. The main function's figure is the raw ToT; the other ToT figures are pedestal-subtracted, and none is trimmed. The source column says which netlists the figure comes from: "extracted" for the input stage, shaper, peak detector, ramp and comparator drawn in Magic and extracted, "schematic" for the blocks that are not drawn, "model" for the Python model, "RTL" for the sequencer's SystemVerilog, and "routed logic" for the sequencer after the OpenROAD flow. The values come from the clean-clone CI run of commit 8cf5a02, whose verdict was SIGNOFF PASS.
 
 | Parameter | Limit | typ | slow | fast | Unit | Source |
 |---|---|---|---|---|---|---|
-| Main function at typical: raw ToT at 20 mA | at least 1, at most 1.4 | 1.205 |  |  | us | extracted core, other blocks schematic |
-| Main function at every corner: raw ToT at 20 mA | at least 0.9, at most 1.5 | 1.205 | 1.329 | 1.076 | us | extracted core, other blocks schematic |
-| Deviation from the best-fit line, 1 to 20 mA, of reading | at most 3 | 1.657 | 0.8474 | 2.063 | % | extracted core, other blocks schematic |
-| Deviation from the best-fit line, 1 to 20 mA, of reading, with mismatch | at most 3 | 3.347 (worst of 8 samples) |  |  | % | extracted core, other blocks schematic |
-| ToT at 0.2 mA against 0.2 mA times the line's slope | at most 15 | 3.827 | 1.266 | 12.15 | % | extracted core, other blocks schematic |
-| ToT at 0.2 mA against 0.2 mA times the line's slope, with mismatch | at most 15 | 5.055 (worst of 8 samples) |  |  | % | extracted core, other blocks schematic |
-| Shaper peaking time, pulse start to peak at 5 mA | at least 35, at most 65 | 51.93 | 56.14 | 48.39 | ns | extracted |
-| Second 20 mA event 1 us after the first ToT ends, against a lone one | at most 2 | 0.04006 | 0.05141 | 0.08359 | % | extracted core, other blocks schematic |
-| Shaper output rms noise from .noise, of the 0.2 mA peak | at most 2 | 1.329 | 1.191 | 1.514 | % | extracted |
-| ToT of 3, 10 and 30 pC through the cap_cmim against an exact capacitor, worst | at most 15 | 1.959 | 3.962 | 8.005 | % | extracted core, other blocks schematic |
-| Power from both supplies, armed with the clock running | at most 5 | 4.628 |  |  | mW | extracted core, other blocks schematic |
-| Phase margin of the input stage's regulation loop | at least 45 | 53.65 | 55.5 | 52.94 | deg | extracted core, other blocks schematic |
-| Phase margin of the shaper's integrator | at least 45 | 64.65 | 69.73 | 59.98 | deg | extracted core, other blocks schematic |
-| Phase margin of the peak detector's amplifier, worse of its two phases | at least 45 | 55.2 | 61.31 | 49.72 | deg | extracted core, other blocks schematic |
-| Phase margin of the VRS reference buffer | at least 45 | 71.3 | 73.38 | 69.01 | deg | extracted core, other blocks schematic |
-| Model against the transistors' ToT curve, of reading | at most 2 | 0.5698 |  |  | % | model |
+| Main function at typical: raw ToT at 20 mA | at least 1, at most 1.4 | 1.177 |  |  | us | drawn cells extracted, other blocks schematic |
+| Main function at every corner: raw ToT at 20 mA | at least 0.9, at most 1.5 | 1.177 | 1.305 | 1.044 | us | drawn cells extracted, other blocks schematic |
+| Deviation from the best-fit line, 1 to 20 mA, of reading | at most 3 | 1.299 | 1.135 | 0.9979 | % | drawn cells extracted, other blocks schematic |
+| Deviation from the best-fit line, 1 to 20 mA, of reading, with mismatch | at most 3 | 1.593 (worst of 8 samples) |  |  | % | drawn cells extracted, other blocks schematic |
+| ToT at 0.2 mA against 0.2 mA times the line's slope | at most 15 | 3.741 | 1.371 | 12.87 | % | drawn cells extracted, other blocks schematic |
+| ToT at 0.2 mA against 0.2 mA times the line's slope, with mismatch | at most 15 | 4.229 (worst of 8 samples) |  |  | % | drawn cells extracted, other blocks schematic |
+| Shaper peaking time, pulse start to peak at 5 mA | at least 35, at most 65 | 53.74 | 57.89 | 50.38 | ns | extracted |
+| Second 20 mA event 1 us after the first ToT ends, against a lone one | at most 2 | 0.1445 | 0.07535 | 0.02236 | % | drawn cells extracted, other blocks schematic |
+| Shaper output rms noise from .noise, of the 0.2 mA peak | at most 2 | 1.333 | 1.192 | 1.528 | % | extracted |
+| ToT of 3, 10 and 30 pC through the cap_cmim against an exact capacitor, worst | at most 15 | 1.88 | 4.119 | 7.917 | % | drawn cells extracted, other blocks schematic |
+| Power from both supplies, armed with the clock running | at most 5 | 4.486 |  |  | mW | drawn cells extracted, other blocks schematic |
+| Phase margin of the input stage's regulation loop | at least 45 | 56.55 | 55.33 | 55.27 | deg | drawn cells extracted, other blocks schematic |
+| Phase margin of the shaper's integrator | at least 45 | 64.66 | 69.74 | 59.99 | deg | drawn cells extracted, other blocks schematic |
+| Phase margin of the peak detector's amplifier, worse of its two phases | at least 45 | 55.2 | 61.31 | 49.72 | deg | drawn cells extracted, other blocks schematic |
+| Phase margin of the VRS reference buffer | at least 45 | 71.3 | 73.38 | 69.01 | deg | drawn cells extracted, other blocks schematic |
+| Model against the transistors' ToT curve, of reading | at most 2 | 1.213 |  |  | % | model |
 | Failed checks of the self-checking logic bench | at most 0 | 0 |  |  |  | RTL |
 | Unknown outputs after reset in Icarus | at most 0 | 0 |  |  |  | RTL |
 | Worst setup slack of the routed logic, slow and fast Liberty, 5% derate | at least 0 | 5.567 |  |  | ns | routed logic |
 | Worst hold slack of the routed logic, slow and fast Liberty, 5% derate | at least 0 | 0.1118 |  |  | ns | routed logic |
 | Violations left by the router | at most 0 | 0 |  |  |  | routed logic |
-| Linearity from 0.5 to 20 mA, on the model (stretch) | at most 1.5 | 0.7584 | 1.754 | 2.592 | % | model |
-| Input impedance at 10 MHz (stretch) | at most 50 | 38.66 | 35.4 | 44.26 | ohm | extracted |
+| Linearity from 0.5 to 20 mA, on the model (stretch) | at most 1.5 | 1.625 | 0.3247 | 1.218 | % | model |
+| Input impedance at 10 MHz (stretch) | at most 50 | 38.86 | 35.58 | 44.49 | ohm | extracted |
 
 ## Transfer
 
-ToT in ns against peak current, from the transfer bench in the same run (transistors with the extracted core, the sequencer in d_cosim). The 40 mA event lies over the linear range and sets OVF. The line fitted from 1 to 20 mA has a slope of 55.8 ns/mA at typ, 61.6 ns/mA at slow, 49.7 ns/mA at fast.
+ToT in ns against peak current, from the transfer bench in the same run (transistors with the five drawn cells extracted, the sequencer in d_cosim). The 40 mA event lies over the linear range and sets OVF. The line fitted from 1 to 20 mA has a slope of 54.7 ns/mA at typ, 60.7 ns/mA at slow, 48.4 ns/mA at fast.
 
 | Corner | Pedestal | 0.2 mA | 1 mA | 2 mA | 5 mA | 10 mA | 15 mA | 20 mA | 40 mA |
 |---|---|---|---|---|---|---|---|---|---|
-| typ | 88.8 | 99.5 | 144.5 | 199.8 | 366.2 | 643.9 | 924.0 | 1204.5 | 1735.6 |
-| slow | 96.3 | 108.4 | 158.4 | 219.8 | 404.1 | 711.5 | 1020.2 | 1329.5 | 1603.4 |
-| fast | 83.5 | 92.2 | 132.1 | 181.3 | 329.2 | 576.6 | 826.5 | 1076.5 | 1800.1 |
+| typ | 84.1 | 94.7 | 138.5 | 192.6 | 355.6 | 629.5 | 903.7 | 1176.6 | 1700.8 |
+| slow | 91.9 | 103.9 | 152.7 | 212.8 | 393.8 | 697.9 | 1002.6 | 1305.0 | 1703.7 |
+| fast | 78.3 | 86.7 | 125.3 | 173.3 | 317.7 | 560.5 | 802.7 | 1044.2 | 1762.3 |
 
 ![ToT against peak current](datasheet_transfer.png)
 
@@ -93,30 +93,30 @@ ToT against peak current at the three corners, with the model's curve at typical
 The Python model (model/shine_model.py, doc/model.md) follows an event through the channel's equations with parameters that the model bench fitted to block simulations at typical in the same run:
 
 - corner typ
-- front end: A(Q) = 0.307 mV + 1.9246 mV/pC Q -4.876e-06 mV/pC^2 Q^2; baseline 0.5039 V; CR-RC^n n = 1.072, peak 52.6 ns
-- peak detector: pedestal 0.91 mV, error at 0.1 V 0.26 mV, at 1.5 V -4.14 mV, droop 0.110 mV/us
-- ramp: from 0.3962 V, 1.3854 V/us, delay 0.27 ns, nonlinearity 0.29 % up to 3.12 V; peak detector holds at most 2.771 V
-- comparator: 7.19 ns at 0.5 V, 6.85 ns at 2.0 V
-- noise: SH 209 uV rms
+- front end: A(Q) = 0.366 mV + 1.8990 mV/pC Q +7.257e-06 mV/pC^2 Q^2; baseline 0.5038 V; CR-RC^n n = 1.043, peak 54.2 ns
+- peak detector: pedestal 0.91 mV, error at 0.1 V 0.34 mV, at 1.5 V -3.43 mV, droop 0.073 mV/us
+- ramp: from 0.3965 V, 1.3954 V/us, delay 2.33 ns, nonlinearity 0.25 % up to 3.10 V; peak detector holds at most 2.765 V
+- comparator: 5.39 ns at 0.5 V, 5.50 ns at 2.0 V
+- noise: SH 208 uV rms
 
 Its ToT against the transistors' whole-channel run in the same bench:
 
 | Peak current (mA) | Model ToT (ns) | Transistors' ToT (ns) | Model reading (ns) | Transistors' reading (ns) | Difference (%) |
 |---|---|---|---|---|---|
-| 0 | 87.74 | 88.84 | 0.00 | 0.00 |  |
-| 1 | 143.48 | 144.55 | 55.74 | 55.71 | +0.05 |
-| 2 | 199.40 | 200.01 | 111.66 | 111.17 | +0.44 |
-| 5 | 367.01 | 366.53 | 279.27 | 277.69 | +0.57 |
-| 10 | 645.87 | 644.26 | 558.13 | 555.42 | +0.49 |
-| 20 | 1204.05 | 1205.07 | 1116.31 | 1116.22 | +0.01 |
+| 0 | 85.68 | 84.17 | 0.00 | 0.00 |  |
+| 1 | 140.63 | 138.58 | 54.95 | 54.41 | +0.99 |
+| 2 | 195.62 | 192.79 | 109.95 | 108.63 | +1.21 |
+| 5 | 360.67 | 355.95 | 274.99 | 271.78 | +1.18 |
+| 10 | 636.01 | 630.07 | 550.34 | 545.91 | +0.81 |
+| 20 | 1187.86 | 1177.48 | 1102.18 | 1093.32 | +0.81 |
 
 The noise's spread of the reading, from SH's rms noise and the ramp's slope at the crossing, on the model:
 
 | Peak current (mA) | Reading (ns) | ToT spread from noise (ns rms) |
 |---|---|---|
-| 0.2 | 11.0 | 0.150 |
-| 1 | 55.7 | 0.150 |
-| 20 | 1116.3 | 0.151 |
+| 0.2 | 11.0 | 0.149 |
+| 1 | 55.0 | 0.149 |
+| 20 | 1102.2 | 0.149 |
 
 ## Shaper output
 
@@ -124,12 +124,16 @@ The noise's spread of the reading, from SH's rms noise and the ramp's slope at t
 
 SH above its baseline for a few peak currents, from the model's pulse shape, with its peaking time and gain fitted by the model bench's front-end run at typical in the same run.
 
-## Layout of the core
+## Layout
 
-The input stage, the shaper and the peak detector are drawn in Magic from the kit's device generators (`make layout`). Each passes DRC and LVS in its own sign-off, and every channel bench simulates their extraction.
+The input stage, the shaper, the peak detector, the ramp and the comparator are drawn in Magic from the kit's device generators (`make layout`). Each passes DRC and LVS in its own sign-off, and every channel bench simulates their extraction. The trigger, the bias cell, the injector and the level shifters are not drawn yet.
 
 ![Input stage layout](input_stage_layout.png)
 
 ![Shaper layout](shaper_layout.png)
 
 ![Peak detector layout](pdh_layout.png)
+
+![Ramp layout](ramp_layout.png)
+
+![Comparator layout](comparator_layout.png)

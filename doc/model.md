@@ -41,27 +41,27 @@ The channel run starts first and the block runs go beside it one after the other
 
 ## Parameters
 
-From the model bench at typical in the clean-clone CI run of commit e3cc14f (`signoff run signoff/shine.toml`; input stage, shaper and peak detector extracted, the other blocks from their schematics). `make model CORNER=typ` gives the same figures.
+From the model bench at typical in the clean-clone CI run of commit 8cf5a02 (`signoff run signoff/shine.toml`; input stage, shaper, peak detector, ramp and comparator extracted, the other blocks from their schematics). `make model CORNER=typ` gives the same figures.
 
 | Parameter | Value | Run |
 |---|---|---|
-| g1, SH's gain | 1.925 mV/pC (77.9 mV/mA) | frontend |
-| a0, offset at the peak | 0.31 mV | frontend |
-| g2 | -4.88e-6 mV/pC^2 (bow -0.19% at 20 mA) | frontend |
-| Largest residual of A(Q), peaks up to VREF | 0.35% | frontend |
-| V_bl, SH's baseline | 0.5039 V | frontend |
-| n, tp, t0 | 1.07, 41.7 ns, 10.9 ns (peak 52.6 ns after the pulse's start) | frontend |
+| g1, SH's gain | 1.899 mV/pC (76.9 mV/mA) | frontend |
+| a0, offset at the peak | 0.37 mV | frontend |
+| g2 | 7.26e-06 mV/pC^2 (bow +0.31% at 20 mA) | frontend |
+| Largest residual of A(Q), peaks up to VREF | 0.37% | frontend |
+| V_bl, SH's baseline | 0.5038 V | frontend |
+| n, tp, t0 | 1.04, 41.8 ns, 12.5 ns (peak 54.2 ns after the pulse's start) | frontend |
 | Trigger threshold, VTH - VBL | 8.02 mV | frontend |
 | e_ped, held error of the pedestal | 0.91 mV | frontend |
-| e(A) at 0.1 V and at 1.5 V | 0.26 mV and -4.14 mV | frontend |
-| Droop | 0.11 mV/us | frontend |
-| H_top | 2.771 V | frontend |
-| V_rs | 0.3962 V | ramp |
-| S, the ramp's slope | 1.3854 V/us | ramp |
-| t_d, the ramp's delay | 0.27 ns | ramp |
-| Ramp nonlinearity, 0.42 to 3.12 V, of the span | 0.29% | ramp |
-| t_cmp at 0.5, 1.6, 2.0 and 2.8 V | 7.19, 7.21, 6.85 and 6.74 ns | comparator |
-| SH's rms noise | 209 uV | noise |
+| e(A) at 0.1 V and at 1.5 V, fitted up to 20 mA | 0.34 mV and -3.43 mV | frontend |
+| Droop | 0.07 mV/us | frontend |
+| H_top | 2.765 V | frontend |
+| V_rs | 0.3965 V | ramp |
+| S, the ramp's slope | 1.3954 V/us | ramp |
+| t_d, the ramp's delay | 2.33 ns | ramp |
+| Ramp nonlinearity, 0.42 to 3.10 V, of the span | 0.25% | ramp |
+| t_cmp at 0.5, 1.6, 2.0 and 2.8 V | 5.39, 5.46, 5.50 and 5.48 ns | comparator |
+| SH's rms noise | 208 uV | noise |
 | DELAY, READ, RAMP cycles, synchroniser stages, period | 10, 10, 250, 2, 10 ns | rtl/shine_fsm.sv, bench/harness.spice |
 | t_bridge | 0.05 ns | spice/shine_fsm_cosim.spice |
 
@@ -71,14 +71,14 @@ The same run. The reading is ToT less the pedestal's ToT, and the difference is 
 
 | Peak current (mA) | Model ToT (ns) | Transistors' ToT (ns) | Model reading (ns) | Transistors' reading (ns) | Difference (%) |
 |---|---|---|---|---|---|
-| 0 (pedestal) | 87.74 | 88.84 | | | |
-| 1 | 143.48 | 144.55 | 55.74 | 55.71 | +0.05 |
-| 2 | 199.40 | 200.01 | 111.66 | 111.17 | +0.44 |
-| 5 | 367.01 | 366.53 | 279.27 | 277.69 | +0.57 |
-| 10 | 645.87 | 644.26 | 558.13 | 555.42 | +0.49 |
-| 20 | 1204.05 | 1205.07 | 1116.31 | 1116.22 | +0.01 |
+| 0 (pedestal) | 85.68 | 84.17 | | | |
+| 1 | 140.63 | 138.58 | 54.95 | 54.41 | +0.99 |
+| 2 | 195.62 | 192.79 | 109.94 | 108.63 | +1.21 |
+| 5 | 360.67 | 355.95 | 274.99 | 271.78 | +1.18 |
+| 10 | 636.01 | 630.07 | 550.34 | 545.91 | +0.81 |
+| 20 | 1187.86 | 1177.49 | 1102.18 | 1093.32 | +0.81 |
 
-model_err_pct, the worst difference from 1 to 20 mA, is 0.57% at 5 mA (limit 2%). model_lin_pct, the largest deviation of the model's reading from its best line over 0.5 to 20 mA in 0.5 mA steps, is 0.76% against the stretch limit of 1.5%. The model's pedestal is 1.1 ns short of the transistors', which the reading does not see. In the same CI run the model agreed within 0.51% at slow and 0.41% at fast, and its linearity read 1.75% at slow and 2.59% at fast, where the front end bows more at the low end (the transistors' own low-end row reads 12% at fast). The bench took 195 s at typical in a hand run with other runs sharing the machine. The channel run takes most of it, and the block runs finish in about 110 s beside it.
+model_err_pct, the worst difference from 1 to 20 mA, is 1.21% at 2 mA (limit 2%). model_lin_pct, the largest deviation of the model's reading from its best line over 0.5 to 20 mA in 0.5 mA steps, is 1.63% against the stretch limit of 1.5%. In the same CI run its linearity read 0.32% at slow and 1.22% at fast, where the model is not compared with the transistors. In the CI run of b070543, whose held-error fit still took in the 25 mA peak, model_lin_pct read 0.66% at typical and 51% at slow: at slow the peak detector holds that peak 95 mV low near the top of its range, and the fit bent over the whole range. The bench took 369 s at typical in the CI run of 8cf5a02, with the channel run beside the block runs, and 268 s at slow with the block runs alone.
 
 ## Records
 
