@@ -218,7 +218,7 @@ Figures name the run that gave them.
        which stores the offset. When RUN rises the reset opens, then the plate moves to RAMP,
        so the pair crosses its stored level when RAMP equals HOLD at every level. OUT is held
        high through the switch-over. The extracted comparator's trip lies within 0.020 to
-       0.028 mV of its best line over 8 samples (signoff/comparator.toml on this commit).
+       0.028 mV of its best line over 8 samples (signoff/comparator.toml in the clean-clone CI run of 8cf5a02).
      - comparator: trip_dev_mv from the pedestal's level to 20 mA's on one instance, with 8
        samples and at every corner (signoff/comparator.toml), and linearity_mismatch, which read 1.04 to 1.59% over
        its 8 samples in a hand run of the transfer bench at typical with the three fixes.
@@ -240,7 +240,7 @@ Figures name the run that gave them.
        VRS through its own switch, which opens last, so the cascode's drain does not step at
        the start, and the reset returns RAMP to VRS through 3 kOhm. The ramp bench times
        RAMP's crossings of 20 levels against their best line: 0.06 to 0.07 ns at the 1 mA
-       level on the extraction at every corner (signoff/ramp.toml on this commit).
+       level on the extraction at every corner (signoff/ramp.toml in the clean-clone CI run of 8cf5a02).
      - ramp: ramp_err_1ma_ns against the ramp's best line over VRS + 0.1 to 1.7 V, at every
        corner with 8 samples (signoff/ramp.toml).
    * - W4
@@ -251,8 +251,8 @@ Figures name the run that gave them.
      - Both legs are held in strong inversion with 6.6 times the area: MM2 is one 184 by
        3.6 um unit and MM1 twenty (W/L 51). Degeneration was estimated first and left out,
        since 175 mV at full scale is only 7 mV at 1 mA, where the mismatch gain is largest.
-       The extracted stage reads 0.05 to 0.38% over the 8 samples (signoff/input_stage.toml
-       on this commit). The larger mirror slows MIRROR_GATE, so the shaper's bow rose from
+       The extracted stage reads 0.05 to 0.38% over the 8 samples (signoff/input_stage.toml in the
+       clean-clone CI run of 8cf5a02). The larger mirror slows MIRROR_GATE, so the shaper's bow rose from
        0.19 to 0.30%.
      - input_stage: mirror_alone with 8 samples (signoff/input_stage.toml).
    * - W5

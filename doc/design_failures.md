@@ -211,6 +211,8 @@ In attempt 3 sample 2's SH swing and held error at every amplitude equal those o
 
 These notes come from hand runs of bench/model.py at the typical corner while the model was built, and from the model bench's `signoff sim` run at typical.
 
+**Held-error fit through a peak at the top of the range.** In the clean-clone CI run of b070543 the model's linearity read 51% at slow. The model bench fitted the peak detector's held error over every peak up to VREF, which at slow takes in 25 mA, and there the peak detector, loaded by the new comparator's switched capacitor, holds the peak 95 mV low near the top of its range. The quadratic bent over the whole range. The fit now stops at 20 mA's peak, the channel's range, and the CI run of 8cf5a02 read 0.32% at slow, 1.22% at fast and 1.63% at typical.
+
 **Block runs on an ideal ground.** The first front-end run had VSS on ground, as the block benches have it, and its SH swing came out 2.2% below the whole channel's (76.6 against 78.4 mV/mA at 1 mA, 1523 against 1556 mV at 20 mA), so the model read 1.7% low at 1 mA. The harness puts VSS behind 1 Ohm while the sensor returns to ground, so the signal current flows through that resistor, and with it the same front-end run gives 78.4 mV/mA. Every model deck now takes its supplies and decoupling as the harness does. Note that the shaper, noise and pdh block benches still run on an ideal ground, so their SH figures sit about 2% below the channel's.
 
 **Ramp as a cubic.** A cubic in time fitted from 20 mV above VRS to 3.12 V missed the ramp by up to 4.6 mV, which is 3.3 ns against a reading of 55 ns at 1 mA. The model keeps the ramp's own voltage in 2 ns steps and reports the best line's slope and nonlinearity beside it.
