@@ -10,7 +10,7 @@ VAZ az_source 0 pwl(0 0 2.2u 0 2.201u {vddd} 2.3u {vddd} 2.301u 0 4.0u 0 4.001u 
 RAZ az_source az_logic 50
 Xup az_logic az vdd vddd 0 level_up
 
-* 1: slow ramp on SH, 5 mV/us from 4.5 us; HOLD ramps through VREF from 5 us
+* 1: slow ramp on SH, 5 mV/us from 4.5 us; HOLD ramps through VOVR from 5 us
 VS1 s1 0 pwl(0 0.5 4.5u 0.5 9.5u 0.525)
 RS1 s1 sh1 100
 VH1 h1 0 pwl(0 0.5 5u 0.5 13u {vdd})
@@ -27,15 +27,15 @@ VH3 h3 0 0.5
 RH3 h3 hold3 100
 Vsense3 vdd vdd3 0
 
-Xbias1 ibias1 ib11 ib12 ib13 ib14 ib15 ibt1 vref1 vbl1 vth1 vinref1 vrs1 vdd 0 bias
-Xbias2 ibias2 ib21 ib22 ib23 ib24 ib25 ibt2 vref2 vbl2 vth2 vinref2 vrs2 vdd 0 bias
-Xbias3 ibias3 ib31 ib32 ib33 ib34 ib35 ibt3 vref3 vbl3 vth3 vinref3 vrs3 vdd 0 bias
+Xbias1 ibias1 ib11 ib12 ib13 ib14 ib15 ibt1 vref1 vbl1 vth1 vinref1 vrs1 vovr1 vdd 0 bias
+Xbias2 ibias2 ib21 ib22 ib23 ib24 ib25 ibt2 vref2 vbl2 vth2 vinref2 vrs2 vovr2 vdd 0 bias
+Xbias3 ibias3 ib31 ib32 ib33 ib34 ib35 ibt3 vref3 vbl3 vth3 vinref3 vrs3 vovr3 vdd 0 bias
 Ibias1 vdd_source ibias1 10u
 Ibias2 vdd_source ibias2 10u
 Ibias3 vdd_source ibias3 10u
-X1 sh1 hold1 vbl1 vth1 vref1 az trig1 over1 ibt1 vdd vddd 0 trigger
-X2 sh2 hold2 vbl2 vth2 vref2 az trig2 over2 ibt2 vdd vddd 0 trigger
-X3 sh3 hold3 vbl3 vth3 vref3 az trig3 over3 ibt3 vdd3 vddd 0 trigger
+X1 sh1 hold1 vbl1 vth1 vovr1 az trig1 over1 ibt1 vdd vddd 0 trigger
+X2 sh2 hold2 vbl2 vth2 vovr2 az trig2 over2 ibt2 vdd vddd 0 trigger
+X3 sh3 hold3 vbl3 vth3 vovr3 az trig3 over3 ibt3 vdd3 vddd 0 trigger
 
 * the other blocks' bias currents into diode-like loads
 Vl11 ib11 0 0.8
@@ -64,7 +64,7 @@ CR1 vrs1 0 50f
 CR2 vrs2 0 50f
 CR3 vrs3 0 50f
 
-.save v(sh1) v(trig1) v(hold1) v(over1) v(vref1) v(trig2) v(over2) v(vref2) v(trig3) v(over3) v(x3.x)
+.save v(sh1) v(trig1) v(hold1) v(over1) v(vovr1) v(trig2) v(over2) v(vref2) v(vovr2) v(trig3) v(over3) v(x3.x)
 + v(vbl3) v(vth3) v(vref3) v(az) i(Vsense3)
 .tran 1n 14.2u 0 5n
 
@@ -97,11 +97,14 @@ CR3 vrs3 0 50f
 .meas tran vrefh0 find v(vref2) at=5.99u
 .meas tran vrefhhi max v(vref2) from=6u to=8.5u
 .meas tran vrefhlo min v(vref2) from=6u to=8.5u
+.meas tran vovrh0 find v(vovr2) at=5.99u
+.meas tran vovrhhi max v(vovr2) from=6u to=8.5u
+.meas tran vovrhlo min v(vovr2) from=6u to=8.5u
 
-* over-range: trip of HOLD against VREF, and no flag at rest or from HOLD's steps below VREF
+* over-range: trip of HOLD against VOVR, and no flag at rest or from HOLD's steps below VOVR
 .meas tran holdtrip find v(hold1) when v(over1)={vddd/2} rise=1 from=5u
-.meas tran vreftrip find v(vref1) when v(over1)={vddd/2} rise=1 from=5u
-.meas tran over_offset_mv param='(holdtrip-vreftrip)*1e3'
+.meas tran ovrtrip find v(vovr1) when v(over1)={vddd/2} rise=1 from=5u
+.meas tran over_offset_mv param='(holdtrip-ovrtrip)*1e3'
 .meas tran o2max max v(over2) from=2.4u to=14.2u
 .meas tran o3max max v(over3) from=2.4u to=14.2u
 .meas tran over_false param='max(o2max, o3max) > vddd/2 ? 1 : 0'
@@ -113,6 +116,7 @@ CR3 vrs3 0 50f
 .meas tran kick_vth_mv param='max(vthhi-vth0, vth0-vthlo)*1e3'
 .meas tran kick_vref_mv param='max(vrefhi-vref0, vref0-vreflo)*1e3'
 .meas tran kick_vref_hold_mv param='max(vrefhhi-vrefh0, vrefh0-vrefhlo)*1e3'
+.meas tran kick_vovr_hold_mv param='max(vovrhhi-vovrh0, vovrh0-vovrhlo)*1e3'
 .meas tran trig_ivdd_ua param='ivdd*1e6'
 .meas tran trig_power_mw param='ivdd*vdd*1e3'
 .end

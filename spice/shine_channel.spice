@@ -3,7 +3,7 @@
 .subckt shine_channel IN VCAL IBIAS VDD VDDD VSS CMP TRIG OVER PDH_RESET PDH_READ RAMP_RUN TRIG_AZ INJ
 
 * bias and references
-Xbias IBIAS IB_IN IB_SH IB_PDH IB_RAMP IB_CMP IB_TRIG VREF VBL VTH VINREF VRS VDD VSS bias
+Xbias IBIAS IB_IN IB_SH IB_PDH IB_RAMP IB_CMP IB_TRIG VREF VBL VTH VINREF VRS VOVR VDD VSS bias
 
 * energy path
 Xinput IN TIA VINREF IB_IN VDD VSS input_stage
@@ -12,7 +12,7 @@ Xpdh SH HOLD READ_HV RESET_HV IB_PDH VDD VSS pdh
 Xramp RAMP VRS RUN_HV IB_RAMP VDD VSS ramp
 Xcomparator HOLD RAMP RUN_HV CMP IB_CMP VDD VDDD VSS comparator
 * trigger on SH, and over-range of HOLD against VREF
-Xtrigger SH HOLD VBL VTH VREF AZ_HV TRIG OVER IB_TRIG VDD VDDD VSS trigger
+Xtrigger SH HOLD VBL VTH VOVR AZ_HV TRIG OVER IB_TRIG VDD VDDD VSS trigger
 Xinjector IN VCAL INJ_HV VDD VSS injector
 
 * control lines to 3.3 V

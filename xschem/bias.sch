@@ -17,6 +17,7 @@ C {iopin.sym} -300 -60 0 0 {name=p9 lab=VBL}
 C {iopin.sym} -300 -30 0 0 {name=p10 lab=VTH}
 C {iopin.sym} -300 0 0 0 {name=p11 lab=VINREF}
 C {iopin.sym} -300 30 0 0 {name=p12 lab=VRS}
+C {iopin.sym} -300 120 0 0 {name=p15 lab=VOVR}
 C {iopin.sym} -300 60 0 0 {name=p13 lab=VDD}
 C {iopin.sym} -300 90 0 0 {name=p14 lab=VSS}
 T {input mirror, 10 uA from the bench} 0 -300 0 0 0.3 0.3 {}
@@ -71,15 +72,19 @@ C {lab_pin.sym} 320 1000 0 0 {name=l35 lab=VDD}
 C {lab_pin.sym} 320 1030 0 0 {name=l36 lab=IB_TRIG}
 T {reference ladder, 50 uA}
 T {low resistance so the references settle within 3 us of power-up} 700 -240 0 0 0.2 0.2 {} 700 -300 0 0 0.3 0.3 {}
-T {ratios of VDD: VREF 0.832, VINREF 0.600, VBL 0.250, VRS 0.120; VTH sits 8 mV over VBL} 700 -270 0 0 0.2 0.2 {}
+T {ratios of VDD: VREF 0.832, VOVR 0.770, VINREF 0.600, VBL 0.250, VRS 0.120; VTH sits 8 mV over VBL} 700 -270 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 700 -200 0 0 {name=RL1 w=1e-6 l=42.63e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 T {11.1 kOhm} 740 -220 0 0 0.2 0.2 {}
 C {lab_pin.sym} 700 -230 0 0 {name=l37 lab=VDD}
 C {lab_pin.sym} 700 -170 0 0 {name=l38 lab=VREF}
-C {sg13g2_pr/rppd.sym} 700 0 0 0 {name=RL2 w=1e-6 l=58.97e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-T {15.3 kOhm} 740 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 700 0 0 0 {name=RL2 w=1e-6 l=15.76e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {4.1 kOhm} 740 -20 0 0 0.2 0.2 {}
 C {lab_pin.sym} 700 -30 0 0 {name=l39 lab=VREF}
-C {lab_pin.sym} 700 30 0 0 {name=l40 lab=VINREF}
+C {lab_pin.sym} 700 30 0 0 {name=l40 lab=VOVR}
+C {sg13g2_pr/rppd.sym} 700 100 0 0 {name=RL7 w=1e-6 l=43.21e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {11.2 kOhm; VOVR is the over-range threshold, below the peak detector's top at every corner} 740 80 0 0 0.2 0.2 {}
+C {lab_pin.sym} 700 70 0 0 {name=l60 lab=VOVR}
+C {lab_pin.sym} 700 130 0 0 {name=l61 lab=VINREF}
 C {sg13g2_pr/rppd.sym} 700 200 0 0 {name=RL3 w=1e-6 l=88.49e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 T {22.9 kOhm} 740 180 0 0 0.2 0.2 {}
 C {lab_pin.sym} 700 170 0 0 {name=l41 lab=VINREF}
@@ -114,6 +119,10 @@ C {lab_pin.sym} 1000 430 0 0 {name=l56 lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 1000 600 0 0 {name=CD5 model=cap_cmim w=57.7e-6 l=57.7e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1000 570 0 0 {name=l57 lab=VRSREF}
 C {lab_pin.sym} 1000 630 0 0 {name=l58 lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 1000 800 0 0 {name=CD6 model=cap_cmim w=36.5e-6 l=36.5e-6 m=1 spiceprefix=X}
+T {2 pF on VOVR against the over-range pair's kick} 1040 780 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1000 770 0 0 {name=l62 lab=VOVR}
+C {lab_pin.sym} 1000 830 0 0 {name=l63 lab=VSS}
 T {VRS buffer, two-stage, unity gain} 1300 -300 0 0 0.3 0.3 {}
 T {pmos pair for the low input level; nmos output stage sinks the ramp's reset charge} 1300 -270 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1300 -200 0 0 {name=MPT l=4u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}

@@ -9,7 +9,7 @@ C {iopin.sym} -200 -200 0 0 {name=p1 lab=SH}
 C {iopin.sym} -200 -160 0 0 {name=p2 lab=HOLD}
 C {iopin.sym} -200 -120 0 0 {name=p3 lab=VBL}
 C {iopin.sym} -200 -80 0 0 {name=p4 lab=VTH}
-C {iopin.sym} -200 -40 0 0 {name=p5 lab=VREF}
+C {iopin.sym} -200 -40 0 0 {name=p5 lab=VOVR}
 C {iopin.sym} -200 0 0 0 {name=p6 lab=AZ}
 C {iopin.sym} -200 40 0 0 {name=p7 lab=TRIG}
 C {iopin.sym} -200 80 0 0 {name=p8 lab=OVER}
@@ -251,7 +251,7 @@ C {lab_pin.sym} 2120 2950 0 0 {name=l161 lab=TRIG}
 C {lab_pin.sym} 2120 3010 0 0 {name=l162 lab=VSS}
 C {lab_pin.sym} 2080 2980 0 0 {name=l163 lab=LA}
 C {lab_pin.sym} 2120 2980 0 0 {name=l164 lab=VSS}
-T {over-range: HOLD against VREF, the top of the linear range} 0 3180 0 0 0.3 0.3 {}
+T {over-range: HOLD against VOVR, between full scale and the peak detector's top} 0 3180 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 3300 0 0 {name=MVT l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {tail 2.5 uA} 60 3270 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 3270 0 0 {name=l165 lab=TV}
@@ -259,16 +259,16 @@ C {lab_pin.sym} 20 3330 0 0 {name=l166 lab=VSS}
 C {lab_pin.sym} -20 3300 0 0 {name=l167 lab=IB}
 C {lab_pin.sym} 20 3300 0 0 {name=l168 lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 420 3300 0 0 {name=MV1 l=1u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {off below VREF} 480 3270 0 0 0.2 0.2 {}
+T {off below VOVR} 480 3270 0 0 0.2 0.2 {}
 C {lab_pin.sym} 440 3270 0 0 {name=l169 lab=VA}
 C {lab_pin.sym} 440 3330 0 0 {name=l170 lab=TV}
 C {lab_pin.sym} 400 3300 0 0 {name=l171 lab=HOLD}
 C {lab_pin.sym} 440 3300 0 0 {name=l172 lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 840 3300 0 0 {name=MV2 l=1u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {always on, so its source stays put and VREF sees no kick} 900 3270 0 0 0.2 0.2 {}
+T {always on, so its source stays put and VOVR sees no kick} 900 3270 0 0 0.2 0.2 {}
 C {lab_pin.sym} 860 3270 0 0 {name=l173 lab=VB}
 C {lab_pin.sym} 860 3330 0 0 {name=l174 lab=TV}
-C {lab_pin.sym} 820 3300 0 0 {name=l175 lab=VREF}
+C {lab_pin.sym} 820 3300 0 0 {name=l175 lab=VOVR}
 C {lab_pin.sym} 860 3300 0 0 {name=l176 lab=VSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1260 3300 0 0 {name=MVL2 l=1u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1280 3270 0 0 {name=l177 lab=VDD}

@@ -1,7 +1,7 @@
 * pdh read loop: the amplifier buffers the hold capacitor, held at a level through 1 GOhm
 Vdd vdd 0 {vdd}
 Ibias vdd ibias 10u
-Xbias ibias ib_in ib_sh ib_pdh ib_ramp ib_cmp ib_trig vref vbl vth vinref vrs vdd 0 bias
+Xbias ibias ib_in ib_sh ib_pdh ib_ramp ib_cmp ib_trig vref vbl vth vinref vrs vovr vdd 0 bias
 Vib_in ib_in 0 0.8
 Vib_sh ib_sh 0 0.8
 Vib_ramp ib_ramp 0 0.8
