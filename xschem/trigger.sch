@@ -18,18 +18,18 @@ C {iopin.sym} -200 160 0 0 {name=p10 lab=VDD}
 C {iopin.sym} -200 200 0 0 {name=p11 lab=VDDD}
 C {iopin.sym} -200 240 0 0 {name=p12 lab=VSS}
 T {coupling and auto-zero} 0 -20 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 0 100 0 0 {name=CC model=cap_cmim w=36e-6 l=36e-6 m=1 spiceprefix=X}
-T {about 1.9 pF, shaper load limit 2 pF} 60 70 0 0 0.2 0.2 {}
-C {lab_pin.sym} 0 70 0 0 {name=l1 lab=SH}
-C {lab_pin.sym} 0 130 0 0 {name=l2 lab=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 420 100 0 0 {name=MAZ l=0.45u w=0.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 100 0 0 {name=CC model=cap_cmim w=18e-6 l=18e-6 m=4 spiceprefix=X}
+T {about 1.9 pF, shaper load limit 2 pF; four 18 um units, as the generator stops at 30 um; bottom plate on SH} 60 70 0 0 0.2 0.2 {}
+C {lab_pin.sym} 0 70 0 0 {name=l1 lab=X}
+C {lab_pin.sym} 0 130 0 0 {name=l2 lab=SH}
+C {sg13g2_pr/sg13_hv_nmos.sym} 420 100 0 0 {name=MAZ l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {closes the first stage in unity gain} 480 70 0 0 0.2 0.2 {}
 C {lab_pin.sym} 440 70 0 0 {name=l3 lab=O1}
 C {lab_pin.sym} 440 130 0 0 {name=l4 lab=X}
 C {lab_pin.sym} 400 100 0 0 {name=l5 lab=AZ}
 C {lab_pin.sym} 440 100 0 0 {name=l6 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 840 100 0 0 {name=MDZ l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {half-size dummy takes back the switch's charge} 900 70 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 840 100 0 0 {name=MDZ l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {half-size dummy takes back the switch's charge; 0.5 um, as a 0.3 um finger fails M1.b and M2.b in the row} 900 70 0 0 0.2 0.2 {}
 C {lab_pin.sym} 860 70 0 0 {name=l7 lab=X}
 C {lab_pin.sym} 860 130 0 0 {name=l8 lab=X}
 C {lab_pin.sym} 820 100 0 0 {name=l9 lab=AZB}
@@ -220,6 +220,7 @@ C {lab_pin.sym} 1280 2690 0 0 {name=l138 lab=VSS}
 C {lab_pin.sym} 1240 2660 0 0 {name=l139 lab=OB}
 C {lab_pin.sym} 1280 2660 0 0 {name=l140 lab=VSS}
 T {level-down to VDDD} 0 2860 0 0 0.3 0.3 {}
+T {lv 1/0.3 as in the comparator: a 0.5 um lv finger fails M1.b and M2.b in the row} 600 2870 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 2980 0 0 {name=MDA l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {drain never above VDDD} 60 2950 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 2950 0 0 {name=l141 lab=LA}
@@ -231,12 +232,12 @@ C {lab_pin.sym} 440 2950 0 0 {name=l145 lab=LB}
 C {lab_pin.sym} 440 3010 0 0 {name=l146 lab=VSS}
 C {lab_pin.sym} 400 2980 0 0 {name=l147 lab=OC}
 C {lab_pin.sym} 440 2980 0 0 {name=l148 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 840 2980 0 0 {name=MXA l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 840 2980 0 0 {name=MXA l=0.3u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 860 2950 0 0 {name=l149 lab=VDDD}
 C {lab_pin.sym} 860 3010 0 0 {name=l150 lab=LA}
 C {lab_pin.sym} 820 2980 0 0 {name=l151 lab=LB}
 C {lab_pin.sym} 860 2980 0 0 {name=l152 lab=VDDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1260 2980 0 0 {name=MXB l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1260 2980 0 0 {name=MXB l=0.3u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1280 2950 0 0 {name=l153 lab=VDDD}
 C {lab_pin.sym} 1280 3010 0 0 {name=l154 lab=LB}
 C {lab_pin.sym} 1240 2980 0 0 {name=l155 lab=LA}
@@ -246,7 +247,7 @@ C {lab_pin.sym} 1700 2950 0 0 {name=l157 lab=VDDD}
 C {lab_pin.sym} 1700 3010 0 0 {name=l158 lab=TRIG}
 C {lab_pin.sym} 1660 2980 0 0 {name=l159 lab=LA}
 C {lab_pin.sym} 1700 2980 0 0 {name=l160 lab=VDDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 2980 0 0 {name=MTN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 2980 0 0 {name=MTN l=0.3u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2120 2950 0 0 {name=l161 lab=TRIG}
 C {lab_pin.sym} 2120 3010 0 0 {name=l162 lab=VSS}
 C {lab_pin.sym} 2080 2980 0 0 {name=l163 lab=LA}
@@ -258,13 +259,13 @@ C {lab_pin.sym} 20 3270 0 0 {name=l165 lab=TV}
 C {lab_pin.sym} 20 3330 0 0 {name=l166 lab=VSS}
 C {lab_pin.sym} -20 3300 0 0 {name=l167 lab=IB}
 C {lab_pin.sym} 20 3300 0 0 {name=l168 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 420 3300 0 0 {name=MV1 l=1u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {off below VOVR} 480 3270 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 420 3300 0 0 {name=MV1 l=1u w=4u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {off below VOVR; two fingers for the common centroid} 480 3270 0 0 0.2 0.2 {}
 C {lab_pin.sym} 440 3270 0 0 {name=l169 lab=VA}
 C {lab_pin.sym} 440 3330 0 0 {name=l170 lab=TV}
 C {lab_pin.sym} 400 3300 0 0 {name=l171 lab=HOLD}
 C {lab_pin.sym} 440 3300 0 0 {name=l172 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 840 3300 0 0 {name=MV2 l=1u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 840 3300 0 0 {name=MV2 l=1u w=4u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {always on, so its source stays put and VOVR sees no kick} 900 3270 0 0 0.2 0.2 {}
 C {lab_pin.sym} 860 3270 0 0 {name=l173 lab=VB}
 C {lab_pin.sym} 860 3330 0 0 {name=l174 lab=TV}
@@ -312,12 +313,12 @@ C {lab_pin.sym} 1700 3590 0 0 {name=l205 lab=VLB}
 C {lab_pin.sym} 1700 3650 0 0 {name=l206 lab=VSS}
 C {lab_pin.sym} 1660 3620 0 0 {name=l207 lab=VD}
 C {lab_pin.sym} 1700 3620 0 0 {name=l208 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2100 3620 0 0 {name=MVXA l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 3620 0 0 {name=MVXA l=0.3u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2120 3590 0 0 {name=l209 lab=VDDD}
 C {lab_pin.sym} 2120 3650 0 0 {name=l210 lab=VLA}
 C {lab_pin.sym} 2080 3620 0 0 {name=l211 lab=VLB}
 C {lab_pin.sym} 2120 3620 0 0 {name=l212 lab=VDDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 3940 0 0 {name=MVXB l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 3940 0 0 {name=MVXB l=0.3u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 3910 0 0 {name=l213 lab=VDDD}
 C {lab_pin.sym} 20 3970 0 0 {name=l214 lab=VLB}
 C {lab_pin.sym} -20 3940 0 0 {name=l215 lab=VLA}
@@ -327,87 +328,8 @@ C {lab_pin.sym} 440 3910 0 0 {name=l217 lab=VDDD}
 C {lab_pin.sym} 440 3970 0 0 {name=l218 lab=OVER}
 C {lab_pin.sym} 400 3940 0 0 {name=l219 lab=VLA}
 C {lab_pin.sym} 440 3940 0 0 {name=l220 lab=VDDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 840 3940 0 0 {name=MVON l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 3940 0 0 {name=MVON l=0.3u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 860 3910 0 0 {name=l221 lab=OVER}
 C {lab_pin.sym} 860 3970 0 0 {name=l222 lab=VSS}
 C {lab_pin.sym} 820 3940 0 0 {name=l223 lab=VLA}
 C {lab_pin.sym} 860 3940 0 0 {name=l224 lab=VSS}
-T {estimated wire loads} 0 4140 0 0 0.3 0.3 {}
-C {capa.sym} 0 4260 0 0 {name=CWX m=1 value=5f}
-C {lab_pin.sym} 0 4230 0 0 {name=l225 lab=X}
-C {lab_pin.sym} 0 4290 0 0 {name=l226 lab=VSS}
-C {capa.sym} 420 4260 0 0 {name=CWO1 m=1 value=3f}
-C {lab_pin.sym} 420 4230 0 0 {name=l227 lab=O1}
-C {lab_pin.sym} 420 4290 0 0 {name=l228 lab=VSS}
-C {capa.sym} 840 4260 0 0 {name=CWDA m=1 value=2f}
-C {lab_pin.sym} 840 4230 0 0 {name=l229 lab=DA}
-C {lab_pin.sym} 840 4290 0 0 {name=l230 lab=VSS}
-C {capa.sym} 1260 4260 0 0 {name=CWTA m=1 value=3f}
-C {lab_pin.sym} 1260 4230 0 0 {name=l231 lab=TA}
-C {lab_pin.sym} 1260 4290 0 0 {name=l232 lab=VSS}
-C {capa.sym} 1680 4260 0 0 {name=CWR m=1 value=3f}
-C {lab_pin.sym} 1680 4230 0 0 {name=l233 lab=R}
-C {lab_pin.sym} 1680 4290 0 0 {name=l234 lab=VSS}
-C {capa.sym} 2100 4260 0 0 {name=CWAZB m=1 value=2f}
-C {lab_pin.sym} 2100 4230 0 0 {name=l235 lab=AZB}
-C {lab_pin.sym} 2100 4290 0 0 {name=l236 lab=VSS}
-C {capa.sym} 0 4580 0 0 {name=CWAZD m=1 value=2f}
-C {lab_pin.sym} 0 4550 0 0 {name=l237 lab=AZD}
-C {lab_pin.sym} 0 4610 0 0 {name=l238 lab=VSS}
-C {capa.sym} 420 4580 0 0 {name=CWAZDB m=1 value=2f}
-C {lab_pin.sym} 420 4550 0 0 {name=l239 lab=AZDB}
-C {lab_pin.sym} 420 4610 0 0 {name=l240 lab=VSS}
-C {capa.sym} 840 4580 0 0 {name=CWD1 m=1 value=3f}
-C {lab_pin.sym} 840 4550 0 0 {name=l241 lab=D1}
-C {lab_pin.sym} 840 4610 0 0 {name=l242 lab=VSS}
-C {capa.sym} 1260 4580 0 0 {name=CWD2 m=1 value=3f}
-C {lab_pin.sym} 1260 4550 0 0 {name=l243 lab=D2}
-C {lab_pin.sym} 1260 4610 0 0 {name=l244 lab=VSS}
-C {capa.sym} 1680 4580 0 0 {name=CWTP m=1 value=3f}
-C {lab_pin.sym} 1680 4550 0 0 {name=l245 lab=TP}
-C {lab_pin.sym} 1680 4610 0 0 {name=l246 lab=VSS}
-C {capa.sym} 2100 4580 0 0 {name=CWOA m=1 value=3f}
-C {lab_pin.sym} 2100 4550 0 0 {name=l247 lab=OA}
-C {lab_pin.sym} 2100 4610 0 0 {name=l248 lab=VSS}
-C {capa.sym} 0 4900 0 0 {name=CWOD m=1 value=2f}
-C {lab_pin.sym} 0 4870 0 0 {name=l249 lab=OD}
-C {lab_pin.sym} 0 4930 0 0 {name=l250 lab=VSS}
-C {capa.sym} 420 4900 0 0 {name=CWOB m=1 value=2f}
-C {lab_pin.sym} 420 4870 0 0 {name=l251 lab=OB}
-C {lab_pin.sym} 420 4930 0 0 {name=l252 lab=VSS}
-C {capa.sym} 840 4900 0 0 {name=CWOC m=1 value=2f}
-C {lab_pin.sym} 840 4870 0 0 {name=l253 lab=OC}
-C {lab_pin.sym} 840 4930 0 0 {name=l254 lab=VSS}
-C {capa.sym} 1260 4900 0 0 {name=CWLA m=1 value=2f}
-C {lab_pin.sym} 1260 4870 0 0 {name=l255 lab=LA}
-C {lab_pin.sym} 1260 4930 0 0 {name=l256 lab=VSS}
-C {capa.sym} 1680 4900 0 0 {name=CWLB m=1 value=2f}
-C {lab_pin.sym} 1680 4870 0 0 {name=l257 lab=LB}
-C {lab_pin.sym} 1680 4930 0 0 {name=l258 lab=VSS}
-C {capa.sym} 2100 4900 0 0 {name=CWTRIG m=1 value=3f}
-C {lab_pin.sym} 2100 4870 0 0 {name=l259 lab=TRIG}
-C {lab_pin.sym} 2100 4930 0 0 {name=l260 lab=VSS}
-C {capa.sym} 0 5220 0 0 {name=CWTV m=1 value=2f}
-C {lab_pin.sym} 0 5190 0 0 {name=l261 lab=TV}
-C {lab_pin.sym} 0 5250 0 0 {name=l262 lab=VSS}
-C {capa.sym} 420 5220 0 0 {name=CWVA m=1 value=2f}
-C {lab_pin.sym} 420 5190 0 0 {name=l263 lab=VA}
-C {lab_pin.sym} 420 5250 0 0 {name=l264 lab=VSS}
-C {capa.sym} 840 5220 0 0 {name=CWVB m=1 value=2f}
-C {lab_pin.sym} 840 5190 0 0 {name=l265 lab=VB}
-C {lab_pin.sym} 840 5250 0 0 {name=l266 lab=VSS}
-C {capa.sym} 1260 5220 0 0 {name=CWVC m=1 value=2f}
-C {lab_pin.sym} 1260 5190 0 0 {name=l267 lab=VC}
-C {lab_pin.sym} 1260 5250 0 0 {name=l268 lab=VSS}
-C {capa.sym} 1680 5220 0 0 {name=CWVD m=1 value=2f}
-C {lab_pin.sym} 1680 5190 0 0 {name=l269 lab=VD}
-C {lab_pin.sym} 1680 5250 0 0 {name=l270 lab=VSS}
-C {capa.sym} 2100 5220 0 0 {name=CWVLA m=1 value=2f}
-C {lab_pin.sym} 2100 5190 0 0 {name=l271 lab=VLA}
-C {lab_pin.sym} 2100 5250 0 0 {name=l272 lab=VSS}
-C {capa.sym} 0 5540 0 0 {name=CWVLB m=1 value=2f}
-C {lab_pin.sym} 0 5510 0 0 {name=l273 lab=VLB}
-C {lab_pin.sym} 0 5570 0 0 {name=l274 lab=VSS}
-C {capa.sym} 420 5540 0 0 {name=CWOVER m=1 value=3f}
-C {lab_pin.sym} 420 5510 0 0 {name=l275 lab=OVER}
-C {lab_pin.sym} 420 5570 0 0 {name=l276 lab=VSS}
