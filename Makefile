@@ -66,7 +66,7 @@ netlists: $(NETLISTS)
 # drawn cells: Magic places the kit's generators, then the GDS gets the layers that Magic leaves out
 PYTHON_EXE ?= python3
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-DRAWN := shaper input_stage pdh ramp comparator
+DRAWN := shaper input_stage pdh ramp comparator level_up
 .PHONY: layout
 layout: $(addprefix build/layout/,$(addsuffix .gds,$(DRAWN)))
 

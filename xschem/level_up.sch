@@ -10,27 +10,27 @@ C {iopin.sym} -200 -160 0 0 {name=p2 lab=Y}
 C {iopin.sym} -200 -120 0 0 {name=p3 lab=VDD}
 C {iopin.sym} -200 -80 0 0 {name=p4 lab=VDDD}
 C {iopin.sym} -200 -40 0 0 {name=p5 lab=VSS}
-T {input inverter on VDDD} 0 -20 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 60 0 0 {name=MIP l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {2x wide to match nmos} 60 30 0 0 0.2 0.2 {}
+T {input inverter on VDDD, thin oxide} 0 -20 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 60 0 0 {name=MIP l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {thin oxide: an hv PMOS at 1.08 V raised AB in 1 ns} 60 30 0 0 0.2 0.2 {}
 C {lab_pin.sym} -20 60 0 0 {name=l1 lab=A}
 C {lab_pin.sym} 20 30 0 0 {name=l2 lab=VDDD}
 C {lab_pin.sym} 20 60 0 0 {name=l3 lab=VDDD}
 C {lab_pin.sym} 20 90 0 0 {name=l4 lab=AB}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 200 0 0 {name=MIN l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {min length, fast edge} 60 170 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=MIN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {half of MIP} 60 170 0 0 0.2 0.2 {}
 C {lab_pin.sym} -20 200 0 0 {name=l5 lab=A}
 C {lab_pin.sym} 20 170 0 0 {name=l6 lab=AB}
 C {lab_pin.sym} 20 200 0 0 {name=l7 lab=VSS}
 C {lab_pin.sym} 20 230 0 0 {name=l8 lab=VSS}
 T {cross-coupled loads} 300 -20 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 300 60 0 0 {name=MLA l=2u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {long and narrow, weak against pull-downs at 1.08 V} 360 30 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 60 0 0 {name=MLA l=1u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {weak against pull-downs at 1.08 V; 0.5/2 raised SA in 2.6 ns} 360 30 0 0 0.2 0.2 {}
 C {lab_pin.sym} 280 60 0 0 {name=l9 lab=SB}
 C {lab_pin.sym} 320 30 0 0 {name=l10 lab=VDD}
 C {lab_pin.sym} 320 60 0 0 {name=l11 lab=VDD}
 C {lab_pin.sym} 320 90 0 0 {name=l12 lab=SA}
-C {sg13g2_pr/sg13_hv_pmos.sym} 600 60 0 0 {name=MLB l=2u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 60 0 0 {name=MLB l=1u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {same as MLA} 660 30 0 0 0.2 0.2 {}
 C {lab_pin.sym} 580 60 0 0 {name=l13 lab=SA}
 C {lab_pin.sym} 620 30 0 0 {name=l14 lab=VDD}
@@ -62,13 +62,3 @@ C {lab_pin.sym} 880 200 0 0 {name=l29 lab=SA}
 C {lab_pin.sym} 920 170 0 0 {name=l30 lab=Y}
 C {lab_pin.sym} 920 200 0 0 {name=l31 lab=VSS}
 C {lab_pin.sym} 920 230 0 0 {name=l32 lab=VSS}
-T {estimated wire loads} 1200 -20 0 0 0.3 0.3 {}
-C {capa.sym} 1200 60 0 0 {name=CWA m=1 value=2f}
-C {lab_pin.sym} 1200 30 0 0 {name=l33 lab=SA}
-C {lab_pin.sym} 1200 90 0 0 {name=l34 lab=VSS}
-C {capa.sym} 1300 60 0 0 {name=CWB m=1 value=2f}
-C {lab_pin.sym} 1300 30 0 0 {name=l35 lab=SB}
-C {lab_pin.sym} 1300 90 0 0 {name=l36 lab=VSS}
-C {capa.sym} 1400 60 0 0 {name=CWY m=1 value=5f}
-C {lab_pin.sym} 1400 30 0 0 {name=l37 lab=Y}
-C {lab_pin.sym} 1400 90 0 0 {name=l38 lab=VSS}
