@@ -11,8 +11,8 @@ C {iopin.sym} -200 -120 0 0 {name=p3 lab=INJ}
 C {iopin.sym} -200 -80 0 0 {name=p4 lab=VDD}
 C {iopin.sym} -200 -40 0 0 {name=p5 lab=VSS}
 T {injection capacitor} 0 -20 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 0 60 0 0 {name=CINJ model=cap_cmim w=81.6e-6 l=81.6e-6 m=1 spiceprefix=X}
-T {10 pF, top plate on IN} 40 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 60 0 0 {name=CINJ model=cap_cmim w=27.13e-6 l=27.13e-6 m=9 spiceprefix=X}
+T {top plate on IN; 9 units as the generator draws at most 30 um, 10.00 pF with edges and array coupling} 40 40 0 0 0.2 0.2 {}
 C {lab_pin.sym} 0 30 0 0 {name=l1 lab=IN}
 C {lab_pin.sym} 0 90 0 0 {name=l2 lab=PLATE}
 T {series resistor} 200 -20 0 0 0.3 0.3 {}
@@ -51,10 +51,3 @@ C {lab_pin.sym} 580 220 0 0 {name=l21 lab=INJB}
 C {lab_pin.sym} 620 190 0 0 {name=l22 lab=STEP}
 C {lab_pin.sym} 620 220 0 0 {name=l23 lab=VSS}
 C {lab_pin.sym} 620 250 0 0 {name=l24 lab=VSS}
-T {estimated wire loads} 900 140 0 0 0.3 0.3 {}
-C {capa.sym} 900 220 0 0 {name=CWS m=1 value=20f}
-C {lab_pin.sym} 900 190 0 0 {name=l25 lab=STEP}
-C {lab_pin.sym} 900 250 0 0 {name=l26 lab=VSS}
-C {capa.sym} 1000 220 0 0 {name=CWP m=1 value=20f}
-C {lab_pin.sym} 1000 190 0 0 {name=l27 lab=PLATE}
-C {lab_pin.sym} 1000 250 0 0 {name=l28 lab=VSS}
