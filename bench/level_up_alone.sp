@@ -7,7 +7,7 @@ X1 a y vdd vddd 0 level_up
 * channel's load: a switch's gates and the wire to them
 CL y 0 50f
 .save v(a) v(y) i(VDD) i(VDDD)
-.tran 0.01n 300n
+.tran 0.02n 300n
 .meas tran rise_s trig v(a) val={vddd/2} rise=1 targ v(y) val={vdd/2} rise=1
 .meas tran fall_s trig v(a) val={vddd/2} fall=1 targ v(y) val={vdd/2} fall=1
 .meas tran rise_ns param='rise_s*1e9'
