@@ -66,7 +66,7 @@ netlists: $(NETLISTS)
 # drawn cells: Magic places the kit's generators, then the GDS gets the layers that Magic leaves out
 PYTHON_EXE ?= python3
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-DRAWN := shaper input_stage pdh ramp comparator
+DRAWN := shaper input_stage pdh ramp comparator bias
 .PHONY: layout
 layout: $(addprefix build/layout/,$(addsuffix .gds,$(DRAWN)))
 
@@ -80,6 +80,7 @@ build/layout/%.gds: layout/%.tcl layout/rows.tcl layout/finish_gds.py
 # the input stage takes its sizes from the schematic's netlist, and the ramp its capacitor
 build/layout/input_stage.gds: build/xschem/input_stage.spice
 build/layout/ramp.gds: build/xschem/ramp.spice
+build/layout/bias.gds: build/xschem/bias.spice
 
 # Magic's extraction of each drawn cell, its fingers merged for the channel's runs
 .PHONY: extracted

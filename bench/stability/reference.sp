@@ -1,7 +1,7 @@
 * VRS buffer: block outputs into diode-like loads; op=1 hangs the held ramp capacitor on VRS
 Vdd vdd 0 {vdd}
 Ibias vdd ibias 10u
-Xdut ibias ib1 ib2 ib3 ib4 ib5 ib6 vref vbl vth vinref vrs vdd 0 bias
+Xdut ibias ib1 ib2 ib3 ib4 ib5 ib6 vref vbl vth vinref vrs vovr vdd 0 bias
 Vib1 ib1 0 0.8
 Vib2 ib2 0 0.8
 Vib3 ib3 0 0.8
