@@ -1,7 +1,9 @@
 * SHINE test injection: 3, 10 and 30 pC through an exact 10 pF, then through the injector
-* ngspice loses its timestep at the sequencer's edges with reltol=1e-4, so the whole channel runs at 1e-3
-.option reltol=1e-3
+* ngspice loses its timestep at the sequencer's edges with reltol=1e-4, so the whole channel runs at 1e-3,
+* with a step guide from each trigger, since 3 pC reads only 4 ns above the pedestal
+.option reltol=1e-3 klu
 .include harness.spice
+.include step_guide.spice
 
 * production tester's load: a bare pad and probe, no sensor
 Cpad in 0 4p
@@ -25,6 +27,15 @@ Vexact exact_source 0 pwl(0 0 7.03u 0 7.031u 0.3 9u 0.3 9.01u 0 11.03u 0 11.031u
 Rexact_source exact_source exact_step 50
 Xrexact exact_step exact_plate vss rppd w=2e-6 l=30.6e-6 m=1 b=0
 Cexact exact_plate in 10p
+
+* time-step guides: the pedestal, each exact step and each injection
+Xguide0 0 step_guide start=5u
+Xguide1 0 step_guide start=7.03u
+Xguide2 0 step_guide start=11.03u
+Xguide3 0 step_guide start=15.03u
+Xguide4 0 step_guide start=19u
+Xguide5 0 step_guide start=23u
+Xguide6 0 step_guide start=27u
 
 .save v(tot) v(in)
 .tran 1n 30u 0 2.5n

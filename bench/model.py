@@ -53,10 +53,10 @@ def fsm_timing():
     if not match:
         raise BenchError("rtl/shine_fsm.sv has no trig_sync register")
     harness = (ROOT / "bench/harness.spice").read_text()
-    match_clock = re.search(r"^Vclk\s+\S+\s+\S+\s+pulse\(([^)]*)\)", harness, re.M | re.I)
-    if not match_clock:
-        raise BenchError("bench/harness.spice has no pulse clock")
-    period = si_number(match_clock[1].split()[6])
+    match_clock = re.search(r"^\.model\s+clock_source\s+d_osc\(.*\bfreq_array=\[(\S+)\s+(\S+)\]", harness, re.M | re.I)
+    if not match_clock or si_number(match_clock[1]) != si_number(match_clock[2]):
+        raise BenchError("bench/harness.spice has no clock of one frequency")
+    period = 1 / si_number(match_clock[1])
     cosim = (ROOT / "spice/shine_fsm_cosim.spice").read_text()
     bridge_in = re.search(r"\.model\s+fsm_in\s+adc_bridge\((.*)\)", cosim)
     bridge_out = re.search(r"\.model\s+fsm_out\s+dac_bridge\((.*)\)", cosim)
@@ -208,7 +208,9 @@ def frontend_deck(runner, fsm):
     pulses_text += [f"Xpulse{k + 1} in 0 sensor_pulse ipk={i:g} start={s:.12g}"
                     for k, (i, s) in enumerate(zip(FRONT_CURRENTS, starts)) if k]
     body = "\n".join([
-        (ROOT / "bench/sensor.spice").read_text(), supplies(),
+        (ROOT / "bench/sensor.spice").read_text(),
+        (ROOT / "bench/step_guide.spice").read_text(),
+        *[f"Xguide{k} 0 step_guide start={start:g}" for k, start in enumerate([PEDESTAL_TRIGGER] + [s for s, _ in CHANNEL_EVENTS])], supplies(),
         "Xinput in tia vinref ib_in vdd vss input_stage",
         "Xshaper tia sh vref ib_sh vdd vss shaper",
         "Xpdh sh hold read reset ib_pdh vdd vss pdh",
@@ -397,7 +399,9 @@ def noise_deck(runner):
     fixture = (ROOT / "bench/noise.sp").read_text().split(".control")[0]
     fixture = "\n".join(line for line in fixture.splitlines()[1:] if not line.lower().startswith(".include"))
     body = "\n".join([
-        (ROOT / "bench/sensor.spice").read_text(), fixture,
+        (ROOT / "bench/sensor.spice").read_text(),
+        (ROOT / "bench/step_guide.spice").read_text(),
+        *[f"Xguide{k} 0 step_guide start={start:g}" for k, start in enumerate([PEDESTAL_TRIGGER] + [s for s, _ in CHANNEL_EVENTS])], fixture,
         ".control",
         "noise v(sh) iin dec 20 1k 1g",
         "setplot noise2",
@@ -427,11 +431,14 @@ def channel_deck(runner):
     events = [f"Xevent1 in 0 sensor ipk={CHANNEL_EVENTS[0][1]:g} start={CHANNEL_EVENTS[0][0]:g}"]
     events += [f"Xevent{k + 1} in 0 sensor_pulse ipk={i:g} start={s:g}" for k, (s, i) in enumerate(CHANNEL_EVENTS) if k]
     body = "\n".join([
-        "* ngspice loses its timestep at the sequencer's edges with reltol=1e-4, as in bench/transfer.sp.",
+        "* ngspice loses its timestep at the sequencer's edges with reltol=1e-4, as in bench/transfer.sp,",
+        "* so it runs at 1e-3 with a step guide from each trigger, and KLU as there.",
         "* Trapezoidal, not gear: with gear this schedule stopped at fast as SETTLE ended after 1 mA.",
-        ".option reltol=1e-3 method=trap gminsteps=100",
+        ".option reltol=1e-3 method=trap gminsteps=100 klu",
         (ROOT / "spice/shine_channel.spice").read_text(), cosim, harness,
         (ROOT / "bench/sensor.spice").read_text(),
+        (ROOT / "bench/step_guide.spice").read_text(),
+        *[f"Xguide{k} 0 step_guide start={start:g}" for k, start in enumerate([PEDESTAL_TRIGGER] + [s for s, _ in CHANNEL_EVENTS])],
         "* tester pins through 50 Ohm; the pedestal on EXT_TRIG at 5 us, then self-trigger",
         "Vmode1 mode1_source 0 0\nRmode1 mode1_source mode1 50",
         "Vmode0 mode0_source 0 pwl(0 {vddd} 6u {vddd} 6.001u 0)\nRmode0 mode0_source mode0 50",

@@ -1,6 +1,8 @@
 * SHINE pile-up: a second 20 mA event 1 us after a lone one, and 20 mA pulses just before and inside SETTLE
-* ngspice loses its timestep at the sequencer's edges with reltol=1e-4, so the whole channel runs at 1e-3
-.option reltol=1e-3
+* ngspice loses its timestep at the sequencer's edges with reltol=1e-4, so the whole channel runs at 1e-3.
+* No step guides (step_guide.spice): the 2.5 ns step moves a 20 mA ToT by about 1 ns, a tenth of
+* a percent against the row's 2%.
+.option reltol=1e-3 klu
 .include harness.spice
 .include sensor.spice
 

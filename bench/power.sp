@@ -39,7 +39,7 @@ Rcal vcal_source vcal 50
 
 * The options of the transfer bench. At reltol=1e-4 the run took 17 minutes on one thread, and
 * with these 12.5 minutes, for a power 0.03% lower. reltol=1e-3 alone stopped at 0.48 us.
-.option reltol=1e-3 maxord=2 gminsteps=100
+.option reltol=1e-3 maxord=2 gminsteps=100 klu
 .save v(vdd_source) v(vddd_source) i(vdd) i(vddd) v(busy)
 .tran 1n 4u 0 5n
 * armed from about 3.76 us on

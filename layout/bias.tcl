@@ -41,14 +41,16 @@ mos XMNR nmos 12 6 1 STAGE1 VSS FOLD VSS
 mos XMNO nmos 8 6 12 VRS VSS STAGE1 VSS
 resistor XRZ 1 34.5 ZERO STAGE1
 
-# Reference ladder: 100 units of 2 x 4.8 um in series, all in one direction, joined head to head
+# Reference ladder: 107 units of 2 x 4.8 um in series, all in one direction, joined head to head
 # in turn at the top and the bottom, and 4 in parallel for VTH to VBL. Every tap is a whole number
-# of units (VDD to VSS: 17, 6, 17, 35, 1/4, 13, 12), which moves the taps from their ratios of VDD
-# by VREF -0.16%, VOVR +0.06%, VINREF +0.10%, VTH -0.06%, VBL -0.06%, VRSREF -0.03%, and
-# VTH - VBL from 8.00 to 8.23 mV at 3.3 V.
+# of units (VDD to VSS: 18, 7, 18, 37, 1/4, 14, 13). 107 puts VREF, whose error SH's baseline
+# carries five to six times, within 0.6 mV of its ratio at 3.3 V; the others move by VOVR -10.2,
+# VINREF -3.1, VTH +5.5, VBL +5.8 and VRSREF +4.0 mV, and VTH - VBL is 7.69 mV.
 set unit_w 2
 set unit_l 4.8
-set taps {17 VREF 23 VOVR 40 VINREF 75 VTH 88 VRSREF 100 VSS}
+set taps {18 VREF 25 VOVR 43 VINREF 80 VTH 94 VRSREF 107 VSS}
+set units 107
+set vth_unit 80
 set other {R1 R2 R2 R1}
 # one unit whose run starts at head from; a tap on its far head goes to its channel
 proc unit {name from net} {
@@ -66,14 +68,14 @@ set saved_gap $gap
 set gap 1.0
 set from R2
 set previous ""
-for {set k 1} {$k <= 100} {incr k} {
+for {set k 1} {$k <= $units} {incr k} {
     set net [expr {[dict exists $taps $k] ? [dict get $taps $k] : ""}]
     set to [unit XRU$k $from $net]
     if {$previous ne ""} { jumpers [list $previous XRU$k $from] }
     set previous XRU$k
     set from $to
-    # VTH to VBL: four units in parallel, their VTH heads on unit 75's and VBL on their other ones
-    if {$k == 75} {
+    # VTH to VBL: four units in parallel, their VTH heads on VTH's unit and VBL on their other ones
+    if {$k == $vth_unit} {
         set far [dict get $other $from]
         foreach n {1 2 3 4} {
             if {$far eq "R2"} {
@@ -82,7 +84,7 @@ for {set k 1} {$k <= 100} {incr k} {
                 resistor XRTH$n $unit_w $unit_l [expr {$n == 4 ? "VBL" : ""}] ""
             }
         }
-        jumpers [list XRU75 XRTH1 $from XRTH1 XRTH2 $from XRTH2 XRTH3 $from XRTH3 XRTH4 $from \
+        jumpers [list XRU$k XRTH1 $from XRTH1 XRTH2 $from XRTH2 XRTH3 $from XRTH3 XRTH4 $from \
             XRTH1 XRTH2 $far XRTH2 XRTH3 $far XRTH3 XRTH4 $far]
         set previous XRTH4
         set from $far
@@ -91,7 +93,7 @@ for {set k 1} {$k <= 100} {incr k} {
 set gap $saved_gap
 
 # channels: supplies and bias lines nearest the row, the buffer's nets, then the taps
-channels {VSS VDD PBIAS IBIAS TAIL FOLD STAGE1 VRS ZERO VRSREF VREF VOVR VINREF VTH VBL IB_IN IB_SH IB_PDH IB_RAMP IB_CMP IB_TRIG} {PBIAS IBIAS VRS VRSREF FOLD STAGE1 ZERO VREF VOVR VTH VSS VDD TAIL}
+channels {VSS VDD PBIAS IBIAS TAIL FOLD STAGE1 VRS ZERO VRSREF VREF VOVR VINREF VTH VBL IB_IN IB_SH IB_PDH IB_RAMP IB_CMP IB_TRIG} {PBIAS IBIAS VRS VRSREF FOLD STAGE1 ZERO VOVR VINREF VBL VSS VDD TAIL}
 
 # decoupling with bottom plates on VSS, in units of at most 30 um; the Miller capacitor's bottom plate on ZERO
 capacitors [list XCC $miller 2 2 VRS ZERO XCD1 28.85 4 4 VREF VSS XCD6 18.25 2 2 VOVR VSS XCD2 28.85 2 2 VINREF VSS \

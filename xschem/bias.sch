@@ -72,33 +72,33 @@ C {lab_pin.sym} 320 1000 0 0 {name=l35 lab=VDD}
 C {lab_pin.sym} 320 1030 0 0 {name=l36 lab=IB_TRIG}
 T {reference ladder, 50 uA} 700 -300 0 0 0.3 0.3 {}
 T {low resistance so the references settle within 3 us of power-up} 700 -240 0 0 0.2 0.2 {}
-T {ratios of VDD: VREF 0.832, VOVR 0.770, VINREF 0.600, VBL 0.250, VRS 0.120; VTH sits 8 mV over VBL. Drawn as 100 units of 2 x 4.8 um (657 Ohm) in series and 4 in parallel; l here is the units' sum, as LVS compares it, so the schematic lacks the inner heads (35 Ohm a unit) and its taps sit up to 2 mV from the drawn ones} 700 -270 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 700 -200 0 0 {name=RL1 w=2e-6 l=81.6e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-T {17 units, 11.2 kOhm} 740 -220 0 0 0.2 0.2 {}
+T {ratios of VDD: VREF 0.832, VOVR 0.770, VINREF 0.600, VBL 0.250, VRS 0.120; VTH sits 8 mV over VBL. Drawn as 107 units of 2 x 4.8 um (657 Ohm) in series and 4 in parallel; l here is the units' sum, as LVS compares it, so the schematic lacks the inner heads (35 Ohm a unit) and its taps sit up to 2 mV from the drawn ones} 700 -270 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 700 -200 0 0 {name=RL1 w=2e-6 l=86.4e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {18 units, 11.8 kOhm} 740 -220 0 0 0.2 0.2 {}
 C {lab_pin.sym} 700 -230 0 0 {name=l37 lab=VDD}
 C {lab_pin.sym} 700 -170 0 0 {name=l38 lab=VREF}
-C {sg13g2_pr/rppd.sym} 700 0 0 0 {name=RL2 w=2e-6 l=28.8e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-T {6 units, 3.9 kOhm} 740 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 700 0 0 0 {name=RL2 w=2e-6 l=33.6e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {7 units, 4.6 kOhm} 740 -20 0 0 0.2 0.2 {}
 C {lab_pin.sym} 700 -30 0 0 {name=l39 lab=VREF}
 C {lab_pin.sym} 700 30 0 0 {name=l40 lab=VOVR}
-C {sg13g2_pr/rppd.sym} 700 100 0 0 {name=RL7 w=2e-6 l=81.6e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-T {17 units, 11.2 kOhm; VOVR is the over-range threshold, below the peak detector's top at every corner} 740 80 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 700 100 0 0 {name=RL7 w=2e-6 l=86.4e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {18 units, 11.8 kOhm; VOVR is the over-range threshold, below the peak detector's top at every corner} 740 80 0 0 0.2 0.2 {}
 C {lab_pin.sym} 700 70 0 0 {name=l60 lab=VOVR}
 C {lab_pin.sym} 700 130 0 0 {name=l61 lab=VINREF}
-C {sg13g2_pr/rppd.sym} 700 200 0 0 {name=RL3 w=2e-6 l=168e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-T {35 units, 23.0 kOhm} 740 180 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 700 200 0 0 {name=RL3 w=2e-6 l=177.6e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {37 units, 24.3 kOhm} 740 180 0 0 0.2 0.2 {}
 C {lab_pin.sym} 700 170 0 0 {name=l41 lab=VINREF}
 C {lab_pin.sym} 700 230 0 0 {name=l42 lab=VTH}
 C {sg13g2_pr/rppd.sym} 700 400 0 0 {name=RL4 w=2e-6 l=4.8e-6 model=rppd body=VSS spiceprefix=X b=0 m=4}
 T {4 units in parallel, 164 Ohm, the 8 mV threshold} 740 380 0 0 0.2 0.2 {}
 C {lab_pin.sym} 700 370 0 0 {name=l43 lab=VTH}
 C {lab_pin.sym} 700 430 0 0 {name=l44 lab=VBL}
-C {sg13g2_pr/rppd.sym} 700 600 0 0 {name=RL5 w=2e-6 l=62.4e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-T {13 units, 8.5 kOhm} 740 580 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 700 600 0 0 {name=RL5 w=2e-6 l=67.2e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {14 units, 9.2 kOhm} 740 580 0 0 0.2 0.2 {}
 C {lab_pin.sym} 700 570 0 0 {name=l45 lab=VBL}
 C {lab_pin.sym} 700 630 0 0 {name=l46 lab=VRSREF}
-C {sg13g2_pr/rppd.sym} 700 800 0 0 {name=RL6 w=2e-6 l=57.6e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-T {12 units, 7.9 kOhm} 740 780 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 700 800 0 0 {name=RL6 w=2e-6 l=62.4e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {13 units, 8.5 kOhm} 740 780 0 0 0.2 0.2 {}
 C {lab_pin.sym} 700 770 0 0 {name=l47 lab=VRSREF}
 C {lab_pin.sym} 700 830 0 0 {name=l48 lab=VSS}
 T {reference decoupling, 5 pF each, 20 pF on VREF; the kit's MIM is at most 30 um square, so in units} 1000 -300 0 0 0.3 0.3 {}

@@ -120,6 +120,28 @@ The next five notes belong to a second peak detector, with an NMOS pair beside t
 
 **Over-range comparator output.** The over-range comparator's NMOS pair sits near VREF, so its output falls only to the tail node at about 1.7 V, and an inverter on it never switched. A PMOS common-source stage with a 2.5 uA pull-down follows the pair now.
 
+**First auto-zero after power-up.** The coupling node X starts near 0 V and slews at the 20 uA tail into about 1.9 pF, so at the end of the first auto-zero after power-up it is still about 9 mV short, and the threshold reads 19.5 mV at typical until the next refresh (signoff sim signoff/trigger.toml at typical, on the drawn cell's branch). Events of 0.2 mA (16 to 18 mV at SH) are missed until then. The cell's own bench measures after the second auto-zero, as the refresh gives it. Not fixed; it stays open in signoff/pending.
+
+## Bias cell
+
+These notes come from `signoff sim signoff/bias.toml bias` runs, on the schematic and then on the extraction, while the cell was drawn.
+
+**VRS offset under mismatch.** A 10/1 um pair with 2/2 um loads gave up to 7.25 mV of VRS error over 8 samples at typical, half from the pair and half from the loads. The pair is now six 12/2 um units a side, common-centroid, with 12/6 um loads; the extraction reads at most 1.29 mV over 8 samples at every corner.
+
+**Output device out of saturation.** With long loads and a narrow output NMOS (W/L 2 to 5), MNO left saturation at VRS of about 0.4 V and the buffer's error rose to 5.7 to 27 mV. MNO is W/L 16, eight times MNR.
+
+**Fast corner at 2.97 V.** With the ramp's 5.5 uA into VRS, 6/6 um loads left the pair 0.1 V of drain headroom and 2.8 mV of error. The loads are 12/6 um.
+
+**Ladder units in LVS.** Series rppd segments are compared by their summed length, so the schematic gives each ladder resistor as n times 4.8 um and leaves out the heads between units. Its taps sit up to 2 mV from the drawn ones; the extraction is exact.
+
+## Injector
+
+**Capacitor over the generator's size.** One 81.6 um cap_cmim is beyond the kit generator's 30 um. Nine units of the same area add 26 fF of edge capacitance, and Magic extracts another 28 fF between IN and PLATE inside the array, so the slow corner read over 10% against an exact 10 pF. Units of 27.13 um bring the capacitor back to 10.00 pF (signoff run signoff/injector.toml: 0.04%, 9.96% and 9.88% at typical, slow and fast, where the kit's cap_cmim corners alone move it by 10%).
+
+## Level shifter
+
+**Slow fall at 1.08 V.** With 0.5/2 um cross-coupled loads and an hv input inverter on 1.08 V, A to Y took 3.5 ns at slow on the schematic. The hv inverter raised AB in about 1 ns, and the weak load then needed 2.6 ns to raise SA. A thin-oxide input inverter and 1/1 um loads give 1.53 ns at slow on the extraction (signoff run signoff/level_up.toml).
+
 ## Whole channel
 
 **d_cosim bit order.** The FSM did nothing in d_cosim: d_cosim assigns a vector's nodes from its highest bit down, so the clock landed on the external trigger's bit. The wrapper now takes the clock on the top bit and the deck lists the nodes in that order.
@@ -206,6 +228,10 @@ In attempt 3 sample 2's SH swing and held error at every amplitude equal those o
 **Reacquisition overshoot of the drawn first-cut peak detector.** In the first placement of the first-cut peak detector, X ran 95 um in each channel, and its wiring came to 51 fF against the schematic's 10 fF estimate. The X pole slowed, and after RESET CH overshot its track level by 4.9 mV against 0.3 mV on the schematic (SH held at 0.515 V, fast corner). Without X's wiring capacitance the extraction overshot by 0.3 mV, and without that of D, BA and TP, or CH, it still overshot by 2.6 to 4.7 mV. In the transfer bench the pedestal's trigger comes 0.7 us after SETTLE ends, so the pedestal was read while the bleed was still taking the overshoot away. It sat 3.9 mV above the 0.2 mA event, against 2.5 mV on the schematic, and low_err_pct at fast rose from 3.1% to 12.2%. The NMOS mirror, MPX0, MN2, MND and MN1 now stand between the pair and the track stage, the read stage has moved to the row's right end, X takes the track nearest the row in both channels, and the pair's outer stripes are its sources on TP, so X and BA each have two of every five stripes. That brought X's wiring to 27 fF, the overshoot to 1.7 mV and low_err_pct at fast to 3.0%. The track loop's margin at fast is 49.7 degrees against 54.6 degrees on the schematic.
 
 **Droop from the bleed node.** In the second placement MNBL stood with the bias devices at the row's left end and MNBE beside CH at the right, so BL ran the whole row with 22 fF. In READ the 16 nA bleed source discharges BL from CH's level to VSS over about a microsecond, and BL's 1.3 fF to CH carried CH down with it. The block bench read 0.37 to 0.56 mV/us of droop over the corners against 0.02 mV/us on the schematic. A hand run at typical with SH held at 1 V showed CH falling by 0.20 mV/us in READ, and by 0.0002 mV/us with that one capacitor taken out. MNBL now stands beside MNBE, and BL takes the track next to X's, clear of it, so BL has 3.6 fF with 0.5 fF to CH. The same hand run reads 0.012 mV/us, and the block bench reads 0.14 mV/us over its six levels at every corner.
+
+**Coupling capacitor over the generator's size.** The trigger's 36 um coupling capacitor extracted as a 30 um one, since the generator stops at 30 um, and LVS found 900 um2 against 1296. It is four 18 um units. The bias cell's capacitors above 30 um are drawn in units alike; a larger one had both plates shorted, and LVS found the ladder's taps on VSS.
+
+**Via pads beside narrow lv stripes.** On rows.tcl's narrow-finger path the gate's via1 pad came within 0.08 to 0.15 um of the stripe metal of 0.5 um lv devices (l 0.13) and of a 0.3 um switch, and KLayout's deck found 16 M1.b and 28 M2.b errors in the trigger. Its lv devices are 1/0.3 um, as in the comparator, and its auto-zero switch and dummy 1/0.5 and 0.5/0.5 um.
 
 ## Model
 
