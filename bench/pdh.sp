@@ -39,7 +39,7 @@ Vread read 0 pwl(0 0
 X1 sh hold read reset ib vdd 0 pdh
 * comparator input: its 0.25 pF coupling capacitor, whose far side is held in READ, and switches
 CL hold 0 300f
-.save v(sh) v(hold) i(VDD) v(x1.ch)
+.save v(sh) v(hold) i(VDD) v(x1.plate)
 .tran 0.2n 27600n
 .control
 run
@@ -96,8 +96,8 @@ while k < 6
   let k = k + 1
 end
 meas tran ivdd avg i(VDD) from=0 to=27600n
-* the hold device's current, as CH's slope times the 2.03 pF hold capacitor
-let charging = 2.03p*deriv(v(x1.ch))
+* the hold device's current, as the slope of the 2.03 pF hold capacitor (on PLATE) times its value
+let charging = 2.03p*deriv(v(x1.plate))
 meas tran ipeak max charging from=25300n to=25400n
 * held error: the held value against SH's peak, or against its baseline for the pulse-free event
 let error = 1000*(held - level)

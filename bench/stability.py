@@ -111,15 +111,15 @@ def run_edge(folder, header, netlist):
         f'.include "{header}"',
         netlist,
         (HERE / "pdh_edge.sp").read_text(),
-        ".save v(sh) v(xdut.ch)",
+        ".save v(sh) v(xdut.plate)",
         ".tran 0.2n 1150n",
         ".control",
         "run",
         "let peak = -1",
         "let moment = -1",
         "let level = -1",
-        # the hold device's current, as CH's slope times the hold capacitor, so it needs no device name
-        f"let charging = {HOLD_FARAD:g}*deriv(v(xdut.ch))",
+        # the hold device's current, as the hold capacitor's slope (on PLATE) times its value, so it needs no device name
+        f"let charging = {HOLD_FARAD:g}*deriv(v(xdut.plate))",
         "meas tran peak max charging from=1000n to=1100n",
         "let near = 0.999*peak",
         "meas tran moment when charging=$&near rise=1 from=1000n",

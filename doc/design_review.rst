@@ -140,7 +140,7 @@ table keeps those findings. Figures name the run that gave them.
      - 180 uA drawn from the hold capacitor had no operating point, so pm_pdh_deg had no figure.
      - Blocks stability_pdh.
      - A transient at the same corner finds the hold device's largest current on the 20 mA
-       edge, as CH's slope times the hold capacitor, and SH's level then. The loaded point
+       edge, as the hold capacitor's slope times its value, and SH's level then. The loaded point
        draws that current at that level.
      - stability: pm_pdh_deg, with pdh_track_peak_ua printed.
    * - V7

@@ -32,6 +32,9 @@ mos XMPST pmos 4 0.45 1 SH INP RD VDD
 mos XMNSR nmos 2 0.45 1 HOLD INP RD VSS
 mos XMPSR pmos 4 0.45 1 HOLD INP RDB VDD
 
+# the zero's resistor, near the hold capacitor's top plate
+resistor XRZERO 2 5 CH PLATE
+
 # tail, then the input pair in ABBA on its own wells at TP, with shorted dummies at both ends
 mos XMPT pmos 8 2 4 TP VDD PB VDD
 mos XMPIDL pmos 5 0.5 2 TP TP TP TP
@@ -75,7 +78,7 @@ mos XMPL pmos 4 2 1 HOLD VDD PB VDD
 
 # X nearest the row in both channels, then BL, whose short track lies clear of X's; the amplifier's
 # other nets alternate with supplies and bias lines, which shield them; logic lines lie outermost
-channels {X BL VSS BA VDD PB D IB CH TP HOLD VCL INP BG K2 E1 E2 SH NA TRK RB1 RD RDB} {X IB BA PB D VCL CH BG INP TP TRK RD RDB RESET READ RB1}
+channels {X BL VSS BA VDD PB D IB CH TP HOLD VCL INP BG K2 E1 E2 SH NA TRK RB1 RD RDB PLATE} {X IB BA PB D VCL CH BG INP TP TRK RD RDB RESET READ RB1}
 
 # bottom plates on VSS, the quiet side; each capacitor lies under the devices on its top plate
 proc left {name} {
@@ -83,7 +86,7 @@ proc left {name} {
     return [lindex [dict get $devices $name bbox] 0]
 }
 # four 18.13 um units: the generator draws at most 30 um
-capacitors {XCHOLD 18.13 2 2 CH VSS XCO 25.8 1 1 HOLD VSS} [list XCHOLD [left XMPIBA] XCO [left XMNE2]]
+capacitors {XCHOLD 18.13 2 2 PLATE VSS XCO 25.8 1 1 HOLD VSS} [list XCHOLD [left XMPIBA] XCO [left XMNE2]]
 wire
 finish {SH HOLD READ RESET IB VDD VSS}
 quit -noprompt
