@@ -17,7 +17,9 @@ Ibias bias_source ibias 10u
 Vbias bias_source 0 {vdd}
 
 Xchannel in vcal ibias vdd vddd vss cmp trig over pdh_reset pdh_read ramp_run trig_az inj shine_channel
-Xfsm clk rst_n mode_0 mode_1 ext_trig trig cmp over tot busy ovf pdh_reset pdh_read ramp_run trig_az inj vddd vssd shine_fsm
+Xfsm clk rst_n mode_0 mode_1 ext_trig trig cmp over tot busy ovf pdh_reset pdh_read ramp_run trig_az inj vddd_logic vssd shine_fsm
+* the sequencer's supply current on its own
+Vsense_logic vddd vddd_logic 0
 Csensor in 0 320p
 
 * tester pins through 50 Ohm; reset is released after five clock cycles
@@ -40,11 +42,24 @@ Rcal vcal_source vcal 50
 * The options of the transfer bench. At reltol=1e-4 the run took 17 minutes on one thread, and
 * with these 12.5 minutes, for a power 0.03% lower. reltol=1e-3 alone stopped at 0.48 us.
 .option reltol=1e-3 maxord=2 gminsteps=100 klu
-.save v(vdd_source) v(vddd_source) i(vdd) i(vddd) v(busy)
+.save v(vdd_source) v(vddd_source) i(vdd) i(vddd) v(busy) i(vsense_logic)
+.save i(v.xchannel.vsense_bias) i(v.xchannel.vsense_input) i(v.xchannel.vsense_shaper) i(v.xchannel.vsense_pdh) i(v.xchannel.vsense_ramp) i(v.xchannel.vsense_comparator) i(v.xchannel.vsense_comparator_logic) i(v.xchannel.vsense_trigger) i(v.xchannel.vsense_trigger_logic) i(v.xchannel.vsense_injector) i(v.xchannel.vsense_up) i(v.xchannel.vsense_up_logic)
 .tran 1n 4u 0 5n
 * armed from about 3.76 us on
 .meas tran armed_at when v(busy)={vddd/2} fall=last
 .meas tran vdd_mw avg par('-v(vdd_source)*i(vdd)*1000') from=3.8u to=4u
 .meas tran vddd_mw avg par('-v(vddd_source)*i(vddd)*1000') from=3.8u to=4u
 .meas tran power_mw param='vdd_mw + vddd_mw'
+
+* each block's share: its supply currents through the channel's sense sources, and the sequencer's
+.meas tran bias_mw avg par('(v(vdd_source)*i(v.xchannel.vsense_bias))*1000') from=3.8u to=4u
+.meas tran input_mw avg par('(v(vdd_source)*i(v.xchannel.vsense_input))*1000') from=3.8u to=4u
+.meas tran shaper_mw avg par('(v(vdd_source)*i(v.xchannel.vsense_shaper))*1000') from=3.8u to=4u
+.meas tran pdh_mw avg par('(v(vdd_source)*i(v.xchannel.vsense_pdh))*1000') from=3.8u to=4u
+.meas tran ramp_mw avg par('(v(vdd_source)*i(v.xchannel.vsense_ramp))*1000') from=3.8u to=4u
+.meas tran comparator_mw avg par('(v(vdd_source)*i(v.xchannel.vsense_comparator) + v(vddd_source)*i(v.xchannel.vsense_comparator_logic))*1000') from=3.8u to=4u
+.meas tran trigger_mw avg par('(v(vdd_source)*i(v.xchannel.vsense_trigger) + v(vddd_source)*i(v.xchannel.vsense_trigger_logic))*1000') from=3.8u to=4u
+.meas tran injector_mw avg par('(v(vdd_source)*i(v.xchannel.vsense_injector))*1000') from=3.8u to=4u
+.meas tran level_up_mw avg par('(v(vdd_source)*i(v.xchannel.vsense_up) + v(vddd_source)*i(v.xchannel.vsense_up_logic))*1000') from=3.8u to=4u
+.meas tran logic_mw avg par('v(vddd_source)*i(vsense_logic)*1000') from=3.8u to=4u
 .end

@@ -142,3 +142,53 @@ def test_limits_missing_or_without_corners(tmp_path):
         datasheet.read_limits(write(tmp_path / "rows.toml", '[[spec]]\nname = "x"\nfigure = "a.b"\nmax = 1\n'))
     with pytest.raises(datasheet.DatasheetError):
         datasheet.conditions([{"name": "typ", "process": "tt", "vdd": 3.3, "temp": 27}])
+
+
+POWER_LOG = """power_mw = 4.000000e+00
+bias_mw             =  4.000000e-01 from=  3.800000e-06 to=  4.000000e-06
+input_mw            =  1.600000e+00 from=  3.800000e-06 to=  4.000000e-06
+shaper_mw = 8.0e-01
+pdh_mw = 4.0e-01
+ramp_mw = 1.0e-01
+comparator_mw = 3.0e-01
+trigger_mw = 2.0e-01
+injector_mw = 0
+level_up_mw = 0
+logic_mw = 2.0e-01
+"""
+
+
+def test_power_and_area_table_known_answer(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text(POWER_LOG)
+    power = datasheet.read_power(log)
+    assert power["input"] == pytest.approx(1.6) and power["logic"] == pytest.approx(0.2)
+    areas = {cell: 100.0 for cell, _, _, _ in datasheet.BLOCKS}
+    areas["level_up"] = 10.0
+    table = datasheet.area_power_table(areas, power)
+    # the input stage is 40% of 4 mW; five level shifters of 10 um2; the channel sums to 4 mW
+    assert "| input stage | 1 x input_stage | 100 | 1600 | 40.0% |" in table
+    assert "| level shifters | 5 x level_up | 50 |" in table
+    assert table.splitlines()[-1] == "| channel | | 850 | 4000 | 100.0% |"
+
+
+def test_power_missing_or_garbled(tmp_path):
+    log = tmp_path / "run.log"
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.read_power(log)
+    log.write_text(POWER_LOG.replace("pdh_mw = 4.0e-01\n", ""))
+    with pytest.raises(datasheet.DatasheetError, match="pdh"):
+        datasheet.read_power(log)
+    log.write_text(POWER_LOG.replace("ramp_mw = 1.0e-01", "ramp_mw = failed"))
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.read_power(log)
+
+
+def test_area_from_report(tmp_path):
+    report = tmp_path / "report.json"
+    report.write_text('{"figures": {"ramp.area_um2": 1234.5}}')
+    assert datasheet.read_area(report, "ramp") == pytest.approx(1234.5)
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.read_area(report, "pdh")
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.read_area(tmp_path / "none.json", "ramp")

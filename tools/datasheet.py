@@ -25,6 +25,20 @@ SOURCES = {
 COMMAND_SOURCES = {"model": "model", "logic": "RTL", "flow": "routed logic"}
 
 
+# the channel's blocks: (cell, instances in the channel, name in the power bench, description)
+BLOCKS = [
+    ("input_stage", 1, "input", "input stage"),
+    ("shaper", 1, "shaper", "shaper"),
+    ("pdh", 1, "pdh", "peak detector"),
+    ("ramp", 1, "ramp", "ramp"),
+    ("comparator", 1, "comparator", "comparator"),
+    ("trigger", 1, "trigger", "trigger and over-range comparator"),
+    ("bias", 1, "bias", "bias cell and VRS buffer"),
+    ("injector", 1, "injector", "injector"),
+    ("level_up", 5, "level_up", "level shifters"),
+]
+
+
 class DatasheetError(Exception):
     pass
 
@@ -97,6 +111,49 @@ def read_figures(log_path):
             except ValueError as error:
                 raise DatasheetError(f"{path}: {match[1]} is not a number") from error
     return figures
+
+
+def read_power(log_path):
+    """Each block's share of the power in mW from the power bench's log: 'NAME_mw = value ...'."""
+    path = existing(log_path, "power bench log")
+    power = {}
+    for line in path.read_text().splitlines():
+        match = re.match(r"\s*(\w+)_mw\s*=\s*(\S+)", line)
+        if match:
+            try:
+                power[match[1]] = float(match[2])
+            except ValueError as error:
+                raise DatasheetError(f"{path}: {match[1]}_mw is not a number") from error
+    needed = [name for _, _, name, _ in BLOCKS] + ["logic", "power"]
+    missing = [name for name in needed if name not in power]
+    if missing:
+        raise DatasheetError(f"{path} gives no power for {', '.join(missing)}")
+    return power
+
+
+def read_area(report_path, cell):
+    """A drawn cell's area in um2 from its own sign-off's report."""
+    path = existing(report_path, f"{cell}'s sign-off report")
+    area = json.loads(path.read_text()).get("figures", {}).get(f"{cell}.area_um2")
+    if not isinstance(area, (int, float)) or area <= 0:
+        raise DatasheetError(f"{path} has no area for {cell}")
+    return float(area)
+
+
+def area_power_table(areas, power):
+    """Area of each block (its instances in the channel) and its share of the power at typical."""
+    total = power["power"]
+    lines = ["| Block | Cells | Area (um2) | Power (uW) | Share |", "|---|---|---|---|---|"]
+    area_sum = power_sum = 0.0
+    for cell, count, name, description in BLOCKS:
+        area = areas[cell] * count
+        area_sum += area
+        power_sum += power[name]
+        lines.append(f"| {description} | {count} x {cell} | {area:,.0f} | {power[name] * 1e3:.0f} | {100 * power[name] / total:.1f}% |")
+    power_sum += power["logic"]
+    lines.append(f"| sequencer | standard cells | | {power['logic'] * 1e3:.0f} | {100 * power['logic'] / total:.1f}% |")
+    lines.append(f"| channel | | {area_sum:,.0f} | {power_sum * 1e3:.0f} | {100 * power_sum / total:.1f}% |")
+    return "\n".join(lines)
 
 
 def tot_curve(figures):
@@ -262,6 +319,8 @@ def main(argv=None):
     pulse_time = np.linspace(0, 200e-9, 401)
     pulses = {f"{current * 1e3:g}": channel.sh(current, pulse_time) - channel.front["baseline"] for current in (1e-3, 5e-3, 20e-3)}
     model_parameters, model_comparison, model_spread = model_tables(channel)
+    power = read_power(run / "spec" / "power" / "typ" / "run.log")
+    areas = {cell: read_area(run.parent / cell / "report.json", cell) for cell, _, _, _ in BLOCKS}
 
     out = Path(args.out)
     plot_transfer(curves, model, out.with_name("datasheet_transfer.png"))
@@ -276,6 +335,8 @@ def main(argv=None):
         electrical=electrical_table(rows, values, names),
         conditions=conditions(corners),
         transfer=transfer_table(curves),
+        area_power=area_power_table(areas, power),
+        power_total=f"{power['power']:.2f}",
         slope=", ".join(f"{slope[corner]:.1f} ns/mA at {corner}" for corner in names),
     )
     out.write_text(text)
