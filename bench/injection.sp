@@ -23,7 +23,11 @@ Vcal vcal_source 0 pwl(0 0 18u 0 18.01u 0.3 22u 0.3 22.01u 1 26u 1 26.01u 3)
 Rcal vcal_source vcal 50
 
 * exact path: the same 4 kOhm rppd and an ideal 10 pF, stepped when the FSM would raise INJ
-Vexact exact_source 0 pwl(0 0 7.03u 0 7.031u 0.3 9u 0.3 9.01u 0 11.03u 0 11.031u 1 13u 1 13.01u 0 15.03u 0 15.031u 3 17u 3 17.01u 0)
+* Smooth edges, 1 ns up and 10 ns down as the steps were drawn before: a pwl step's corner at
+* 1 V/ns stopped the run's time step on KLU at every corner (doc/design_failures.md).
+Bexact exact_source 0 V = 0.3*0.5*(tanh((time-7.0305u)/0.25n) - tanh((time-9.005u)/2.5n))
++ + 1*0.5*(tanh((time-11.0305u)/0.25n) - tanh((time-13.005u)/2.5n))
++ + 3*0.5*(tanh((time-15.0305u)/0.25n) - tanh((time-17.005u)/2.5n))
 Rexact_source exact_source exact_step 50
 Xrexact exact_step exact_plate vss rppd w=2e-6 l=30.6e-6 m=1 b=0
 Cexact exact_plate in 10p

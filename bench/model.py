@@ -132,9 +132,10 @@ def complete(path, columns, stop):
 
 
 def transient(name, nodes, stop, step, maxstep):
-    """A transient that saves these nodes and writes them to NAME.txt."""
+    """A transient that saves these nodes and writes them to NAME.txt, on KLU: Sparse factors the
+    drawn bias cell's extraction about ten times slower. The noise deck keeps Sparse."""
     saved = " ".join(f"v({node})" for node in nodes.split())
-    return [f".save {saved}", f".tran {step} {stop:.12g} 0 {maxstep}", ".control", "run", f"wrdata {name}.txt {saved}", ".endc"]
+    return [".option klu", f".save {saved}", f".tran {step} {stop:.12g} 0 {maxstep}", ".control", "run", f"wrdata {name}.txt {saved}", ".endc"]
 
 
 def pwl(points):
@@ -179,7 +180,7 @@ def supplies():
         "Vddd vddd_source 0 {vddd}\nRddd vddd_source vddd 1",
         "Vss vss_source 0 0\nRss vss_source vss 1",
         "Ibias vdd_source ibias 10u",
-        "Xbias ibias ib_in ib_sh ib_pdh ib_ramp ib_cmp ib_trig vref vbl vth vinref vrs vdd vss bias",
+        "Xbias ibias ib_in ib_sh ib_pdh ib_ramp ib_cmp ib_trig vref vbl vth vinref vrs vovr vdd vss bias",
         *decaps,
     ])
 
@@ -208,13 +209,11 @@ def frontend_deck(runner, fsm):
     pulses_text += [f"Xpulse{k + 1} in 0 sensor_pulse ipk={i:g} start={s:.12g}"
                     for k, (i, s) in enumerate(zip(FRONT_CURRENTS, starts)) if k]
     body = "\n".join([
-        (ROOT / "bench/sensor.spice").read_text(),
-        (ROOT / "bench/step_guide.spice").read_text(),
-        *[f"Xguide{k} 0 step_guide start={start:g}" for k, start in enumerate([PEDESTAL_TRIGGER] + [s for s, _ in CHANNEL_EVENTS])], supplies(),
+        (ROOT / "bench/sensor.spice").read_text(), supplies(),
         "Xinput in tia vinref ib_in vdd vss input_stage",
         "Xshaper tia sh vref ib_sh vdd vss shaper",
         "Xpdh sh hold read reset ib_pdh vdd vss pdh",
-        "Xtrigger sh hold vbl vth vref az trig over ib_trig vdd vddd vss trigger",
+        "Xtrigger sh hold vbl vth vovr az trig over ib_trig vdd vddd vss trigger",
         "Xinjector in vcal vss vdd vss injector",
         "Rcal vcal 0 50",
         "* wire estimates as in the channel",
@@ -399,9 +398,7 @@ def noise_deck(runner):
     fixture = (ROOT / "bench/noise.sp").read_text().split(".control")[0]
     fixture = "\n".join(line for line in fixture.splitlines()[1:] if not line.lower().startswith(".include"))
     body = "\n".join([
-        (ROOT / "bench/sensor.spice").read_text(),
-        (ROOT / "bench/step_guide.spice").read_text(),
-        *[f"Xguide{k} 0 step_guide start={start:g}" for k, start in enumerate([PEDESTAL_TRIGGER] + [s for s, _ in CHANNEL_EVENTS])], fixture,
+        (ROOT / "bench/sensor.spice").read_text(), fixture,
         ".control",
         "noise v(sh) iin dec 20 1k 1g",
         "setplot noise2",
@@ -432,9 +429,9 @@ def channel_deck(runner):
     events += [f"Xevent{k + 1} in 0 sensor_pulse ipk={i:g} start={s:g}" for k, (s, i) in enumerate(CHANNEL_EVENTS) if k]
     body = "\n".join([
         "* ngspice loses its timestep at the sequencer's edges with reltol=1e-4, as in bench/transfer.sp,",
-        "* so it runs at 1e-3 with a step guide from each trigger, and KLU as there.",
+        "* so it runs at 1e-3 with a step guide from each trigger.",
         "* Trapezoidal, not gear: with gear this schedule stopped at fast as SETTLE ended after 1 mA.",
-        ".option reltol=1e-3 method=trap gminsteps=100 klu",
+        ".option reltol=1e-3 method=trap gminsteps=100",
         (ROOT / "spice/shine_channel.spice").read_text(), cosim, harness,
         (ROOT / "bench/sensor.spice").read_text(),
         (ROOT / "bench/step_guide.spice").read_text(),

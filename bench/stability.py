@@ -1,4 +1,6 @@
-"""Stability bench: Tian's probe in each loop, at each operating point; prints the worst margins."""
+"""Stability bench: Tian's probe in each loop, at each operating point; prints the worst margins.
+The decks run on KLU: Sparse factored the drawn bias cell's extraction six times slower, for the
+same loop gain (hand run of the reference loop at fast)."""
 import os
 import re
 import subprocess
@@ -62,6 +64,7 @@ def run_loop(folder, header, netlist, figure, cell, gate, fixture, op_label, par
     deck.write_text("\n".join([
         f"* {figure} at {op_label}",
         f'.include "{header}"',
+        ".option klu",
         cut_netlist,
         (HERE / fixture).read_text(),
         ".param tian_v=1 tian_i=0 " + " ".join(f"{key}={value:g}" for key, value in parameters.items()),
@@ -109,6 +112,7 @@ def run_edge(folder, header, netlist):
     deck.write_text("\n".join([
         "* pdh track loop on the 20 mA edge",
         f'.include "{header}"',
+        ".option klu",
         netlist,
         (HERE / "pdh_edge.sp").read_text(),
         ".save v(sh) v(xdut.ch)",

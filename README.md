@@ -14,7 +14,7 @@ SHINE is the energy channel of a SiPM readout ASIC for time-of-flight PET with m
 
 The input stage holds IN at VINREF with a regulated common-gate PMOS and copies a twentieth of the anode current into a 1 kOhm resistor. The 20:1 mirror stays in strong inversion from the bias current to 25 mA, so that its devices' mismatch is a gain that does not change with amplitude. Its cascode bias follows the mirror's gate through an NMOS follower, so both mirror devices stay saturated on a 20 mA edge. The shaper cancels the crystal's 40 ns decay with a pole-zero network and integrates, so SH peaks about 52 ns after the pulse starts. The peak detector holds the peak, and after a fixed delay the sequencer starts a 1.38 V/us ramp from VRS. The ramp's current is steered into its capacitor by a transmission gate, and into VRS while the ramp is held, so the ramp is straight from its first nanoseconds. TOT rises with the ramp and falls when the comparator sees the ramp cross the held peak. The comparator decides with one input pair at one level: while the ramp is held, the bottom plate of its coupling capacitor sits on HOLD and the pair's input is closed onto its own drain, and when the ramp starts the plate moves to RAMP, so the pair crosses its stored level when RAMP equals HOLD, whatever the level. A pulse-free event on the external trigger reads the baseline through the same path and gives the pedestal.
 
-The trigger compares SH with a threshold 8 mV above its own baseline. Its auto-zero closes the first stage in unity gain while the reference input sees VBL, so the comparator's offset is stored on the coupling capacitor, and the reference then moves to VTH. A second comparator in the trigger cell watches HOLD against VREF, the top of SH's linear range, and the sequencer sets OVF when HOLD lies above it at the end of READ. The input stage, the shaper, the peak detector, the ramp and the comparator are drawn in Magic from the kit's device generators (layout/), and every channel bench simulates them extracted. The trigger, the bias cell, the injector and the level shifters are not drawn yet and are simulated from their schematics with estimated wire loads.
+The trigger compares SH with a threshold 8 mV above its own baseline. Its auto-zero closes the first stage in unity gain while the reference input sees VBL, so the comparator's offset is stored on the coupling capacitor, and the reference then moves to VTH. A second comparator in the trigger cell watches HOLD against VOVR, a ladder tap at 0.77 of VDD between full scale and the peak detector's top, and the sequencer sets OVF when HOLD lies above it at the end of READ. All nine cells are drawn in Magic from the kit's device generators (layout/), and every channel bench simulates them extracted; only the wire loads between blocks are estimated, in spice/shine_channel.spice.
 
 The sequencer (rtl/shine_fsm.sv) has a self-checking SystemVerilog testbench around a behavioural model of the channel and a reset test in Icarus (doc/logic.md), and it goes through the stock OpenROAD flow on ihp-sg13g2 at 100 MHz (doc/flow.md). A Python model of the channel (model/, doc/model.md) takes its parameters from block simulations at each corner, and its ToT curve is compared with the transistors' in the same run. The datasheet, [doc/datasheet.md](doc/datasheet.md), is written by `make datasheet` from a sign-off run and the model that it fitted.
 
@@ -37,6 +37,22 @@ The ramp's layout (build/layout/ramp.gds). The current source and its bias mirro
 ![Comparator layout](doc/comparator_layout.png)
 
 The comparator's layout (build/layout/comparator.gds). The switch-phase logic stands at the left. The input pair stands in ABBA order between shorted dummies, next to its coupling capacitor's reset switch and followed at once by its loads and the second stage, with D1 and D2 on tracks apart. The coupling capacitor lies below with its bottom plate, the switched side, on its own node.
+
+![Trigger layout](doc/trigger_layout.png)
+
+The trigger's layout (build/layout/trigger.gds). Its three input pairs (the first stage's, the latch's and the over-range comparator's) stand in ABBA order between shorted dummies, and the cross-coupled loads as dummy, diode, cross, cross, diode, dummy. The coupling capacitor lies below the auto-zero switch and the first pair as four units with its bottom plate on SH, and the delay capacitor below the switch drive with its bottom plate on VSS.
+
+![Bias cell layout](doc/bias_layout.png)
+
+The bias cell's layout (build/layout/bias.gds). The NMOS input mirror stands in ABBA order, and the PMOS mirror as twelve 8 by 4 um units on one gate line with the diode in the middle and the VRS buffer's four pull-up units spread around it, between shorted dummies. The buffer's pair is six units a side in ABBA order three times. The reference ladder is 107 units of 2 by 4.8 um rppd in one direction, joined head to head, with four units in parallel for the 8 mV between VTH and VBL, and every tap is a whole number of units. The decoupling capacitors lie below in units with their bottom plates on VSS.
+
+![Injector layout](doc/injector_layout.png)
+
+The injector's layout (build/layout/injector.gds): the 10 pF as nine 27.13 um units with their bottom plates on PLATE, VCAL's side, and their top plates on IN, the 4 kOhm rppd, and the switches beside IN's side of the array.
+
+![Level shifter layout](doc/level_up_layout.png)
+
+The level shifter's layout (build/layout/level_up.gds), drawn once and placed five times in the channel.
 
 ## Results
 
@@ -87,7 +103,7 @@ Two commands, from a clone:
 | `make sim CORNER=typ` | Builds the netlists and the FSM library, runs the whole channel over the amplitude sweep and prints ToT against peak current |
 | `make check` | Builds everything, runs the tests and `signoff run` on each configuration in signoff/ (this is what CI runs) |
 
-Further targets: `make corners` and `make mismatch` repeat the sweep at slow and fast and over 8 mismatch samples, and `make testmode CORNER=slow` runs the tester sequence on the tester's bare pad and prints gain, pedestal, IN's overshoot and a verdict against the limits of doc/testmode.md. `make layout` draws the five drawn cells (input stage, shaper, peak detector, ramp and comparator) into build/layout, and `make pex` extracts each, signs it off alone, prints its extracted device count against the schematic's and runs the transfer at typical on the extraction. `make model CORNER=typ` fits the Python model of the channel from block runs, prints its ToT beside the transistors' and writes its long records into build/model (doc/model.md). `make blocks CORNER=typ` runs the block benches of bench/blocks.toml, and `make crossed` runs them at the crossed corners of bench/crossed.toml. `make logic` builds the FSM's self-checking testbench and its reset test in Icarus, and `python3 bench/logic.py` runs both and prints their figures (doc/logic.md). `make flow` takes the FSM through the stock OpenROAD flow on ihp-sg13g2 and prints its worst setup and hold slack at the slow and fast corners with a 5% derate and the router's violations (doc/flow.md). `make datasheet` writes doc/datasheet.md and its plots from the last sign-off run in build/signoff/shine and the model that its model bench fitted, and runs the sign-off first where there is none.
+Further targets: `make corners` and `make mismatch` repeat the sweep at slow and fast and over 8 mismatch samples, and `make testmode CORNER=slow` runs the tester sequence on the tester's bare pad and prints gain, pedestal, IN's overshoot and a verdict against the limits of doc/testmode.md. `make layout` draws the nine cells into build/layout, and `make pex` extracts each, signs it off alone, prints its extracted device count against the schematic's and runs the transfer at typical on the extraction. `make model CORNER=typ` fits the Python model of the channel from block runs, prints its ToT beside the transistors' and writes its long records into build/model (doc/model.md). `make blocks CORNER=typ` runs the block benches of bench/blocks.toml, and `make crossed` runs them at the crossed corners of bench/crossed.toml. `make logic` builds the FSM's self-checking testbench and its reset test in Icarus, and `python3 bench/logic.py` runs both and prints their figures (doc/logic.md). `make flow` takes the FSM through the stock OpenROAD flow on ihp-sg13g2 and prints its worst setup and hold slack at the slow and fast corners with a 5% derate and the router's violations (doc/flow.md). `make datasheet` writes doc/datasheet.md and its plots from the last sign-off run in build/signoff/shine and the model that its model bench fitted, and runs the sign-off first where there is none.
 
 The project needs these tools on the machine: signoff (the project's sign-off tool), ngspice 45 with d_cosim, xschem, Magic, Verilator, Icarus Verilog (iverilog and vvp), Yosys with read_slang, OpenROAD with OpenROAD-flow-scripts under FLOW_HOME (default /opt/orfs/flow), Python 3 with numpy, scipy, matplotlib and pytest (requirements.txt), a Python with the klayout module (PYTHON_EXE), and the IHP SG13G2 kit under PDK_ROOT (default /opt/pdk). `signoff run` ends in one verdict line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
@@ -107,4 +123,4 @@ The project needs these tools on the machine: signoff (the project's sign-off to
 | tools/ | Gate-level netlist to SPICE, the merge of an extraction's parallel fingers, and the datasheet's generator and template |
 | signoff/ | The sign-off configurations (the channel, and each drawn cell alone), the locked limits and the pending list |
 | tests/ | Tests of the measurement scripts, the model and the datasheet's generator, with their cases, and the planted faults |
-| doc/ | Design review tables, design failures, test mode limits, crossed corners, the model, the logic's bench, the OpenROAD flow, the datasheet, pictures of the five drawn cells |
+| doc/ | Design review tables, design failures, test mode limits, crossed corners, the model, the logic's bench, the OpenROAD flow, the datasheet, pictures of the nine drawn cells |

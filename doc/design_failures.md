@@ -189,6 +189,12 @@ In attempt 3 sample 2's SH swing and held error at every amplitude equal those o
 
 **Input loop without a sensor.** With no capacitance on IN the input stage's regulation loop had only about 30 degrees of margin at idle, and the stability bench ran with the sensor's 320 pF only, so it did not show this. The bare-pad snubber of the input stage's section fixed it, and the stability bench now runs the bare pad as well.
 
+**Run time of the whole-channel benches.** These figures come from hand runs at typical of the transfer deck that the clean-clone CI run of 8cf5a02 wrote, on its netlists, each on one thread.
+- The 100 MHz clock was an analog pulse source that fed only the sequencer's d_cosim. ngspice cut its step at each of the pulse's four corners a cycle, and 56,388 time points took 790 CPU-seconds. The clock is now made in the event domain (d_osc), which sets no analog breakpoint: 16,786 points in 277 s.
+- The coarser steps moved the held levels by up to 1.5 mV, 2 ns of ToT at 15 mA, and linearity read 1.46% against 1.30%. A maximum step of 1 ns still read 0.91%, and 0.5 ns read 1.31% in 602 s. A damped sine on a dummy capacitor from each trigger (bench/step_guide.spice) holds the step near 0.5 ns while the pulse peaks and READ settles, and reads 1.33% in 382 s. Its ToTs lie 0.04 ns (0.2 mA) to 2.05 ns (20 mA) below the 0.5 ns run's, a gain 0.17% lower, and the analog clock's lay 1.03 ns below at 20 mA.
+- reltol=3e-4 and 1e-4, with or without abstol=1e-10, stopped on a time step too small at 4.3 to 18.5 us.
+- Drawn, the bias cell's extraction made Sparse's factoring eleven times slower (35.9 against 3.3 s in the first 3 us): its ladder and decoupling arrays add many small nodes. KLU factors the same matrix in 3.3 s, and the whole-channel decks use it. Plain resistors in place of the ladder's rppd cut the run only from 76 to 68 s, so the resistor model was not the cost.
+
 ## Sequencer
 
 **CMP counted a cycle early.** The RAMP exit tested the synchronised CMP from the count of 2, but the synchroniser is two cycles late, so the first sample that counted was CMP at the end of RAMP's first cycle, and a comparator still low 10 ns into the ramp ended it, which is the case of R6. The logic bench caught it with CMP rising 15 and 25 ns into RAMP. The exit now waits for the third cycle plus the synchroniser's two stages.
