@@ -33,7 +33,7 @@ mos XMNSR nmos 2 0.45 1 HOLD INP RD VSS
 mos XMPSR pmos 4 0.45 1 HOLD INP RDB VDD
 
 # the zero's resistor, near the hold capacitor's top plate
-resistor XRZERO 2 5 CH PLATE
+resistor XRZERO 2 2 CH PLATE
 
 # tail, then the input pair in ABBA on its own wells at TP, with shorted dummies at both ends
 mos XMPT pmos 8 2 4 TP VDD PB VDD

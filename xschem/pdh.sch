@@ -128,10 +128,10 @@ C {sg13g2_pr/cap_cmim.sym} 2100 780 0 0 {name=CHOLD model=cap_cmim w=18.13e-6 l=
 C {lab_pin.sym} 2100 750 0 0 {name=l77 lab=PLATE}
 C {lab_pin.sym} 2100 810 0 0 {name=l78 lab=VSS}
 T {hold capacitor 2 pF, four units: the generator draws at most 30 um} 2160 720 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2520 780 0 0 {name=RZERO w=2e-6 l=5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2520 780 0 0 {name=RZERO w=2e-6 l=2e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2520 750 0 0 {name=l173 lab=CH}
 C {lab_pin.sym} 2520 810 0 0 {name=l174 lab=PLATE}
-T {680 Ohm in series with the hold capacitor: its zero near the crossover gives the track loop its margin} 2580 720 0 0 0.2 0.2 {}
+T {300 Ohm in series with the hold capacitor: its zero near the crossover gives the track loop its margin, and at 130 uA it takes 39 mV of the hold device's headroom} 2580 720 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 1040 0 0 {name=MR l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1010 0 0 {name=l79 lab=CH}
 C {lab_pin.sym} 20 1070 0 0 {name=l80 lab=VSS}

@@ -70,9 +70,9 @@ The next five notes belong to a second peak detector, with an NMOS pair beside t
 
 **Pedestal at fast.** At fast the loop held CH 5.9 mV above SH while it supplied the bleed, against about 3 mV above the peak for a pulse, so the pedestal read 2.9 mV above a small pulse on the block bench. On the drawn and extracted second peak detector the whole channel at fast held the pedestal 3.6 mV above SH's baseline and small pulses 4.7 mV below their peaks, and the 0.2 mA event read 37.7% low (limit 15%), while the first cut met that row. The channel is back on the first-cut peak detector, and its layout waits for a peak detector that holds the pedestal and a small pulse alike at every corner.
 
-**Thin track-loop margin on the extraction.** The drawn first-cut peak detector's track loop crossed at 50 MHz with 49.7 degrees at fast. Its two inner poles sat near 150 MHz at X (52 uS against 58 fF, 27 fF of it wiring) and near 180 MHz at D (105 uS at 7.2 uA in MPD against 95 fF, 46 fF of it wiring), and together they took 40 degrees at the crossover (hand runs of the stability bench's 1.3 V deck at fast on the extraction, with the widths changed in its netlist). Twice the X standing current (MPX0, MPS and MPL doubled, 55 uA more) gave 54.4 degrees. MN1 at 6 times MND gave 56.3 degrees, but the hold device's largest current fell from 160 to 120 uA, below the 144 uA that the 20 mA edge draws at fast. A 680 Ohm rppd (RZERO) now joins CH to the hold capacitor's top plate PLATE, and its zero near the crossover gives 67.5, 75.4 and 83.1 degrees at fast, typical and slow in the track loop (`signoff sim signoff/shine.toml stability --samples 0` at each corner on this branch). The read loop, which the resistor does not touch, is then the worse of the two, at 57.7, 59.6 and 62.4 degrees. In READ and after the peak no current flows in RZERO, so CH equals PLATE. The benches now take the hold current from PLATE's slope. The resistor costs the top of the range at slow: on the block bench the 1.6 V pulse is held 12.0 mV low against 3.3 mV before, and the 1.2 V pulse 4.1 mV low against 0.95 mV high (`signoff run signoff/pdh.toml` on this branch, and a hand run of its slow deck on the earlier extraction), since up to 0.1 V across RZERO takes MPH's headroom there. That is still open.
+**Thin track-loop margin on the extraction.** The drawn first-cut peak detector's track loop crossed at 50 MHz with 49.7 degrees at fast. Its two inner poles sat near 150 MHz at X (52 uS against 58 fF, 27 fF of it wiring) and near 180 MHz at D (105 uS at 7.2 uA in MPD against 95 fF, 46 fF of it wiring), and together they took 40 degrees at the crossover (hand runs of the stability bench's 1.3 V deck at fast on the extraction, with the widths changed in its netlist). Attempt 1, twice the X standing current (MPX0, MPS and MPL doubled, 55 uA more), gave 54.4 degrees. Attempt 2, MN1 at 6 times MND, gave 56.3 degrees, but the hold device's largest current fell from 160 to 120 uA, below the 144 uA that the 20 mA edge draws at fast. Attempt 3, a 680 Ohm rppd (RZERO) from CH to the hold capacitor's top plate PLATE, put a zero near the crossover: 57.7, 59.6 and 62.4 degrees at fast, typical and slow (the read loop, which the resistor does not touch, then being the worse), but the charging current through it took the hold device's headroom at the top of the range at slow, where the block bench held a 1.6 V pulse 12.0 mV low against 3.3 mV before. RZERO is now 300 Ohm (2 by 2 um), which drops 39 mV at 130 uA: the stability bench reads 58.0, 60.0 and 62.8 degrees at fast, typical and slow, and the block bench at slow holds 1.6 V 7.1 mV low and 1.2 V 1.2 mV low (`signoff sim` of each at each corner, on the extraction). In the channel the 20 mA peak is held 10.5 mV low at slow against 7.5 mV before, 5.4 against 3.4 mV at typical and 3.4 against 1.8 mV at fast, and linearity reads 1.09, 1.45 and 1.08% at slow, typical and fast against 1.18, 1.46 and 1.47% (transfer bench, `--samples 0`). In READ and after the peak no current flows in RZERO, so CH equals PLATE, and the benches take the hold current from PLATE's slope.
 
-**Low end at fast after the margin.** The larger margin removed the reacquisition overshoot (CH now settles from below in SETTLE), but low_err_pct at fast stayed at 14.0% (transfer at fast on this branch). All held errors rose by about 1.1 mV together, and the pedestal still sits 2.2 mV above the 0.2 mA event. On the block bench at fast the loop holds CH 8.18 mV above SH at idle, where it supplies the 16 nA bleed, so MPD runs at 64 nA and D is slow. On a 15 mV pulse CH stands 6.7 mV above the peak when SH turns, stops charging 1.05 mV short of the idle offset 20 ns later, and the bleed takes 0.7 mV more before READ. The low end is set by this slow start of the hold mirror from its idle current and by the bleed, not by the margin at 1.8 uA.
+**Low end at fast after the margin.** The larger margin removed the reacquisition overshoot (CH now settles from below in SETTLE), but low_err_pct at fast stayed at 14.0% with 680 Ohm and reads 13.9% with 300 Ohm (transfer at fast). All held errors rose by about 1.1 mV together, and the pedestal still sits 2.2 mV above the 0.2 mA event. On the block bench at fast the loop holds CH 8.18 mV above SH at idle, where it supplies the 16 nA bleed, so MPD runs at 64 nA and D is slow. On a 15 mV pulse CH stands 6.7 mV above the peak when SH turns, stops charging 1.05 mV short of the idle offset 20 ns later, and the bleed takes 0.7 mV more before READ. The low end is set by this slow start of the hold mirror from its idle current and by the bleed, not by the margin at 1.8 uA.
 
 ## Ramp
 
