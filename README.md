@@ -7,8 +7,8 @@ SHINE is the energy channel of a SiPM readout ASIC for time-of-flight PET with m
       │  (regulated CG,        (PZ + active   │   (two-phase)     ├─ comparator ── CMP ──┐
  injector  divide by 20, RT)    integrator)   │  ramp ── RAMP ────┘                      │
       │                                       └─ trigger (AC-coupled, auto-zeroed) TRIG ─┤
-      │                                     HOLD ─ over-range comparator ───── OVER ─┤
- VCAL ┘    bias: IBIAS -> block currents, VREF VBL VTH VINREF, buffered VRS   level_up x5 <── FSM
+      │                                HOLD, VOVR ─ over-range comparator ───── OVER ─┤
+ VCAL ┘    bias: IBIAS -> block currents, VREF VOVR VBL VTH VINREF, buffered VRS   level_up x5 <── FSM
                                                                    CLK RST_N MODE EXT_TRIG -> TOT BUSY OVF
 ```
 
