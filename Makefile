@@ -20,8 +20,14 @@ test:
 
 check: all test signoff
 
+# the channel's sign-off runs beside the cells' own, which take one or two cores at a time; its
+# report follows theirs
+CELL_CONFIGS := $(filter-out $(CONFIG),$(CONFIGS))
 signoff: all
-	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+	mkdir -p build
+	status=0; signoff run $(CONFIG) > build/signoff.channel.log 2>&1 & channel=$$!; \
+	for config in $(CELL_CONFIGS); do signoff run $$config || status=1; done; \
+	wait $$channel || status=1; cat build/signoff.channel.log; exit $$status
 
 # ToT against peak current over the amplitude sweep
 sim: all

@@ -152,7 +152,7 @@ pdh_mw = 4.0e-01
 ramp_mw = 1.0e-01
 comparator_mw = 3.0e-01
 trigger_mw = 2.0e-01
-injector_mw = 0
+injector_mw = -1.7e-07
 level_up_mw = 0
 logic_mw = 2.0e-01
 """
@@ -169,6 +169,8 @@ def test_power_and_area_table_known_answer(tmp_path):
     # the input stage is 40% of 4 mW; five level shifters of 10 um2; the channel sums to 4 mW
     assert "| input stage | 1 x input_stage | 100 | 1600 | 40.0% |" in table
     assert "| level shifters | 5 x level_up | 50 |" in table
+    # a leakage of either sign reads 0
+    assert "| injector | 1 x injector | 100 | 0 | 0.0% |" in table
     assert table.splitlines()[-1] == "| channel | | 850 | 4000 | 100.0% |"
 
 

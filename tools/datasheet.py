@@ -19,7 +19,7 @@ import shine_model  # noqa: E402
 # the netlists that each bench's figure comes from, in the sign-off's words and ours
 SOURCES = {
     "configured": "extracted",
-    "schematic": "drawn cells extracted, other blocks schematic",
+    "schematic": "extracted, the sequencer's standard cells from the kit's SPICE",
     "extracted": "extracted",
 }
 COMMAND_SOURCES = {"model": "model", "logic": "RTL", "flow": "routed logic"}
@@ -140,6 +140,12 @@ def read_area(report_path, cell):
     return float(area)
 
 
+def microwatts(milliwatts):
+    """uW to the nearest one; a leakage under half a uW, of either sign, reads 0."""
+    value = milliwatts * 1e3
+    return "0" if abs(value) < 0.5 else f"{value:.0f}"
+
+
 def area_power_table(areas, power):
     """Area of each block (its instances in the channel) and its share of the power at typical."""
     total = power["power"]
@@ -149,10 +155,10 @@ def area_power_table(areas, power):
         area = areas[cell] * count
         area_sum += area
         power_sum += power[name]
-        lines.append(f"| {description} | {count} x {cell} | {area:,.0f} | {power[name] * 1e3:.0f} | {100 * power[name] / total:.1f}% |")
+        lines.append(f"| {description} | {count} x {cell} | {area:,.0f} | {microwatts(power[name])} | {abs(100 * power[name] / total):.1f}% |")
     power_sum += power["logic"]
-    lines.append(f"| sequencer | standard cells | | {power['logic'] * 1e3:.0f} | {100 * power['logic'] / total:.1f}% |")
-    lines.append(f"| channel | | {area_sum:,.0f} | {power_sum * 1e3:.0f} | {100 * power_sum / total:.1f}% |")
+    lines.append(f"| sequencer | standard cells | | {microwatts(power['logic'])} | {100 * power['logic'] / total:.1f}% |")
+    lines.append(f"| channel | | {area_sum:,.0f} | {microwatts(power_sum)} | {100 * power_sum / total:.1f}% |")
     return "\n".join(lines)
 
 
