@@ -4,10 +4,7 @@ source [file join [file dirname [info script]] rows.tcl]
 start bias
 
 # the Miller capacitor's size from the schematic's netlist, so that a resized capacitor is redrawn by make
-set netlist [open build/xschem/bias.spice]
-regexp -line {^XCC .* w=([0-9.e+-]+)} [read $netlist] -> miller
-close $netlist
-set miller [format %.4g [expr {$miller * 1e6}]]
+set miller [netlist_width bias XCC]
 
 # input mirror ABBA, shorted dummies at both ends
 mos XMNDL nmos 2 4 1 VSS VSS VSS VSS

@@ -5,10 +5,7 @@ source [file join [file dirname [info script]] rows.tcl]
 start injector
 
 # the capacitor's unit from the schematic's netlist, so that a resized capacitor is redrawn by make
-set netlist [open build/xschem/injector.spice]
-regexp -line {^XCINJ .* w=([0-9.e+-]+)} [read $netlist] -> unit
-close $netlist
-set unit [format %.5g [expr {$unit * 1e6}]]
+set unit [netlist_width injector XCINJ]
 
 # series resistor at the left, STEP to the switch above and PLATE down to the capacitor
 resistor XRINJ 2 30.6 STEP PLATE

@@ -4,10 +4,7 @@ source [file join [file dirname [info script]] rows.tcl]
 start ramp
 
 # the capacitor's unit from the schematic's netlist, so that a resized capacitor is redrawn by make
-set netlist [open build/xschem/ramp.spice]
-regexp -line {^XCR .* w=([0-9.e+-]+)} [read $netlist] -> unit
-close $netlist
-set unit [format %.4g [expr {$unit * 1e6}]]
+set unit [netlist_width ramp XCR]
 
 # control: RUN enters at the left
 mos XMPI1 pmos 2 0.45 1 RUNB VDD RUN VDD

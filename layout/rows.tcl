@@ -4,6 +4,15 @@ set out [expr {[info exists env(LAYOUT_OUT)] ? $env(LAYOUT_OUT) : "build/layout"
 file mkdir $out
 set devices {}
 
+# a device's width in um from its cell's schematic netlist, so that make redraws a resized device
+proc netlist_width {cell device} {
+    set netlist [open build/xschem/$cell.spice]
+    set found [regexp -line "^$device .* w=(\[0-9.e+-\]+)" [read $netlist] -> width]
+    close $netlist
+    if {!$found} { error "build/xschem/$cell.spice has no $device" }
+    return [format %.5g [expr {$width * 1e6}]]
+}
+
 proc start {name} {
     global top
     set top $name
