@@ -56,43 +56,43 @@ The level shifter's layout (build/layout/level_up.gds), drawn once and placed fi
 
 ## Results
 
-The table is the one that `signoff run signoff/shine.toml` wrote (build/signoff/shine/spec/table.md) in the clean-clone CI run of commit 8cf5a02, at the typical, slow and fast corners and over 8 mismatch samples at typical. The input stage, the shaper, the peak detector, the ramp and the comparator are simulated from their layouts, extracted by Magic with each device's fingers merged. The bias cell, the trigger, the injector and the level shifters are simulated from their schematics, which is why signoff calls most rows "met on the schematic". The model row compares the Python model with the transistors at typical, the logic rows come from the sequencer's RTL in Icarus, and the flow rows from the sequencer routed by OpenROAD. That run ended in SIGNOFF PASS with all 21 rows met, and no item of signoff's own is on the pending list: its rows are the project's own (the four cells not drawn yet, and the over-range flag below), which gate nothing. The five drawn cells' own sign-offs (signoff/input_stage.toml, signoff/shaper.toml, signoff/pdh.toml, signoff/ramp.toml and signoff/comparator.toml: DRC, LVS, extraction and rows on the cell alone, and the shaper's planted layout fault) each ended in SIGNOFF PASS, and the channel's three planted faults (the reference buffer's compensation, the ramp capacitor and the sequencer's CMP count) were each caught. The datasheet, [doc/datasheet.md](doc/datasheet.md), gives the same figures by corner with their plots.
+The table is the one that `signoff run signoff/shine.toml` wrote (build/signoff/shine/spec/table.md) in the clean-clone CI run of commit 3579811, at the typical, slow and fast corners and over 8 mismatch samples at typical. All nine cells are simulated from their layouts, extracted by Magic with each device's fingers merged; only the wire loads between blocks are estimated. signoff calls the power row "met on the schematic", since that bench also runs the sequencer's standard cells from the kit's SPICE netlists, which are not drawn here. The model rows compare the Python model with the transistors, the logic rows come from the sequencer's RTL in Icarus, and the flow rows from the sequencer routed by OpenROAD. That run ended in SIGNOFF PASS with 21 of 21 rows met, and no item of signoff's own is on the pending list: its rows are the project's own, which gate nothing: the trigger's first auto-zero after power-up, which leaves the threshold at 19.5 mV until the first idle refresh, and the peak detector's idle point, which the stability bench does not reach and which sets the low end at fast (doc/design_failures.md). The nine drawn cells' own sign-offs (signoff/CELL.toml for input_stage, shaper, pdh, ramp, comparator, trigger, bias, injector and level_up: DRC, LVS, extraction and rows on the cell alone, and the shaper's planted layout fault) each ended in SIGNOFF PASS, and the channel's three planted faults (the reference buffer's compensation, which now reaches the bias cell's layout, the ramp capacitor and the sequencer's CMP count) were each caught. The datasheet, [doc/datasheet.md](doc/datasheet.md), gives the same figures by corner with their plots, and each block's area and share of the power.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Main function at typical: raw ToT at 20 mA | at least 1, at most 1.4 | 1.1766 | us | typ | 1.1766 | 1.1766 | met on the schematic |
-| Main function at every corner: raw ToT at 20 mA | at least 0.9, at most 1.5 | 1.0442 | us | fast | 1.0442 | 1.305 | met on the schematic |
-| Deviation from the best-fit line, 1 to 20 mA, of reading | at most 3 | 1.2994 | % | typ | 0.99788 | 1.2994 | met on the schematic |
-| Deviation from the best-fit line, 1 to 20 mA, of reading, with mismatch | at most 3 | 1.5932 | % | typ sample 1 | 1.0412 | 1.5932 | met on the schematic |
-| ToT at 0.2 mA against 0.2 mA times the line's slope | at most 15 | 12.868 | % | fast | 1.3712 | 12.868 | met on the schematic |
-| ToT at 0.2 mA against 0.2 mA times the line's slope, with mismatch | at most 15 | 4.2287 | % | typ sample 4 | 3.2033 | 4.2287 | met on the schematic |
+| Main function at typical: raw ToT at 20 mA | at least 1, at most 1.4 | 1.1739 | us | typ | 1.1739 | 1.1739 | met |
+| Main function at every corner: raw ToT at 20 mA | at least 0.9, at most 1.5 | 1.042 | us | fast | 1.042 | 1.3017 | met |
+| Deviation from the best-fit line, 1 to 20 mA, of reading | at most 3 | 1.4526 | % | typ | 1.0809 | 1.4526 | met |
+| Deviation from the best-fit line, 1 to 20 mA, of reading, with mismatch | at most 3 | 1.7877 | % | typ sample 6 | 0.99935 | 1.7877 | met |
+| ToT at 0.2 mA against 0.2 mA times the line's slope | at most 15 | 13.852 | % | fast | 2.2057 | 13.852 | met |
+| ToT at 0.2 mA against 0.2 mA times the line's slope, with mismatch | at most 15 | 5.7671 | % | typ sample 6 | 3.7547 | 5.7671 | met |
 | Shaper peaking time, pulse start to peak at 5 mA | at least 35, at most 65 | 57.89 | ns | slow | 50.377 | 57.89 | met |
-| Second 20 mA event 1 us after the first ToT ends, against a lone one | at most 2 | 0.14453 | % | typ | 0.022362 | 0.14453 | met on the schematic |
+| Second 20 mA event 1 us after the first ToT ends, against a lone one | at most 2 | 0.10551 | % | fast | 0.0043975 | 0.10551 | met |
 | Shaper output rms noise from .noise, of the 0.2 mA peak | at most 2 | 1.5284 | % | fast | 1.1924 | 1.5284 | met |
-| ToT of 3, 10 and 30 pC through the cap_cmim against an exact capacitor, worst | at most 15 | 7.9172 | % | fast | 1.8798 | 7.9172 | met on the schematic |
-| Power from both supplies, armed with the clock running | at most 5 | 4.4861 | mW | typ | 4.4861 | 4.4861 | met on the schematic |
-| Phase margin of the input stage's regulation loop | at least 45 | 55.27 | deg | fast | 55.27 | 56.55 | met on the schematic |
-| Phase margin of the shaper's integrator | at least 45 | 59.99 | deg | fast | 59.99 | 69.74 | met on the schematic |
-| Phase margin of the peak detector's amplifier, worse of its two phases | at least 45 | 49.72 | deg | fast | 49.72 | 61.31 | met on the schematic |
-| Phase margin of the VRS reference buffer | at least 45 | 69.01 | deg | fast | 69.01 | 73.38 | met on the schematic |
-| Model against the transistors' ToT curve, of reading | at most 2 | 1.2134 | % | typ | 1.2134 | 1.2134 | met on the schematic |
+| ToT of 3, 10 and 30 pC through the cap_cmim against an exact capacitor, worst | at most 15 | 8.1804 | % | fast | 2.0822 | 8.1804 | met |
+| Power from both supplies, armed with the clock running | at most 5 | 4.4961 | mW | typ | 4.4961 | 4.4961 | met on the schematic |
+| Phase margin of the input stage's regulation loop | at least 45 | 55.28 | deg | fast | 55.28 | 56.52 | met |
+| Phase margin of the shaper's integrator | at least 45 | 59.99 | deg | fast | 59.99 | 69.74 | met |
+| Phase margin of the peak detector's amplifier, worse of its two phases | at least 45 | 58.04 | deg | fast | 58.04 | 62.83 | met |
+| Phase margin of the VRS reference buffer | at least 45 | 56.6 | deg | fast | 56.6 | 69.46 | met |
+| Model against the transistors' ToT curve, of reading | at most 2 | 1.1796 | % | typ | 1.1796 | 1.1796 | met |
 | Failed checks of the self-checking logic bench | at most 0 | 0 |  | typ | 0 | 0 | met |
 | Unknown outputs after reset in Icarus | at most 0 | 0 |  | typ | 0 | 0 | met |
 | Worst setup slack of the routed logic, slow and fast Liberty, 5% derate | at least 0 | 5.5671 | ns | typ | 5.5671 | 5.5671 | met |
 | Worst hold slack of the routed logic, slow and fast Liberty, 5% derate | at least 0 | 0.1118 | ns | typ | 0.1118 | 0.1118 | met |
 | Violations left by the router | at most 0 | 0 |  | typ | 0 | 0 | met |
-| Linearity from 0.5 to 20 mA, on the model | at most 1.5 | 1.6255 | % | typ | 0.32474 | 1.6255 | missed on the schematic (stretch) |
+| Linearity from 0.5 to 20 mA, on the model | at most 1.5 | 2.2395 | % | typ | 0.0058677 | 2.2395 | missed (stretch) |
 | Input impedance at 10 MHz | at most 50 | 44.486 | ohm | fast | 35.578 | 44.486 | met (stretch) |
 
 ToT against peak current in the same run (transfer bench, typical corner, raw ToT from TOT's rising to falling edge):
 
 | Peak current (mA) | 0 (pedestal) | 0.2 | 1 | 2 | 5 | 10 | 15 | 20 | 40 (over range) |
 |---|---|---|---|---|---|---|---|---|---|
-| ToT (ns) | 84.1 | 94.7 | 138.5 | 192.6 | 355.6 | 629.5 | 903.7 | 1176.6 | 1700.8 |
+| ToT (ns) | 84.2 | 94.6 | 138.4 | 192.2 | 354.8 | 628.0 | 900.9 | 1173.9 | 1694.4 |
 
-The slope of the fitted line is 54.7 ns/mA. All 8 mismatch samples ran to their end and lie within 1.04 to 1.59% of the line. The sample that read 3.35% before the comparator, the ramp and the input mirror were changed (design review W1, W3 and W4) reads 1.10%. OVF was set for the 40 mA event at every corner and in 7 of the 8 samples, and for none of the other events; in sample 4 it stayed low, because the peak detector holds a clipped pulse only a little above VREF, the over-range comparator's threshold (signoff/pending, overrange_flag, and doc/design_failures.md). The model agrees with the transistors within 1.21% at typical, where it is judged. Its linearity from 0.5 to 20 mA, a stretch row, reads 1.63% at typical, 0.32% at slow and 1.22% at fast. The power figure comes from a run with the clock's edges listed in 50 ps steps and the transfer bench's integration options; the cause of its earlier stops, a NaN in the transistor model's junction at a rejected Newton attempt, is not cured (doc/design_failures.md, Timestep in the power run).
+The slope of the fitted line is 54.5 ns/mA. All 8 mismatch samples ran to their end and lie within 1.00 to 1.79% of the line. OVF was set for the 40 mA event and for none of the others, at every corner and sample. The over-range comparator now compares HOLD with VOVR, a ladder tap at 0.77 of VDD between full scale and the peak detector's top, where it compared with VREF, which a clipped pulse passed by only 6 to 35 mV. The model agrees with the transistors within 1.18% at typical, where it is judged. Its linearity from 0.5 to 20 mA, a stretch row, reads 2.24% at typical, 0.51% at slow and 0.01% at fast. The power figure comes from a run with the clock's edges listed in four 125 ps steps (tools/clock_pwl.py); the cause of its earlier stops, a NaN in the transistor model's junction at a rejected Newton attempt, is not cured (doc/design_failures.md, Timestep in the power run).
 
-Run times in that CI run, with the runs sharing the eight cores: the transfer bench took 790 s at typical (1483 s at slow, 777 s at fast), pile-up 860 s at typical (1762 s at slow), injection 833 s at typical (1640 s at slow), power 1160 s, the model bench 369 s at typical (268 s at slow, where it runs its block runs alone), the flow 187 s and the logic bench 9 s. Every ngspice run has one thread, so these are one-thread times with the cores shared. The clean clone's `.ci/run` took 70 minutes with 345 CPU-minutes of user time (64 minutes and 297 CPU-minutes in the clean-clone run of b070543, whose circuits and benches differ only in the model bench's held-error fit). That is over the 45 minutes and 200 CPU-minutes aimed at, but this machine is slower than the one of the previous landing: the unchanged flow took 187 s against 118 s there, and the transfer bench of that landing's commit took 633 s of CPU at typical here against 350 s there. The pile-up bench now runs its cases in one transient that places each later pulse where the run stops (bench/pileup.sp), and the model bench runs the whole channel beside its block runs only at typical, where its agreement is judged.
+Run times in that CI run, with the runs sharing the eight cores: the transfer bench took 578 s at typical (608 s at slow, 583 s at fast), pile-up 342 s at typical (361 s at slow), injection 381 s at typical (384 s at slow), power 633 s, the model bench 314 s at typical (317 s at slow, where it runs its block runs alone), the flow 187 s and the logic bench 14 s. Every ngspice run has one thread, so these are one-thread times with the cores shared. The clean clone's `.ci/run` took 37 minutes with 193 CPU-minutes of user time. The whole-channel benches make their 100 MHz clock in the event domain, where an analog clock cut the time step at each edge, run on KLU, where Sparse factored the bias cell's extraction eleven times slower, and hold the step near 0.5 ns with a guide from each trigger while the pulse peaks and READ settles (bench/step_guide.spice; doc/design_failures.md, Run time of the whole-channel benches).
 
 ## Using it
 
@@ -120,7 +120,7 @@ The project needs these tools on the machine: signoff (the project's sign-off to
 | bench/ | ngspice benches and their measurement scripts |
 | model/ | The channel's Python model, whose parameters the model bench fits from block runs |
 | layout/ | Magic Tcl of the drawn cells, their shared row placement and channel wiring, and the GDS finishing and picture scripts |
-| tools/ | Gate-level netlist to SPICE, the merge of an extraction's parallel fingers, and the datasheet's generator and template |
+| tools/ | Gate-level netlist to SPICE, the merge of an extraction's parallel fingers, the power bench's clock listing, and the datasheet's generator and template |
 | signoff/ | The sign-off configurations (the channel, and each drawn cell alone), the locked limits and the pending list |
 | tests/ | Tests of the measurement scripts, the model and the datasheet's generator, with their cases, and the planted faults |
 | doc/ | Design review tables, design failures, test mode limits, crossed corners, the model, the logic's bench, the OpenROAD flow, the datasheet, pictures of the nine drawn cells |

@@ -10,8 +10,8 @@ SHINE is the energy channel of a SiPM readout ASIC for time-of-flight PET with m
       │  (regulated CG,        (PZ + active   │   (two-phase)     ├─ comparator ── CMP ──┐
  injector  divide by 20, RT)    integrator)   │  ramp ── RAMP ────┘                      │
       │                                       └─ trigger (AC-coupled, auto-zeroed) TRIG ─┤
-      │                                     HOLD ─ over-range comparator ───── OVER ─┤
- VCAL ┘    bias: IBIAS -> block currents, VREF VBL VTH VINREF, buffered VRS   level_up x5 <── FSM
+      │                                HOLD, VOVR ─ over-range comparator ───── OVER ─┤
+ VCAL ┘    bias: IBIAS -> block currents, VREF VOVR VBL VTH VINREF, buffered VRS   level_up x5 <── FSM
                                                                    CLK RST_N MODE EXT_TRIG -> TOT BUSY OVF
 ```
 
@@ -46,43 +46,43 @@ The figures are given at these corners of the specification:
 | slow | ss | 2.97 | 1.08 | -10 |
 | fast | ff | 3.63 | 1.32 | 70 |
 
-Rows with mismatch give the worst of their fixed-seed samples at typ. The main function's figure is the raw ToT; the other ToT figures are pedestal-subtracted, and none is trimmed. The source column says which netlists the figure comes from: "extracted" for the input stage, shaper, peak detector, ramp and comparator drawn in Magic and extracted, "schematic" for the blocks that are not drawn, "model" for the Python model, "RTL" for the sequencer's SystemVerilog, and "routed logic" for the sequencer after the OpenROAD flow. The values come from the clean-clone CI run of commit 8cf5a02, whose verdict was SIGNOFF PASS.
+Rows with mismatch give the worst of their fixed-seed samples at typ. The main function's figure is the raw ToT; the other ToT figures are pedestal-subtracted, and none is trimmed. The source column says which netlists the figure comes from: "extracted" for the transistors, all nine cells drawn in Magic and extracted (the power row also runs the sequencer's standard cells from the kit's SPICE netlists, which are not drawn here), "model" for the Python model, "RTL" for the sequencer's SystemVerilog, and "routed logic" for the sequencer after the OpenROAD flow. The values come from the clean-clone CI run of 3579811, whose verdict was SIGNOFF PASS.
 
 | Parameter | Limit | typ | slow | fast | Unit | Source |
 |---|---|---|---|---|---|---|
-| Main function at typical: raw ToT at 20 mA | at least 1, at most 1.4 | 1.177 |  |  | us | drawn cells extracted, other blocks schematic |
-| Main function at every corner: raw ToT at 20 mA | at least 0.9, at most 1.5 | 1.177 | 1.305 | 1.044 | us | drawn cells extracted, other blocks schematic |
-| Deviation from the best-fit line, 1 to 20 mA, of reading | at most 3 | 1.299 | 1.135 | 0.9979 | % | drawn cells extracted, other blocks schematic |
-| Deviation from the best-fit line, 1 to 20 mA, of reading, with mismatch | at most 3 | 1.593 (worst of 8 samples) |  |  | % | drawn cells extracted, other blocks schematic |
-| ToT at 0.2 mA against 0.2 mA times the line's slope | at most 15 | 3.741 | 1.371 | 12.87 | % | drawn cells extracted, other blocks schematic |
-| ToT at 0.2 mA against 0.2 mA times the line's slope, with mismatch | at most 15 | 4.229 (worst of 8 samples) |  |  | % | drawn cells extracted, other blocks schematic |
+| Main function at typical: raw ToT at 20 mA | at least 1, at most 1.4 | 1.174 |  |  | us | extracted |
+| Main function at every corner: raw ToT at 20 mA | at least 0.9, at most 1.5 | 1.174 | 1.302 | 1.042 | us | extracted |
+| Deviation from the best-fit line, 1 to 20 mA, of reading | at most 3 | 1.453 | 1.088 | 1.081 | % | extracted |
+| Deviation from the best-fit line, 1 to 20 mA, of reading, with mismatch | at most 3 | 1.788 (worst of 8 samples) |  |  | % | extracted |
+| ToT at 0.2 mA against 0.2 mA times the line's slope | at most 15 | 4.691 | 2.206 | 13.85 | % | extracted |
+| ToT at 0.2 mA against 0.2 mA times the line's slope, with mismatch | at most 15 | 5.767 (worst of 8 samples) |  |  | % | extracted |
 | Shaper peaking time, pulse start to peak at 5 mA | at least 35, at most 65 | 53.74 | 57.89 | 50.38 | ns | extracted |
-| Second 20 mA event 1 us after the first ToT ends, against a lone one | at most 2 | 0.1445 | 0.07535 | 0.02236 | % | drawn cells extracted, other blocks schematic |
+| Second 20 mA event 1 us after the first ToT ends, against a lone one | at most 2 | 0.004397 | 0.05364 | 0.1055 | % | extracted |
 | Shaper output rms noise from .noise, of the 0.2 mA peak | at most 2 | 1.333 | 1.192 | 1.528 | % | extracted |
-| ToT of 3, 10 and 30 pC through the cap_cmim against an exact capacitor, worst | at most 15 | 1.88 | 4.119 | 7.917 | % | drawn cells extracted, other blocks schematic |
-| Power from both supplies, armed with the clock running | at most 5 | 4.486 |  |  | mW | drawn cells extracted, other blocks schematic |
-| Phase margin of the input stage's regulation loop | at least 45 | 56.55 | 55.33 | 55.27 | deg | drawn cells extracted, other blocks schematic |
-| Phase margin of the shaper's integrator | at least 45 | 64.66 | 69.74 | 59.99 | deg | drawn cells extracted, other blocks schematic |
-| Phase margin of the peak detector's amplifier, worse of its two phases | at least 45 | 55.2 | 61.31 | 49.72 | deg | drawn cells extracted, other blocks schematic |
-| Phase margin of the VRS reference buffer | at least 45 | 71.3 | 73.38 | 69.01 | deg | drawn cells extracted, other blocks schematic |
-| Model against the transistors' ToT curve, of reading | at most 2 | 1.213 |  |  | % | model |
+| ToT of 3, 10 and 30 pC through the cap_cmim against an exact capacitor, worst | at most 15 | 2.082 | 3.551 | 8.18 | % | extracted |
+| Power from both supplies, armed with the clock running | at most 5 | 4.496 |  |  | mW | extracted, the sequencer's standard cells from the kit's SPICE |
+| Phase margin of the input stage's regulation loop | at least 45 | 56.52 | 55.31 | 55.28 | deg | extracted |
+| Phase margin of the shaper's integrator | at least 45 | 64.66 | 69.74 | 59.99 | deg | extracted |
+| Phase margin of the peak detector's amplifier, worse of its two phases | at least 45 | 59.98 | 62.83 | 58.04 | deg | extracted |
+| Phase margin of the VRS reference buffer | at least 45 | 63.31 | 69.46 | 56.6 | deg | extracted |
+| Model against the transistors' ToT curve, of reading | at most 2 | 1.18 |  |  | % | model |
 | Failed checks of the self-checking logic bench | at most 0 | 0 |  |  |  | RTL |
 | Unknown outputs after reset in Icarus | at most 0 | 0 |  |  |  | RTL |
 | Worst setup slack of the routed logic, slow and fast Liberty, 5% derate | at least 0 | 5.567 |  |  | ns | routed logic |
 | Worst hold slack of the routed logic, slow and fast Liberty, 5% derate | at least 0 | 0.1118 |  |  | ns | routed logic |
 | Violations left by the router | at most 0 | 0 |  |  |  | routed logic |
-| Linearity from 0.5 to 20 mA, on the model (stretch) | at most 1.5 | 1.625 | 0.3247 | 1.218 | % | model |
+| Linearity from 0.5 to 20 mA, on the model (stretch) | at most 1.5 | 2.24 | 0.5089 | 0.005868 | % | model |
 | Input impedance at 10 MHz (stretch) | at most 50 | 38.86 | 35.58 | 44.49 | ohm | extracted |
 
 ## Transfer
 
-ToT in ns against peak current, from the transfer bench in the same run (transistors with the five drawn cells extracted, the sequencer in d_cosim). The 40 mA event lies over the linear range and sets OVF. The line fitted from 1 to 20 mA has a slope of 54.7 ns/mA at typ, 60.7 ns/mA at slow, 48.4 ns/mA at fast.
+ToT in ns against peak current, from the transfer bench in the same run (transistors with every cell extracted, the sequencer in d_cosim). The 40 mA event lies over the linear range and sets OVF. The line fitted from 1 to 20 mA has a slope of 54.5 ns/mA at typ, 60.5 ns/mA at slow, 48.3 ns/mA at fast.
 
 | Corner | Pedestal | 0.2 mA | 1 mA | 2 mA | 5 mA | 10 mA | 15 mA | 20 mA | 40 mA |
 |---|---|---|---|---|---|---|---|---|---|
-| typ | 84.1 | 94.7 | 138.5 | 192.6 | 355.6 | 629.5 | 903.7 | 1176.6 | 1700.8 |
-| slow | 91.9 | 103.9 | 152.7 | 212.8 | 393.8 | 697.9 | 1002.6 | 1305.0 | 1703.7 |
-| fast | 78.3 | 86.7 | 125.3 | 173.3 | 317.7 | 560.5 | 802.7 | 1044.2 | 1762.3 |
+| typ | 84.2 | 94.6 | 138.4 | 192.2 | 354.8 | 628.0 | 900.9 | 1173.9 | 1694.4 |
+| slow | 92.1 | 103.9 | 152.6 | 212.6 | 393.1 | 696.4 | 1000.4 | 1301.7 | 1695.6 |
+| fast | 78.3 | 86.7 | 125.2 | 172.9 | 317.0 | 559.4 | 801.1 | 1042.0 | 1755.1 |
 
 ![ToT against peak current](datasheet_transfer.png)
 
@@ -93,9 +93,9 @@ ToT against peak current at the three corners, with the model's curve at typical
 The Python model (model/shine_model.py, doc/model.md) follows an event through the channel's equations with parameters that the model bench fitted to block simulations at typical in the same run:
 
 - corner typ
-- front end: A(Q) = 0.366 mV + 1.8990 mV/pC Q +7.257e-06 mV/pC^2 Q^2; baseline 0.5038 V; CR-RC^n n = 1.043, peak 54.2 ns
-- peak detector: pedestal 0.91 mV, error at 0.1 V 0.34 mV, at 1.5 V -3.43 mV, droop 0.073 mV/us
-- ramp: from 0.3965 V, 1.3954 V/us, delay 2.33 ns, nonlinearity 0.25 % up to 3.10 V; peak detector holds at most 2.765 V
+- front end: A(Q) = 0.387 mV + 1.8975 mV/pC Q +1.033e-05 mV/pC^2 Q^2; baseline 0.5068 V; CR-RC^n n = 1.038, peak 54.2 ns
+- peak detector: pedestal 1.87 mV, error at 0.1 V 1.07 mV, at 1.5 V -5.36 mV, droop 0.073 mV/us
+- ramp: from 0.4002 V, 1.3967 V/us, delay 2.27 ns, nonlinearity 0.25 % up to 3.10 V; peak detector holds at most 2.761 V
 - comparator: 5.39 ns at 0.5 V, 5.50 ns at 2.0 V
 - noise: SH 208 uV rms
 
@@ -103,20 +103,20 @@ Its ToT against the transistors' whole-channel run in the same bench:
 
 | Peak current (mA) | Model ToT (ns) | Transistors' ToT (ns) | Model reading (ns) | Transistors' reading (ns) | Difference (%) |
 |---|---|---|---|---|---|
-| 0 | 85.68 | 84.17 | 0.00 | 0.00 |  |
-| 1 | 140.63 | 138.58 | 54.95 | 54.41 | +0.99 |
-| 2 | 195.62 | 192.79 | 109.95 | 108.63 | +1.21 |
-| 5 | 360.67 | 355.95 | 274.99 | 271.78 | +1.18 |
-| 10 | 636.01 | 630.07 | 550.34 | 545.91 | +0.81 |
-| 20 | 1187.86 | 1177.48 | 1102.18 | 1093.32 | +0.81 |
+| 0 | 85.74 | 84.18 | 0.00 | 0.00 |  |
+| 1 | 140.49 | 138.51 | 54.75 | 54.33 | +0.78 |
+| 2 | 195.32 | 192.48 | 109.58 | 108.30 | +1.18 |
+| 5 | 359.89 | 355.35 | 274.15 | 271.17 | +1.10 |
+| 10 | 634.56 | 628.78 | 548.82 | 544.60 | +0.77 |
+| 20 | 1185.45 | 1174.90 | 1099.70 | 1090.72 | +0.82 |
 
 The noise's spread of the reading, from SH's rms noise and the ramp's slope at the crossing, on the model:
 
 | Peak current (mA) | Reading (ns) | ToT spread from noise (ns rms) |
 |---|---|---|
-| 0.2 | 11.0 | 0.149 |
-| 1 | 55.0 | 0.149 |
-| 20 | 1102.2 | 0.149 |
+| 0.2 | 10.9 | 0.149 |
+| 1 | 54.8 | 0.149 |
+| 20 | 1099.7 | 0.149 |
 
 ## Shaper output
 
@@ -124,9 +124,27 @@ The noise's spread of the reading, from SH's rms noise and the ramp's slope at t
 
 SH above its baseline for a few peak currents, from the model's pulse shape, with its peaking time and gain fitted by the model bench's front-end run at typical in the same run.
 
+## Area and power
+
+Each block's drawn area, from its own sign-off in the same run (the level shifter is drawn once and placed five times), and its share of the power at typical, from the power bench's supply currents: every block's supplies run through their own 0 V sources in the channel's netlist, and the sequencer's through one in the bench. The bias cell's share includes the block currents that its PMOS mirrors source from VDD. The power bench runs the sequencer as the kit's standard cells, armed and clocked, and reads 4.50 mW in all. The sequencer's area is the flow's (doc/flow.md), and the area of the wiring between blocks, the supply decoupling and the pads is not in the sum.
+
+| Block | Cells | Area (um2) | Power (uW) | Share |
+|---|---|---|---|---|
+| input stage | 1 x input_stage | 605,320 | 2136 | 47.5% |
+| shaper | 1 x shaper | 42,083 | 734 | 16.3% |
+| peak detector | 1 x pdh | 39,579 | 509 | 11.3% |
+| ramp | 1 x ramp | 24,057 | 57 | 1.3% |
+| comparator | 1 x comparator | 31,429 | 161 | 3.6% |
+| trigger and over-range comparator | 1 x trigger | 47,676 | 239 | 5.3% |
+| bias cell and VRS buffer | 1 x bias | 141,298 | 557 | 12.4% |
+| injector | 1 x injector | 11,736 | 0 | 0.0% |
+| level shifters | 5 x level_up | 4,189 | 0 | 0.0% |
+| sequencer | standard cells | | 105 | 2.3% |
+| channel | | 947,368 | 4498 | 100.0% |
+
 ## Layout
 
-The input stage, the shaper, the peak detector, the ramp and the comparator are drawn in Magic from the kit's device generators (`make layout`). Each passes DRC and LVS in its own sign-off, and every channel bench simulates their extraction. The trigger, the bias cell, the injector and the level shifters are not drawn yet.
+All nine cells are drawn in Magic from the kit's device generators (`make layout`) on one row placement, layout/rows.tcl. Each passes DRC and LVS in its own sign-off, and every channel bench simulates their extraction; only the wire loads between blocks are estimated, in spice/shine_channel.spice.
 
 ![Input stage layout](input_stage_layout.png)
 
@@ -137,3 +155,11 @@ The input stage, the shaper, the peak detector, the ramp and the comparator are 
 ![Ramp layout](ramp_layout.png)
 
 ![Comparator layout](comparator_layout.png)
+
+![Trigger layout](trigger_layout.png)
+
+![Bias cell layout](bias_layout.png)
+
+![Injector layout](injector_layout.png)
+
+![Level shifter layout](level_up_layout.png)

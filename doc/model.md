@@ -41,24 +41,24 @@ The channel run starts first and the block runs go beside it one after the other
 
 ## Parameters
 
-From the model bench at typical in the clean-clone CI run of commit 8cf5a02 (`signoff run signoff/shine.toml`; input stage, shaper, peak detector, ramp and comparator extracted, the other blocks from their schematics). `make model CORNER=typ` gives the same figures.
+From the model bench at typical in the clean-clone CI run of commit 3579811 (`signoff run signoff/shine.toml`; all nine cells extracted). `make model CORNER=typ` gives the same figures.
 
 | Parameter | Value | Run |
 |---|---|---|
-| g1, SH's gain | 1.899 mV/pC (76.9 mV/mA) | frontend |
-| a0, offset at the peak | 0.37 mV | frontend |
-| g2 | 7.26e-06 mV/pC^2 (bow +0.31% at 20 mA) | frontend |
-| Largest residual of A(Q), peaks up to VREF | 0.37% | frontend |
-| V_bl, SH's baseline | 0.5038 V | frontend |
-| n, tp, t0 | 1.04, 41.8 ns, 12.5 ns (peak 54.2 ns after the pulse's start) | frontend |
-| Trigger threshold, VTH - VBL | 8.02 mV | frontend |
-| e_ped, held error of the pedestal | 0.91 mV | frontend |
-| e(A) at 0.1 V and at 1.5 V, fitted up to 20 mA | 0.34 mV and -3.43 mV | frontend |
+| g1, SH's gain | 1.898 mV/pC (76.9 mV/mA) | frontend |
+| a0, offset at the peak | 0.39 mV | frontend |
+| g2 | 1.03e-05 mV/pC^2 (bow +0.44% at 20 mA) | frontend |
+| Largest residual of A(Q), peaks up to VREF | 0.27% | frontend |
+| V_bl, SH's baseline | 0.5068 V | frontend |
+| n, tp, t0 | 1.04, 41.7 ns, 12.5 ns (peak 54.2 ns after the pulse's start) | frontend |
+| Trigger threshold, VTH - VBL | 7.69 mV | frontend |
+| e_ped, held error of the pedestal | 1.87 mV | frontend |
+| e(A) at 0.1 V and at 1.5 V, fitted up to 20 mA | 1.07 mV and -5.36 mV | frontend |
 | Droop | 0.07 mV/us | frontend |
-| H_top | 2.765 V | frontend |
-| V_rs | 0.3965 V | ramp |
-| S, the ramp's slope | 1.3954 V/us | ramp |
-| t_d, the ramp's delay | 2.33 ns | ramp |
+| H_top | 2.761 V | frontend |
+| V_rs | 0.4002 V | ramp |
+| S, the ramp's slope | 1.3967 V/us | ramp |
+| t_d, the ramp's delay | 2.27 ns | ramp |
 | Ramp nonlinearity, 0.42 to 3.10 V, of the span | 0.25% | ramp |
 | t_cmp at 0.5, 1.6, 2.0 and 2.8 V | 5.39, 5.46, 5.50 and 5.48 ns | comparator |
 | SH's rms noise | 208 uV | noise |
@@ -71,14 +71,14 @@ The same run. The reading is ToT less the pedestal's ToT, and the difference is 
 
 | Peak current (mA) | Model ToT (ns) | Transistors' ToT (ns) | Model reading (ns) | Transistors' reading (ns) | Difference (%) |
 |---|---|---|---|---|---|
-| 0 (pedestal) | 85.68 | 84.17 | | | |
-| 1 | 140.63 | 138.58 | 54.95 | 54.41 | +0.99 |
-| 2 | 195.62 | 192.79 | 109.94 | 108.63 | +1.21 |
-| 5 | 360.67 | 355.95 | 274.99 | 271.78 | +1.18 |
-| 10 | 636.01 | 630.07 | 550.34 | 545.91 | +0.81 |
-| 20 | 1187.86 | 1177.49 | 1102.18 | 1093.32 | +0.81 |
+| 0 (pedestal) | 85.74 | 84.18 | | | |
+| 1 | 140.49 | 138.51 | 54.75 | 54.33 | +0.78 |
+| 2 | 195.32 | 192.48 | 109.58 | 108.30 | +1.18 |
+| 5 | 359.89 | 355.35 | 274.15 | 271.17 | +1.10 |
+| 10 | 634.56 | 628.78 | 548.82 | 544.60 | +0.77 |
+| 20 | 1185.44 | 1174.90 | 1099.70 | 1090.72 | +0.82 |
 
-model_err_pct, the worst difference from 1 to 20 mA, is 1.21% at 2 mA (limit 2%). model_lin_pct, the largest deviation of the model's reading from its best line over 0.5 to 20 mA in 0.5 mA steps, is 1.63% against the stretch limit of 1.5%. In the same CI run its linearity read 0.32% at slow and 1.22% at fast, where the model is not compared with the transistors. In the CI run of b070543, whose held-error fit still took in the 25 mA peak, model_lin_pct read 0.66% at typical and 51% at slow: at slow the peak detector holds that peak 95 mV low near the top of its range, and the fit bent over the whole range. The bench took 369 s at typical in the CI run of 8cf5a02, with the channel run beside the block runs, and 268 s at slow with the block runs alone.
+model_err_pct, the worst difference from 1 to 20 mA, is 1.18% at 2 mA (limit 2%). model_lin_pct, the largest deviation of the model's reading from its best line over 0.5 to 20 mA in 0.5 mA steps, is 2.24% against the stretch limit of 1.5%. In the same CI run its linearity read 0.51% at slow and 0.01% at fast, where the model is not compared with the transistors. At typical the held-error fit now bends more (-5.36 mV at 1.5 V against -3.43 mV in the CI run of 8cf5a02), since the peak detector's new series resistor holds the top of the range a little lower. In the CI run of b070543, whose held-error fit still took in the 25 mA peak, model_lin_pct read 0.66% at typical and 51% at slow: at slow the peak detector holds that peak 95 mV low near the top of its range, and the fit bent over the whole range. The bench took 314 s at typical in the CI run of 3579811, with the channel run beside the block runs, and 317 s at slow with the block runs alone.
 
 ## Records
 
