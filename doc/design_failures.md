@@ -136,6 +136,8 @@ These notes come from `signoff sim signoff/bias.toml bias` runs, on the schemati
 
 **Fast corner at 2.97 V.** With the ramp's 5.5 uA into VRS, 6/6 um loads left the pair 0.1 V of drain headroom and 2.8 mV of error. The loads are 12/6 um.
 
+**Ladder rounded away from VREF's ratio.** The first drawn ladder, 100 units with taps at whole units, put VREF 0.16% low, about 5 mV at 3.3 V. SH's baseline follows VREF about six times, so it fell by 26 mV, the pedestal by 18 ns (84 to 66 ns), and the low end at typical read 6.0% against 4.0% with the bias cell's schematic (hand runs of the transfer bench at typical). 107 units put every tap that matters within a unit's rounding and VREF within 0.6 mV (layout/bias.tcl gives each tap's move), and the pedestal reads 83.6 ns again.
+
 **Ladder units in LVS.** Series rppd segments are compared by their summed length, so the schematic gives each ladder resistor as n times 4.8 um and leaves out the heads between units. Its taps sit up to 2 mV from the drawn ones; the extraction is exact.
 
 ## Injector
@@ -172,7 +174,7 @@ These notes come from `signoff sim signoff/bias.toml bias` runs, on the schemati
 
 **Timestep at slow in the 0.2 mA event.** With the first-cut peak detector back, the transfer bench at slow stopped with 'timestep too small' at 6.04 us, as the 0.2 mA event crossed the trigger's threshold, in a hand run and in a clean-clone CI run alike. Second-order gear (maxord=2) and trapezoidal integration each ran through that point in hand runs to 6.6 us, and the transfer bench now integrates at second order, with which the CI run of this commit reached the end at every corner.
 
-**Timestep in the power run.** The power bench stopped with 'timestep too small' and 'trouble with node vdd' at 3.46 us, the first clock edge after RST_N rises. Earlier attempts (slower clock edges, a 1 ns maximum step, KLU, trapezoidal and second-order integration, abstol=1e-10, 1 mOhm supply resistors, the sequencer's own 1 Ohm ground) each moved the stop by a few cycles, and with the first-cut peak detector back every one stopped again. The stop is a NaN, not a short timestep. With `set ngdebug` ngspice reports "node vdd is nan", and vdd is only the lowest-numbered node that the NaN reaches. The first attempt after the accepted point at 3.46 us takes 0.34 ns of the clock's rising edge, and its Newton iteration diverges in the flip-flops of the gate-level sequencer: at the third iterate CLKPOS of the count, quiet and CMP synchroniser flip-flops swings to 3.2 V, at the fourth their NET1 to -3.9 V, and the swing grows with each iterate, to megavolts by the time the NaN appears. PSP103 has no junction limiting, and at such a bias the SRH term of its JUNCAP2 junction model takes the square root of 1 - two_psistar/(vbi - vjsrh) (so its operands say), which rounding leaves at -2.7e-9, and the model returns NaN (in xfsm.x_281_.xp3, the clock inverter of a state flip-flop, and in xfsm.x_259_.xn4 in a run with the clock 2 us earlier). ngspice then retries with steps of 42 ps down to 6e-21 s, but the OSDI devices start each retry from the last Newton iterate, which is NaN in 5809 of its entries, so no step size recovers. The probes were a trap for the first invalid floating-point operation preloaded into ngspice, which names the OSDI instance, and a wrapper of the model's evaluation that writes the solution vector of each iterate. None of these changed the outcome: itl4 of 4 or 50, rshunt=1e12, a clock without breakpoints (tanh edges), clock edges drawn in ten 50 ps steps (the same clock 3.3 ns later stopped at 3.47 us, and written as a repeating pwl at 3.47 us), the Liberty wire loads of the kit on the sequencer's nets, and the sequencer on a supply of its own. The cure lies outside the bench: ngspice restarting a rejected step from the last accepted solution also for OSDI devices, or a PSP103 build whose JUNCAP2 square root is guarded. The same restart may lie behind the other 'timestep too small' stops of the whole-channel runs. The power bench now lists its clock's 50 ps steps cycle by cycle, and with that list the run reached the end (4.45 mW), which is luck of this trajectory rather than a cure. The run took 16 to 17 minutes on one thread at reltol=1e-4 (hand runs of the bench at typical), over its 15-minute budget. With the transfer bench's options (reltol=1e-3, second-order gear, gminsteps=100) it took 12.5 minutes and read 0.03% less power. With reltol=1e-3 alone and the sequencer's netlist after the change of the CMP guard, it stopped at 0.48 us, during the supply ramp, so these options, too, rest on the trajectory.
+**Timestep in the power run.** The power bench stopped with 'timestep too small' and 'trouble with node vdd' at 3.46 us, the first clock edge after RST_N rises. Earlier attempts (slower clock edges, a 1 ns maximum step, KLU, trapezoidal and second-order integration, abstol=1e-10, 1 mOhm supply resistors, the sequencer's own 1 Ohm ground) each moved the stop by a few cycles, and with the first-cut peak detector back every one stopped again. The stop is a NaN, not a short timestep. With `set ngdebug` ngspice reports "node vdd is nan", and vdd is only the lowest-numbered node that the NaN reaches. The first attempt after the accepted point at 3.46 us takes 0.34 ns of the clock's rising edge, and its Newton iteration diverges in the flip-flops of the gate-level sequencer: at the third iterate CLKPOS of the count, quiet and CMP synchroniser flip-flops swings to 3.2 V, at the fourth their NET1 to -3.9 V, and the swing grows with each iterate, to megavolts by the time the NaN appears. PSP103 has no junction limiting, and at such a bias the SRH term of its JUNCAP2 junction model takes the square root of 1 - two_psistar/(vbi - vjsrh) (so its operands say), which rounding leaves at -2.7e-9, and the model returns NaN (in xfsm.x_281_.xp3, the clock inverter of a state flip-flop, and in xfsm.x_259_.xn4 in a run with the clock 2 us earlier). ngspice then retries with steps of 42 ps down to 6e-21 s, but the OSDI devices start each retry from the last Newton iterate, which is NaN in 5809 of its entries, so no step size recovers. The probes were a trap for the first invalid floating-point operation preloaded into ngspice, which names the OSDI instance, and a wrapper of the model's evaluation that writes the solution vector of each iterate. None of these changed the outcome: itl4 of 4 or 50, rshunt=1e12, a clock without breakpoints (tanh edges), clock edges drawn in ten 50 ps steps (the same clock 3.3 ns later stopped at 3.47 us, and written as a repeating pwl at 3.47 us), the Liberty wire loads of the kit on the sequencer's nets, and the sequencer on a supply of its own. The cure lies outside the bench: ngspice restarting a rejected step from the last accepted solution also for OSDI devices, or a PSP103 build whose JUNCAP2 square root is guarded. The same restart may lie behind the other 'timestep too small' stops of the whole-channel runs. The power bench now lists its clock's 50 ps steps cycle by cycle, and with that list the run reached the end (4.45 mW), which is luck of this trajectory rather than a cure. The run took 16 to 17 minutes on one thread at reltol=1e-4 (hand runs of the bench at typical), over its 15-minute budget. With the transfer bench's options (reltol=1e-3, second-order gear, gminsteps=100) it took 12.5 minutes and read 0.03% less power. With reltol=1e-3 alone and the sequencer's netlist after the change of the CMP guard, it stopped at 0.48 us, during the supply ramp, so these options, too, rest on the trajectory. On KLU with every cell drawn, a clock with tanh edges stopped again at 3.45 us, while edges listed in four 125 ps steps (tools/clock_pwl.py) reached the end with 4.487 mW in 639 CPU-seconds, against 4.484 mW in 996 s for the ten-step list (hand runs at typical on the netlists of 34298a6), and the bench now uses them.
 
 **A stop at fast with the cascodes in 25 um fingers.** With the input cascodes redrawn in 25 um fingers and the peak detector still a schematic, the transfer bench at fast stopped with 'timestep too small' at 8.23 us, 30 ns into the 1 mA event, with no node named (hand run). The same circuits with the drawn peak detector ran to their end at fast (hand run, and the clean-clone CI run). The cause was not found; it may be the restart from a NaN iterate that the power run's note describes.
 
@@ -187,11 +189,13 @@ These notes come from `signoff sim signoff/bias.toml bias` runs, on the schemati
 
 In attempt 3 sample 2's SH swing and held error at every amplitude equal those of attempt 2 within 0.01 mV, but its ToT moved by -2.4 ns at low amplitude and +3.0 ns at high amplitude. The new resistor comes before the comparator in the netlist, and the mismatch draws appear to follow netlist order, so that sample's comparator and trigger are most likely other draws than before. The comparator block bench of that time gave a delay spread of 3.2 to 10.5 ns over 8 samples at 0.4, 1.3 and 2.3 V, but it put each level on its own comparator instance, so under mismatch that spread was mostly the constant difference between three comparators, which the pedestal removes. Within one instance the change across level was 0.8 to 7.4 ns (design review W2). An attempt with four times the input pairs' area, twice the area of the fold mirrors and loads, and a delay slowed from about 7 ns to 11 to 15 ns was judged on the three-instance figure (1.3 to 5.8 ns) and not taken, so it says nothing about the level dependence. The cause of sample 2's figure is the hand-over between the comparator's PMOS and NMOS pairs inside the held range, which steps its trip point by -7.6 to +9.7 mV over the 8 samples (W1), together with the ramp's slow start (W3) and the input mirror's ratio under mismatch (W4).
 
-**Over-range flag in one mismatch sample.** In the clean-clone CI run of commit b070543, OVF stayed low for the 40 mA event of the transfer bench in mismatch sample 4 at typical, while every corner and the other seven samples set it. The over-range comparator compares HOLD with VREF, and the peak detector holds a clipped pulse only a little above VREF: at typical HOLD reaches 2.76 to 2.78 V at the ramp's start against a VREF of 2.745 V, and at slow the peak detector's top is 2.476 V against 2.470 V (model bench of that run). The new comparator's coupling capacitor and switches on HOLD lowered the held 40 mA value by about 14 mV (held error -469 mV against -455 mV in a hand run of the transfer bench before the comparator was changed), so the over-range comparator's own offset now decides the flag in some samples. No row judges OVF. The fix is a threshold below the peak detector's top with margin for that offset, for example a lower tap of the bias cell's ladder, which belongs with the redraw of the trigger and bias cells. Until then it is a listed miss in signoff/pending.
+**Over-range flag in one mismatch sample.** In the clean-clone CI run of commit b070543, OVF stayed low for the 40 mA event of the transfer bench in mismatch sample 4 at typical, while every corner and the other seven samples set it. The over-range comparator compares HOLD with VREF, and the peak detector holds a clipped pulse only a little above VREF: at typical HOLD reaches 2.76 to 2.78 V at the ramp's start against a VREF of 2.745 V, and at slow the peak detector's top is 2.476 V against 2.470 V (model bench of that run). The new comparator's coupling capacitor and switches on HOLD lowered the held 40 mA value by about 14 mV (held error -469 mV against -455 mV in a hand run of the transfer bench before the comparator was changed), so the over-range comparator's own offset now decides the flag in some samples. No row judges OVF. The fix is a threshold below the peak detector's top with margin for that offset, for example a lower tap of the bias cell's ladder, which belongs with the redraw of the trigger and bias cells. The over-range comparator now takes VOVR, a new ladder tap at 0.77 of VDD (2.54 V at typical, 2.29 V at slow), between the 20 mA peak and the peak detector's top at every corner. In the clean-clone CI run of 3579811 OVF was set for the 40 mA event at every corner and in all 8 samples, and for no other event; the trigger's own bench puts the over-range trip within -12 to +4.7 mV of VOVR over 8 samples.
 
 **Ramp reset into VRS.** Two of the 8 mismatch samples of the transfer bench at typical (seeds 3 and 4) stopped with 'timestep too small' at 18.41 us and 21.68 us, each just after the 20 mA or the 40 mA event's ToT, and more NR iterations per timepoint (itl4=100) did not help. Saved around the stop, the run showed the ramp's reset switch dumping the 4 pF ramp capacitor from 2.07 V into VRS, which jumped from 0.40 to 1.23 V, while the comparator swung back and the peak detector left READ. The ramp now returns to VRS through 20 kOhm (RR), which takes 80 ns, and both seeds run to their end with linearity 1.11 and 1.99%.
 
 **Input loop without a sensor.** With no capacitance on IN the input stage's regulation loop had only about 30 degrees of margin at idle, and the stability bench ran with the sensor's 320 pF only, so it did not show this. The bare-pad snubber of the input stage's section fixed it, and the stability bench now runs the bare pad as well.
+
+**Injection bench on KLU.** With the whole-channel decks on KLU, the injection bench stopped with 'timestep too small' at 11.031 us at every corner, the end of the exact path's 1 V step drawn as a 1 ns pwl ramp (the 0.3 V step before it passed, and the 3 V one stopped too once the first was slowed to 2 ns). Sparse ran past that point but had not finished after 23 CPU-minutes, where KLU had reached it in under 2. Neither gmin=1e-10, rshunt=1e12, itl4=100, trapezoidal integration, moving the step guides nor moving the clock's edges by 0.25 ns helped (hand runs at slow). The exact steps now rise and fall as tanh edges of the same length, without pwl corners, and the bench ran at every corner: 2.1, 3.6 and 8.2% at typical, slow and fast in the clean-clone CI run of 3579811, against 1.9, 4.1 and 7.9% in that of 8cf5a02.
 
 **Run time of the whole-channel benches.** These figures come from hand runs at typical of the transfer deck that the clean-clone CI run of 8cf5a02 wrote, on its netlists, each on one thread.
 - The 100 MHz clock was an analog pulse source that fed only the sequencer's d_cosim. ngspice cut its step at each of the pulse's four corners a cycle, and 56,388 time points took 790 CPU-seconds. The clock is now made in the event domain (d_osc), which sets no analog breakpoint: 16,786 points in 277 s.
