@@ -14,7 +14,7 @@ SHINE is the energy channel of a SiPM readout ASIC for time-of-flight PET with m
 
 The input stage holds IN at VINREF with a regulated common-gate PMOS and copies a twentieth of the anode current into a 1 kOhm resistor. The 20:1 mirror stays in strong inversion from the bias current to 25 mA, so that its devices' mismatch is a gain that does not change with amplitude. Its cascode bias follows the mirror's gate through an NMOS follower, so both mirror devices stay saturated on a 20 mA edge. The shaper cancels the crystal's 40 ns decay with a pole-zero network and integrates, so SH peaks about 52 ns after the pulse starts. The peak detector holds the peak, and after a fixed delay the sequencer starts a 1.38 V/us ramp from VRS. The ramp's current is steered into its capacitor by a transmission gate, and into VRS while the ramp is held, so the ramp is straight from its first nanoseconds. TOT rises with the ramp and falls when the comparator sees the ramp cross the held peak. The comparator decides with one input pair at one level: while the ramp is held, the bottom plate of its coupling capacitor sits on HOLD and the pair's input is closed onto its own drain, and when the ramp starts the plate moves to RAMP, so the pair crosses its stored level when RAMP equals HOLD, whatever the level. A pulse-free event on the external trigger reads the baseline through the same path and gives the pedestal.
 
-The trigger compares SH with a threshold 8 mV above its own baseline. Its auto-zero closes the first stage in unity gain while the reference input sees VBL, so the comparator's offset is stored on the coupling capacitor, and the reference then moves to VTH. A second comparator in the trigger cell watches HOLD against VOVR, a ladder tap at 0.77 of VDD between full scale and the peak detector's top, and the sequencer sets OVF when HOLD lies above it at the end of READ. All nine cells are drawn in Magic from the kit's device generators (layout/), and every channel bench simulates them extracted; only the wire loads between blocks are estimated, in spice/shine_channel.spice.
+The trigger compares SH with a threshold 8 mV above its own baseline. Its auto-zero closes the first stage in unity gain while the reference input sees VBL, so the comparator's offset is stored on the coupling capacitor, and the reference then moves to VTH. Hold RST_N low for at least 3 us after both supplies are up. If it rises earlier, the first auto-zero, in SETTLE 20 cycles after the release, can store an SH baseline that is still settling, and the channel can put out a TOT with no input. The whole-channel benches ramp both supplies in 1 us and release RST_N 3 us later. A second comparator in the trigger cell watches HOLD against VOVR, a ladder tap at 0.77 of VDD between full scale and the peak detector's top, and the sequencer sets OVF when HOLD lies above it at the end of READ. All nine cells are drawn in Magic from the kit's device generators (layout/), and every channel bench simulates them extracted; only the wire loads between blocks are estimated, in spice/shine_channel.spice.
 
 The sequencer (rtl/shine_fsm.sv) has a self-checking SystemVerilog testbench around a behavioural model of the channel and a reset test in Icarus (doc/logic.md), and it goes through the stock OpenROAD flow on ihp-sg13g2 at 100 MHz (doc/flow.md). A Python model of the channel (model/, doc/model.md) takes its parameters from block simulations at each corner, and its ToT curve is compared with the transistors' in the same run. The datasheet, [doc/datasheet.md](doc/datasheet.md), is written by `make datasheet` from a sign-off run and the model that it fitted.
 
@@ -56,7 +56,7 @@ The level shifter's layout (build/layout/level_up.gds), drawn once and placed fi
 
 ## Results
 
-The table is the one that `signoff run signoff/shine.toml` wrote (build/signoff/shine/spec/table.md) in the clean-clone CI run of commit 3579811, at the typical, slow and fast corners and over 8 mismatch samples at typical. All nine cells are simulated from their layouts, extracted by Magic with each device's fingers merged; only the wire loads between blocks are estimated. signoff calls the power row "met on the schematic", since that bench also runs the sequencer's standard cells from the kit's SPICE netlists, which are not drawn here. The model rows compare the Python model with the transistors, the logic rows come from the sequencer's RTL in Icarus, and the flow rows from the sequencer routed by OpenROAD. That run ended in SIGNOFF PASS with 21 of 21 rows met, and no item of signoff's own is on the pending list: its rows are the project's own, which gate nothing: the trigger's first auto-zero after power-up, which leaves the threshold at 19.5 mV until the first idle refresh, and the peak detector's idle point, which the stability bench does not reach and which sets the low end at fast (doc/design_failures.md). The nine drawn cells' own sign-offs (signoff/CELL.toml for input_stage, shaper, pdh, ramp, comparator, trigger, bias, injector and level_up: DRC, LVS, extraction and rows on the cell alone, and the shaper's planted layout fault) each ended in SIGNOFF PASS, and the channel's three planted faults (the reference buffer's compensation, which now reaches the bias cell's layout, the ramp capacitor and the sequencer's CMP count) were each caught. The datasheet, [doc/datasheet.md](doc/datasheet.md), gives the same figures by corner with their plots, and each block's area and share of the power.
+The table is the one that `signoff run signoff/shine.toml` wrote (build/signoff/shine/spec/table.md) in the clean-clone CI run of commit 3579811, at the typical, slow and fast corners and over 8 mismatch samples at typical. All nine cells are simulated from their layouts, extracted by Magic with each device's fingers merged; only the wire loads between blocks are estimated. signoff calls the power row "met on the schematic", since that bench also runs the sequencer's standard cells from the kit's SPICE netlists, which are not drawn here. The noise row is estimated on the input stage and shaper alone, with the 320 pF sensor on IN, ideal 10 uA bias currents, references from ideal sources through 5 kOhm and 5 pF, and 3 pF on SH in place of the peak detector and the trigger, integrated from 1 kHz to 1 GHz, so it leaves out the noise that the peak detector and the trigger add at SH. The model rows compare the Python model with the transistors, the logic rows come from the sequencer's RTL in Icarus, and the flow rows from the sequencer routed by OpenROAD. That run ended in SIGNOFF PASS with 21 of 21 rows met, and no item of signoff's own is on the pending list: its rows are the project's own, which gate nothing: the trigger's first auto-zero after power-up, which leaves the threshold at 19.5 mV until the first idle refresh, and the peak detector's idle point, which the stability bench does not reach and which sets the low end at fast (doc/design_failures.md). The nine drawn cells' own sign-offs (signoff/CELL.toml for input_stage, shaper, pdh, ramp, comparator, trigger, bias, injector and level_up: DRC, LVS, extraction and rows on the cell alone, and the shaper's planted layout fault) each ended in SIGNOFF PASS, and the channel's three planted faults (the reference buffer's compensation, which now reaches the bias cell's layout, the ramp capacitor and the sequencer's CMP count) were each caught. The datasheet, [doc/datasheet.md](doc/datasheet.md), gives the same figures by corner with their plots, and each block's area and share of the power.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|

@@ -34,7 +34,7 @@ SHINE is the energy channel of a SiPM readout ASIC for time-of-flight PET with m
 
 ## Operation
 
-In ARMED the peak detector tracks SH. A trigger of the latched mode starts DELAY, which waits 10 cycles for the shaper to peak. In READ (10 cycles) the peak detector's amplifier buffers the hold capacitor. In RAMP the ramp runs from VRS and TOT is the AND of the ramp's run line and the comparator, so TOT rises on a clock edge and falls when the ramp crosses HOLD. The comparator is counted from the third ramp cycle, and the ramp stops after 250 cycles with OVF set. RESET (20 cycles, or 100 after an injection) empties the hold capacitor, and SETTLE auto-zeroes the trigger on the quiet baseline. An idle channel runs RESET and SETTLE every 1000 cycles.
+In ARMED the peak detector tracks SH. A trigger of the latched mode starts DELAY, which waits 10 cycles for the shaper to peak. In READ (10 cycles) the peak detector's amplifier buffers the hold capacitor. In RAMP the ramp runs from VRS and TOT is the AND of the ramp's run line and the comparator, so TOT rises on a clock edge and falls when the ramp crosses HOLD. The comparator is counted from the third ramp cycle, and the ramp stops after 250 cycles with OVF set. RESET (20 cycles, or 100 after an injection) empties the hold capacitor, and SETTLE auto-zeroes the trigger on the quiet baseline. An idle channel runs RESET and SETTLE every 1000 cycles. Hold RST_N low for at least 3 us after both supplies are up. If it rises earlier, the first auto-zero, in SETTLE 20 cycles after the release, can store an SH baseline that is still settling, and the channel can put out a TOT with no input. The whole-channel benches ramp both supplies in 1 us and release RST_N 3 us later.
 
 ## Electrical characteristics
 
@@ -46,7 +46,7 @@ The figures are given at these corners of the specification:
 | slow | ss | 2.97 | 1.08 | -10 |
 | fast | ff | 3.63 | 1.32 | 70 |
 
-Rows with mismatch give the worst of their fixed-seed samples at typ. The main function's figure is the raw ToT; the other ToT figures are pedestal-subtracted, and none is trimmed. The source column says which netlists the figure comes from: "extracted" for the transistors, all nine cells drawn in Magic and extracted (the power row also runs the sequencer's standard cells from the kit's SPICE netlists, which are not drawn here), "model" for the Python model, "RTL" for the sequencer's SystemVerilog, and "routed logic" for the sequencer after the OpenROAD flow. The values come from the clean-clone CI run of 3579811, whose verdict was SIGNOFF PASS.
+Rows with mismatch give the worst of their fixed-seed samples at typ. The main function's figure is the raw ToT; the other ToT figures are pedestal-subtracted, and none is trimmed. The source column says which netlists the figure comes from: "extracted" for the transistors, all nine cells drawn in Magic and extracted (the power row also runs the sequencer's standard cells from the kit's SPICE netlists, which are not drawn here), "model" for the Python model, "RTL" for the sequencer's SystemVerilog, and "routed logic" for the sequencer after the OpenROAD flow. The noise row is estimated on the input stage and shaper alone, with the 320 pF sensor on IN, ideal 10 uA bias currents, references from ideal sources through 5 kOhm and 5 pF, and 3 pF on SH in place of the peak detector and the trigger, integrated from 1 kHz to 1 GHz, so it leaves out the noise that the peak detector and the trigger add at SH. The values come from the clean-clone CI run of 3579811, whose verdict was SIGNOFF PASS.
 
 | Parameter | Limit | typ | slow | fast | Unit | Source |
 |---|---|---|---|---|---|---|
@@ -110,7 +110,7 @@ Its ToT against the transistors' whole-channel run in the same bench:
 | 10 | 634.56 | 628.78 | 548.82 | 544.60 | +0.77 |
 | 20 | 1185.45 | 1174.90 | 1099.70 | 1090.72 | +0.82 |
 
-The noise's spread of the reading, from SH's rms noise and the ramp's slope at the crossing, on the model:
+The noise's spread of the reading, from SH's rms noise on the noise row's fixture and the ramp's slope at the crossing, on the model:
 
 | Peak current (mA) | Reading (ns) | ToT spread from noise (ns rms) |
 |---|---|---|
